@@ -1,0 +1,75 @@
+# ============================================================================
+# Makefile   MAMRIS build, checks and sign-off
+# ============================================================================
+
+SHELL       := /bin/bash
+PDK_ROOT    ?= /opt/pdk
+PYTHON3     ?= python3
+VENV        := .venv
+PYTHON      := $(VENV)/bin/python
+KLAYOUT     ?= klayout
+SIGNOFF     ?= signoff
+
+export PDK_ROOT
+export PDK          := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PYTHONPATH   := $(CURDIR)
+
+CONFIGS     := signoff/primitives.toml
+
+.PHONY: all venv netlists layouts views checks check-fingers check-rings \
+        signoff test clean
+
+# ----------------------------------------------------------------------------
+# Top level
+# ----------------------------------------------------------------------------
+all: views checks signoff
+
+test: views
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) checks
+	$(MAKE) signoff
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+venv: $(VENV)/stamp
+
+$(VENV)/stamp: requirements.txt
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Netlists and layouts
+# ----------------------------------------------------------------------------
+netlists: venv
+	$(PYTHON) -m mamris.primitives.schematic --out build/netlists
+
+layouts:
+	mkdir -p build/gds
+	$(KLAYOUT) -zz -r mamris/primitives/layout.py -rd root=$(CURDIR) -rd out=build/gds
+
+views: netlists layouts
+
+# ----------------------------------------------------------------------------
+# Own layout checks
+# ----------------------------------------------------------------------------
+checks: check-fingers check-rings
+
+check-fingers: venv
+	$(PYTHON) -m mamris.checks.fingers --cases tests/cases/pair_ratios.toml --gds build/gds
+
+check-rings: venv
+	$(PYTHON) -m mamris.checks.rings --netlists build/netlists --gds build/gds
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+signoff:
+	@for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || exit $$?; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+# ============================================================================
+# catalog.py   Primitive cells that are built and signed off
+# ============================================================================
+
+from mamris.primitives.params import PairParams, RingParams
+
+# ----------------------------------------------------------------------------
+# Pairs            name             pol  width  length  A  B
+# ----------------------------------------------------------------------------
+PAIRS = [
+    PairParams("pair_n43",      "n",  2.00,  2.00,  4, 3),
+    PairParams("pair_n21",      "n",  2.00,  2.00,  2, 1),
+    PairParams("pair_p43",      "p",  2.00,  2.00,  4, 3),
+    PairParams("pair_p21_long", "p", 10.00,  1.00,  2, 1),
+]
+
+# ----------------------------------------------------------------------------
+# Rings            name      pol  inner box
+# ----------------------------------------------------------------------------
+RINGS = [
+    RingParams("ring_p", "p", 4.00, 3.00),
+    RingParams("ring_n", "n", 4.00, 3.00),
+]
+
+
+def cells():
+    return [p.name for p in PAIRS] + [r.name for r in RINGS]
+
+
+def find(name):
+    for item in PAIRS + RINGS:
+        if item.name == name:
+            return item
+    raise KeyError(name)

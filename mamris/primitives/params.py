@@ -1,0 +1,104 @@
+# ============================================================================
+# params.py   Parameter classes of the layout primitives
+# ============================================================================
+# Plain Python only.  The Hdl21 generator (project venv) and the KLayout
+# generator (klayout -zz -r) both import this file.
+
+from dataclasses import dataclass
+
+# ----------------------------------------------------------------------------
+# Kit limits (SG13_dev nmosHV / pmosHV PCells)
+# ----------------------------------------------------------------------------
+MODEL       = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
+PCELL       = {"n": "nmosHV",       "p": "pmosHV"}
+MIN_WIDTH   = {"n": 0.30,           "p": 0.30}
+MIN_LENGTH  = {"n": 0.45,           "p": 0.40}
+GRID_UM     = 0.01
+MIN_RING_UM = 0.30
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def on_grid(value):
+    steps = value / GRID_UM
+    return abs(steps - round(steps)) < 1e-6
+
+
+def check_size(name, what, value, minimum):
+    if not isinstance(value, (int, float)) or value != value:
+        raise ParameterError(f"{name}: {what} {value!r} is not a number")
+    if value < minimum - 1e-9:
+        raise ParameterError(f"{name}: {what} {value} um is under the kit minimum {minimum} um")
+    if not on_grid(value):
+        raise ParameterError(f"{name}: {what} {value} um is not a multiple of 10 nm")
+
+
+def check_count(name, what, value, minimum):
+    if not isinstance(value, int) or isinstance(value, bool) or value < minimum:
+        raise ParameterError(f"{name}: {what} must be a whole number of at least {minimum}, got {value!r}")
+
+
+def check_polarity(name, polarity):
+    if polarity not in MODEL:
+        raise ParameterError(f"{name}: polarity must be 'n' or 'p', got {polarity!r}")
+
+
+# ----------------------------------------------------------------------------
+# Ratioed source-input pair
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class PairParams:
+    name:      str
+    polarity:  str      # n or p
+    width:     float    # finger width, um
+    length:    float    # gate length, um
+    fingers_a: int      # side A: S1, D1
+    fingers_b: int      # side B: S2, D2
+    dummies:   int = 1  # at each end of the row
+
+    ports = ("S1", "S2", "G", "D1", "D2", "B")
+
+    def check(self):
+        check_polarity(self.name, self.polarity)
+        check_size(self.name, "finger width", self.width, MIN_WIDTH[self.polarity])
+        check_size(self.name, "gate length", self.length, MIN_LENGTH[self.polarity])
+        check_count(self.name, "fingers of side A", self.fingers_a, 1)
+        check_count(self.name, "fingers of side B", self.fingers_b, 1)
+        check_count(self.name, "dummies", self.dummies, 0)
+        return self
+
+    @property
+    def model(self):
+        return MODEL[self.polarity]
+
+    def pattern(self):
+        """Finger order along the row: A, B or D (dummy)."""
+        self.check()
+        keys = [((k + 0.5) / self.fingers_a, 0, "A") for k in range(self.fingers_a)]
+        keys += [((k + 0.5) / self.fingers_b, 1, "B") for k in range(self.fingers_b)]
+        inner = [side for _, _, side in sorted(keys)]
+        return ["D"] * self.dummies + inner + ["D"] * self.dummies
+
+
+# ----------------------------------------------------------------------------
+# Guard ring
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class RingParams:
+    name:     str
+    polarity: str      # p: ptap ring for sg13_hv_nmos, n: ntap ring in n-well
+    inner_w:  float    # inner box, um
+    inner_h:  float
+    width:    float = 0.60
+
+    ports = ("B",)
+
+    def check(self):
+        if self.polarity not in ("n", "p"):
+            raise ParameterError(f"{self.name}: ring polarity must be 'n' or 'p', got {self.polarity!r}")
+        check_size(self.name, "inner width", self.inner_w, 1.0)
+        check_size(self.name, "inner height", self.inner_h, 1.0)
+        check_size(self.name, "ring width", self.width, MIN_RING_UM)
+        return self
