@@ -1,0 +1,71 @@
+# MAMRIS
+
+MAMRIS is a self-powered rectifier for a piezoelectric transducer with
+automatic capacitor reset, drawn on IHP SG13G2 with the 3.3 V devices
+sg13_hv_nmos and sg13_hv_pmos only. Two reset switches hold one transducer
+terminal, two op-amp active diodes with a preset offset serve the other, and
+a flip-flop clock with dead time flips the switches at each current reversal,
+following the self-powered rectifier with automatic capacitor reset (first
+document, Section II). The source is the transducer of the CMOS full-bridge
+rectifier with a switch (second document, Section II).
+
+The block is built from layout primitives that are signed off on their own.
+Every cell is generated from Python: Hdl21 writes the schematic netlist and
+KLayout writes the layout from the kit's SG13_dev PCells.
+
+## 1 Set-up
+
+Two commands do all the set-up and work on a fresh machine, from the
+project's root.
+
+| Command | Result |
+|---|---|
+| `make` | Builds the venv, every netlist, layout and view, runs the own layout checks and `signoff run` on every configuration |
+| `make test` | Runs the tests, then the same checks and sign-off |
+
+`.ci/run` installs the Debian packages it needs, calls `make test`, prints
+`signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR.
+
+## 2 Tools
+
+The project needs the tools below. The ones from the machine image are
+checked by `.ci/run` and are not installed by it.
+
+| Tool | Source | Use |
+|---|---|---|
+| `signoff` | machine image | Sign-off: DRC, LVS, PEX, specification rows, planted faults |
+| KLayout 0.30 | machine image | Layout generators (`klayout -zz -r`) with the kit's SG13_dev PCells |
+| ngspice 45 | machine image | Benches and the offset test |
+| Magic, Netgen | machine image | Extraction and LVS inside `signoff` |
+| IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) | Models, PCells, rule decks |
+| Python venv | `.venv`, from `requirements.txt` | hdl21 7.0.0, ihp-hdl21 7.0.0, klayout 0.30.8 (Python module), pytest |
+
+Every package that the plan names is served at the pinned version, so no
+stand-in package is used.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
+line of `SIGNOFF OPEN` means that every failing item stands in
+`signoff/pending` with its reason, so the block is not signed off yet.
+
+## 3 Layout
+
+The repository follows the flow from parameters to sign-off.
+
+| Path | Contents |
+|---|---|
+| `mamris/primitives/` | Parameter classes, catalog of built cells, Hdl21 and KLayout generators |
+| `mamris/checks/` | Finger check and ring check, which read only the GDS for what is drawn |
+| `benches/` | ngspice decks and their post scripts |
+| `signoff/` | Configurations, copies of the locked limits, the pending list |
+| `doc/` | Design review table and short reports |
+| `tests/` | pytest tests, own inputs in `tests/cases/`, outside files in `tests/fixtures/`, fault patches in `tests/faults/` |
+
+Build products go to `build/` and are not committed: `build/netlists/CELL.spice`,
+`build/gds/CELL.gds` and the sign-off reports under `build/signoff/`.
+
+## 4 Locked specification
+
+The files `signoff/*.limits.toml` are copies of the project's locked
+specification. They are refreshed from the shared lock folder with
+`rsync -rl --exclude pending ../shared/lock/ .` and are never edited here.
+`signoff lock` compares them with the lock.
