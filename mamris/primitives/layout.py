@@ -1,0 +1,432 @@
+# ============================================================================
+# layout.py   KLayout generator of the pair and ring primitives
+# ============================================================================
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import pya
+
+# KLayout hands each -rd name=value to the script as a global string.
+VARIABLES = {key: globals().get(key) for key in ("root", "out", "spec", "cell")}
+sys.path.insert(0, str(Path(VARIABLES["root"] or ".").resolve()))
+
+from mamris.primitives import catalog  # noqa: E402
+from mamris.primitives.params import PCELL, PairParams, ParameterError, RingParams  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ----------------------------------------------------------------------------
+ACTIV        = (1, 0)
+GATPOLY      = (5, 0)
+CONT         = (6, 0)
+METAL1       = (8, 0)
+METAL1_PIN   = (8, 2)
+METAL1_TEXT  = (8, 25)
+VIA1         = (19, 0)
+METAL2       = (10, 0)
+METAL2_PIN   = (10, 2)
+METAL2_TEXT  = (10, 25)
+PSD          = (14, 0)
+NWELL        = (31, 0)
+THICKGATEOX  = (44, 0)
+
+# Pins, names and the bulk marker that the PCells add.  Ports are drawn
+# again in the top cell, so these would only double them.
+PCELL_EXTRAS = [(8, 2), (5, 2), (63, 0), (40, 0)]
+HEATTRANS    = (51, 0)
+
+# ----------------------------------------------------------------------------
+# Dimensions, um
+# ----------------------------------------------------------------------------
+CONT_SIZE       = 0.16
+CONT_PITCH      = 0.36
+CONT_ENCLOSURE  = 0.07      # GatPoly around Cont
+FINGER_GAP      = 0.30      # Activ to Activ between fingers
+PAD_CONT_LOW    = 0.27      # Activ top to pad Cont
+PAD_HEIGHT      = 0.50      # Activ top to pad top
+STRAP_LOW       = 0.20      # Activ top to strap bottom
+VIA_SIZE        = 0.19
+LANDING         = 0.30      # Metal1 and Metal2 around Via1
+RAIL_FIRST      = 0.60      # Activ bottom to first rail centre
+RAIL_PITCH      = 0.60
+RAIL_END        = 0.25      # rail past the outer vias
+TGO_OVER_POLY   = 0.34
+PSD_OVER_POLY   = 0.18
+RING_CLEARANCE  = 0.30      # contents to ring inner edge
+PSD_RING        = 0.18      # pSD around the ptap ring
+NWELL_RING      = 0.31      # NWell around the ntap ring
+
+RAILS     = ("S1", "S2", "D1", "D2")
+NETS      = {"A": ("S1", "D1"), "B": ("S2", "D2")}
+RING_KIND = {"n": "p", "p": "n"}   # ptap ring around NMOS, ntap ring around PMOS
+
+
+def dbu(value):
+    return int(round(value * 1000))
+
+
+def grid(value, step=0.005):
+    return round(round(value / step) * step, 4)
+
+
+def floor_grid(value, step=0.01):
+    return round(math.floor(value / step + 1e-6) * step, 4)
+
+
+def ceil_grid(value, step=0.01):
+    return round(math.ceil(value / step - 1e-6) * step, 4)
+
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def box(self, spec, left, bottom, right, top):
+        shape = pya.Box(dbu(left), dbu(bottom), dbu(right), dbu(top))
+        self.cell.shapes(self.layer(spec)).insert(shape)
+        return (left, bottom, right, top)
+
+    def annulus(self, spec, outer, inner):
+        hull = pya.Polygon(pya.Box(*[dbu(v) for v in outer]))
+        hull.insert_hole(pya.Box(*[dbu(v) for v in inner]))
+        self.cell.shapes(self.layer(spec)).insert(hull)
+
+    def square(self, spec, x, y, size):
+        half = size / 2
+        return self.box(spec, x - half, y - half, x + half, y + half)
+
+    def port(self, name, metal, rect):
+        pin, text = {METAL1: (METAL1_PIN, METAL1_TEXT),
+                     METAL2: (METAL2_PIN, METAL2_TEXT)}[metal]
+        self.box(pin, *rect)
+        x = grid((rect[0] + rect[2]) / 2)
+        y = grid((rect[1] + rect[3]) / 2)
+        label = pya.Text(name, pya.Trans(dbu(x), dbu(y)))
+        self.cell.shapes(self.layer(text)).insert(label)
+
+
+def bbox(*rects):
+    return (min(r[0] for r in rects), min(r[1] for r in rects),
+            max(r[2] for r in rects), max(r[3] for r in rects))
+
+
+def microns(box):
+    return (box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+
+
+def layer_box(cell, spec):
+    """Bounding box of one layer of a cell and its subcells, or None."""
+    index = cell.layout().find_layer(*spec)
+    if index is None:
+        return None
+    box = pya.Region(cell.begin_shapes_rec(index)).bbox()
+    return None if box.empty() else microns(box)
+
+
+def grow(rect, margin):
+    return (rect[0] - margin, rect[1] - margin, rect[2] + margin, rect[3] + margin)
+
+
+def cont_row(start, stop, pitch=CONT_PITCH):
+    """Cont centres spread evenly from start to stop, both included."""
+    length = stop - start
+    if length < 1e-9:
+        return [grid(start)]
+    steps = max(1, int(length / pitch + 1e-9))
+    return [grid(start + length * k / steps) for k in range(steps + 1)]
+
+
+def cont_fill(start, stop, pitch=CONT_PITCH):
+    """Centres of as many Conts as fit between two edges, centred."""
+    room = stop - start - CONT_SIZE
+    count = int(room / pitch + 1e-9) + 1
+    first = (start + stop) / 2 - (count - 1) * pitch / 2
+    return [grid(first + k * pitch) for k in range(count)]
+
+
+# ----------------------------------------------------------------------------
+# Guard ring
+# ----------------------------------------------------------------------------
+def draw_ring(canvas, ring, left, bottom):
+    """Closed tap ring around the inner box whose lower-left corner is given."""
+    ring.check()
+    width = ring.width
+    inner = (left, bottom, left + ring.inner_w, bottom + ring.inner_h)
+    outer = grow(inner, width)
+    canvas.annulus(ACTIV, outer, inner)
+    canvas.annulus(METAL1, outer, inner)
+
+    # contacts on the centre line, one at each corner
+    middle = grow(inner, width / 2)
+    xs = cont_row(middle[0], middle[2])
+    ys = cont_row(middle[1], middle[3])
+    points = {(x, y) for x in xs for y in (middle[1], middle[3])}
+    points |= {(x, y) for x in (middle[0], middle[2]) for y in ys}
+    for x, y in sorted(points):
+        canvas.square(CONT, x, y, CONT_SIZE)
+
+    # implant or well
+    if ring.polarity == "p":
+        canvas.annulus(PSD, grow(outer, PSD_RING), grow(inner, -PSD_RING))
+    else:
+        canvas.box(NWELL, *grow(outer, NWELL_RING))
+
+    canvas.port("B", METAL1, (outer[0], outer[1], outer[2], outer[1] + width))
+    return outer
+
+
+# ----------------------------------------------------------------------------
+# Pair row
+# ----------------------------------------------------------------------------
+class Finger:
+    """Geometry of one single-gate PCell placed at x."""
+
+    def __init__(self, side, x, device):
+        self.side = side
+        self.x = x
+        self.device = device
+
+    def shifted(self, rect):
+        return (rect[0] + self.x, rect[1], rect[2] + self.x, rect[3])
+
+    @property
+    def source(self):
+        return self.shifted(self.device["source"])
+
+    @property
+    def drain(self):
+        return self.shifted(self.device["drain"])
+
+    @property
+    def gate(self):
+        return self.shifted(self.device["gate"])
+
+
+def device_cell(layout, params):
+    values = {"w": f"{params.width:g}u", "l": f"{params.length:g}u", "ng": "1"}
+    cell = layout.create_cell(PCELL[params.polarity], "SG13_dev", values)
+    if cell is None:
+        raise RuntimeError(f"{params.name}: PCell {PCELL[params.polarity]} not found in SG13_dev")
+
+    def boxes(spec):
+        region = pya.Region(cell.begin_shapes_rec(layout.layer(*spec)))
+        return [microns(polygon.bbox()) for polygon in region.merged().each()]
+
+    activ = boxes(ACTIV)
+    metal = sorted(boxes(METAL1))
+    poly = boxes(GATPOLY)
+    if len(activ) != 1 or len(metal) != 2 or len(poly) != 1:
+        raise RuntimeError(f"{params.name}: unexpected {PCELL[params.polarity]} geometry")
+    activ = activ[0]
+    gate = (poly[0][0], activ[1], poly[0][2], activ[3])
+    return {"cell": cell, "activ": activ, "source": metal[0], "drain": metal[1], "gate": gate}
+
+
+def draw_row(canvas, params, device):
+    """One interdigitated row of fingers in pattern order."""
+    sides = params.pattern()
+    pitch = device["activ"][2] - device["activ"][0] + FINGER_GAP
+    fingers = []
+    for index, side in enumerate(sides):
+        x = index * pitch
+        canvas.cell.insert(pya.CellInstArray(device["cell"].cell_index(),
+                                             pya.Trans(dbu(x), 0)))
+        fingers.append(Finger(side, x, device))
+    return fingers
+
+
+def draw_gate_pad(canvas, finger, top):
+    left, _, right, _ = finger.gate
+    canvas.box(GATPOLY, left, top, right, top + PAD_HEIGHT)
+    low = top + PAD_CONT_LOW
+    for x in cont_fill(left + CONT_ENCLOSURE, right - CONT_ENCLOSURE):
+        canvas.box(CONT, x - CONT_SIZE / 2, low, x + CONT_SIZE / 2, low + CONT_SIZE)
+
+
+def draw_rail_drop(canvas, stub, rail_y):
+    x = grid((stub[0] + stub[2]) / 2)
+    canvas.box(METAL1, stub[0], rail_y - LANDING / 2, stub[2], stub[1])
+    canvas.square(METAL1, x, rail_y, LANDING)
+    canvas.square(VIA1, x, rail_y, VIA_SIZE)
+    return x
+
+
+# ----------------------------------------------------------------------------
+# Pair
+# ----------------------------------------------------------------------------
+def draw_pair(canvas, params):
+    params.check()
+    device = device_cell(canvas.layout, params)
+    fingers = draw_row(canvas, params, device)
+    top = device["activ"][3]
+    inner = [f for f in fingers if f.side != "D"]
+
+    # gate pads on every finger
+    for finger in fingers:
+        draw_gate_pad(canvas, finger, top)
+    strap = (inner[0].gate[0], top + STRAP_LOW, inner[-1].gate[2], top + PAD_HEIGHT)
+    canvas.box(METAL1, *strap)
+
+    # sources and drains down to the Metal2 rails
+    rail_y = {net: -(RAIL_FIRST + k * RAIL_PITCH) for k, net in enumerate(RAILS)}
+    drops = []
+    for finger in inner:
+        source_net, drain_net = NETS[finger.side]
+        drops.append(draw_rail_drop(canvas, finger.source, rail_y[source_net]))
+        drops.append(draw_rail_drop(canvas, finger.drain, rail_y[drain_net]))
+    rails = {}
+    for net, y in rail_y.items():
+        rails[net] = canvas.box(METAL2, min(drops) - RAIL_END, y - LANDING / 2,
+                                max(drops) + RAIL_END, y + LANDING / 2)
+
+    # one ThickGateOx, and for PMOS one pSD, over the whole row
+    cell = canvas.cell
+    poly = layer_box(cell, GATPOLY)
+    cell.flatten(True)
+    covers = {}
+    for spec, margin in ((THICKGATEOX, TGO_OVER_POLY), (PSD, PSD_OVER_POLY)):
+        own = layer_box(cell, spec)
+        if own is None:
+            continue
+        cell.shapes(canvas.layer(spec)).clear()
+        covers[spec] = canvas.box(spec, *bbox(own, grow(poly, margin)))
+
+    # ring around row, strap and rails
+    contents = grow(bbox(strap, *rails.values(), *covers.values()), RING_CLEARANCE)
+    left = floor_grid(contents[0])
+    bottom = floor_grid(contents[1])
+    inner_w = round(ceil_grid(contents[2]) - left, 4)
+    inner_h = round(ceil_grid(contents[3]) - bottom, 4)
+    ring = RingParams(params.name, RING_KIND[params.polarity], inner_w, inner_h)
+    draw_ring(canvas, ring, left, bottom)
+    if params.polarity == "p":
+        well = layer_box(cell, NWELL)
+        cell.shapes(canvas.layer(NWELL)).clear()
+        canvas.box(NWELL, *well)
+
+    # dummies tied to the ring at both ends
+    middle = (left - ring.width / 2, left + inner_w + ring.width / 2)
+    first = fingers.index(inner[0])
+    last = fingers.index(inner[-1])
+    groups = {"left": fingers[:first], "right": fingers[last + 1:]}
+    for end, group in groups.items():
+        if not group:
+            continue
+        for finger in group:
+            for stub in (finger.source, finger.drain):
+                canvas.box(METAL1, stub[0], stub[3], stub[2], top + PAD_HEIGHT)
+        if end == "left":
+            span = (middle[0], group[-1].drain[2])
+        else:
+            span = (group[0].source[0], middle[1])
+        canvas.box(METAL1, span[0], top + STRAP_LOW, span[1], top + PAD_HEIGHT)
+
+    # ports
+    canvas.port("G", METAL1, strap)
+    for net, rect in rails.items():
+        canvas.port(net, METAL2, rect)
+
+
+# ----------------------------------------------------------------------------
+# Cell and file
+# ----------------------------------------------------------------------------
+def strip_pcell_extras(layout, cell):
+    for spec in PCELL_EXTRAS:
+        index = layout.find_layer(*spec)
+        if index is not None:
+            cell.shapes(index).clear()
+    index = layout.find_layer(*HEATTRANS)
+    if index is not None:
+        shapes = cell.shapes(index)
+        for text in [s for s in shapes.each() if s.is_text()]:
+            shapes.erase(text)
+
+
+def build(params, folder):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(params.name)
+    canvas = Canvas(layout, top)
+
+    if isinstance(params, PairParams):
+        draw_pair(canvas, params)
+    else:
+        draw_ring(canvas, params, 0.0, 0.0)
+
+    top.flatten(True)
+    strip_pcell_extras(layout, top)
+    for cell in [c for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
+        if cell.is_top():
+            layout.delete_cell_rec(cell.cell_index())
+    path = Path(folder) / f"{params.name}.gds"
+    layout.write(str(path))
+    box = top.dbbox()
+    print(f"layout: wrote {path} ({box.width():.2f} x {box.height():.2f} um)")
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+# spec holds JSON text, or the name of a file that does
+def from_spec(text):
+    source = Path(text)
+    if not text.lstrip().startswith("{") and source.is_file():
+        text = source.read_text()
+    try:
+        fields = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"spec is not valid JSON ({error})")
+    if not isinstance(fields, dict):
+        raise ParameterError("spec must be a JSON object")
+    kind = fields.pop("kind", None)
+    classes = {"pair": PairParams, "ring": RingParams}
+    if kind not in classes:
+        raise ParameterError(f"spec: kind must be 'pair' or 'ring', got {kind!r}")
+    fields.setdefault("name", kind)
+    try:
+        return classes[kind](**fields)
+    except TypeError as error:
+        raise ParameterError(f"spec: {error}")
+
+
+def selected(variables):
+    if variables.get("spec"):
+        return [from_spec(variables["spec"])]
+    if variables.get("cell"):
+        try:
+            return [catalog.find(variables["cell"])]
+        except KeyError:
+            raise ParameterError(f"cell {variables['cell']!r} is not in the catalog")
+    return catalog.PAIRS + catalog.RINGS
+
+
+def main(variables):
+    out = variables.get("out") or "build/gds"
+    try:
+        cells = [params.check() for params in selected(variables)]
+    except ParameterError as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+
+    # nothing is written unless every cell passed its check
+    Path(out).mkdir(parents=True, exist_ok=True)
+    for params in cells:
+        build(params, out)
+    return 0
+
+
+if __name__ == "__main__":
+    status = main(VARIABLES)
+    if status:
+        sys.exit(status)

@@ -1,0 +1,116 @@
+# ============================================================================
+# test_layout_params.py   Parameter refusal of the KLayout generator
+# ============================================================================
+
+import json
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+GENERATOR = ROOT / "mamris" / "primitives" / "layout.py"
+
+GOOD_PAIR = {
+    "kind":      "pair",
+    "name":      "pair_probe",
+    "polarity":  "n",
+    "width":     2.0,
+    "length":    1.0,
+    "fingers_a": 2,
+    "fingers_b": 1,
+}
+
+
+def generate(folder, **variables):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    environment = dict(os.environ)
+    pdk_root = environment.setdefault("PDK_ROOT", "/opt/pdk")
+    environment.setdefault("KLAYOUT_PATH", f"{pdk_root}/ihp-sg13g2/libs.tech/klayout")
+    command = [klayout, "-zz", "-r", str(GENERATOR), "-rd", f"root={ROOT}", "-rd", f"out={folder}"]
+    for key, value in variables.items():
+        command += ["-rd", f"{key}={value}"]
+    return subprocess.run(command, capture_output=True, text=True, timeout=300, env=environment)
+
+
+def pair(**changes):
+    return json.dumps({**GOOD_PAIR, **changes})
+
+
+# ----------------------------------------------------------------------------
+# Refused parameters
+# ----------------------------------------------------------------------------
+BAD = [
+    ("zero_fingers", pair(fingers_b=0),                 "fingers of side B must be a whole number of at least 1, got 0"),
+    ("narrow",       pair(width=0.25),                  "finger width 0.25 um is under the kit minimum 0.3 um"),
+    ("off_grid",     pair(width=2.005),                 "finger width 2.005 um is not a multiple of 10 nm"),
+    ("short_n",      pair(length=0.44),                 "gate length 0.44 um is under the kit minimum 0.45 um"),
+    ("short_p",      pair(polarity="p", length=0.39),   "gate length 0.39 um is under the kit minimum 0.4 um"),
+    ("unknown_key",  pair(fingers=3),                   "unexpected keyword argument 'fingers'"),
+    ("garbled",      '{"kind": "pair", "width": ',      "spec is not valid JSON"),
+    ("no_kind",      json.dumps({"name": "x"}),         "kind must be 'pair' or 'ring'"),
+    ("thin_ring",    json.dumps({"kind": "ring", "name": "ring_x", "polarity": "p",
+                                 "inner_w": 4.0, "inner_h": 3.0, "width": 0.2}),
+                                                        "ring width 0.2 um is under the kit minimum 0.3 um"),
+]
+
+
+@pytest.mark.parametrize("spec, message", [case[1:] for case in BAD], ids=[case[0] for case in BAD])
+def test_bad_spec_is_refused(tmp_path, spec, message):
+    folder = tmp_path / "gds"
+    result = generate(folder, spec=spec)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not folder.exists()
+
+
+def test_unknown_cell_is_refused(tmp_path):
+    folder = tmp_path / "gds"
+    result = generate(folder, cell="pair_none")
+    assert result.returncode != 0
+    assert "'pair_none' is not in the catalog" in result.stderr
+    assert not folder.exists()
+
+
+# ----------------------------------------------------------------------------
+# Written cells
+# ----------------------------------------------------------------------------
+def labels(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    tops = [cell.name for cell in layout.top_cells()]
+    found = set()
+    for cell in layout.each_cell():
+        for index in layout.layer_indexes():
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    info = layout.get_info(index)
+                    found.add((shape.text_string, info.layer, info.datatype))
+    return tops, found
+
+
+def test_good_pair_is_written(tmp_path):
+    folder = tmp_path / "gds"
+    result = generate(folder, spec=pair())
+    assert result.returncode == 0, result.stderr
+    assert sorted(p.name for p in folder.iterdir()) == ["pair_probe.gds"]
+
+    tops, found = labels(folder / "pair_probe.gds")
+    assert tops == ["pair_probe"]
+    expected = {("G", 8, 25), ("B", 8, 25)} | {(net, 10, 25) for net in ("S1", "S2", "D1", "D2")}
+    assert expected <= found
+
+
+def test_good_ring_is_written(tmp_path):
+    folder = tmp_path / "gds"
+    spec = json.dumps({"kind": "ring", "name": "ring_probe", "polarity": "n",
+                       "inner_w": 2.0, "inner_h": 1.5})
+    result = generate(folder, spec=spec)
+    assert result.returncode == 0, result.stderr
+    tops, found = labels(folder / "ring_probe.gds")
+    assert tops == ["ring_probe"]
+    assert ("B", 8, 25) in found
