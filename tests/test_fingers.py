@@ -171,7 +171,8 @@ def test_missing_cases_fail(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 def test_committed_cases_read():
     cases = {case.cell: case.ratio for case in fingers.read_cases(CASES)}
-    assert cases == {"pair_n43": "4:3", "pair_n21": "2:1", "pair_p43": "4:3", "pair_p21_long": "2:1"}
+    assert cases == {"pair_n43": "4:3", "pair_n21": "2:1", "pair_p43": "4:3",
+                     "pair_p21_long": "2:1", "pair_n64": "6:4"}
 
 
 def test_command_line_on_synthetic(tmp_path):

@@ -9,3 +9,4 @@ pair_n43      = { polarity = "n", fingers_a = 4, fingers_b = 3 }
 pair_n21      = { polarity = "n", fingers_a = 2, fingers_b = 1 }
 pair_p43      = { polarity = "p", fingers_a = 4, fingers_b = 3 }
 pair_p21_long = { polarity = "p", fingers_a = 2, fingers_b = 1 }
+pair_n64      = { polarity = "n", fingers_a = 6, fingers_b = 4 }

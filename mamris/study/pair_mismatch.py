@@ -1,0 +1,121 @@
+# ============================================================================
+# pair_mismatch.py   Offset spread of candidate NMOS input pairs
+# ============================================================================
+
+import argparse
+import itertools
+import os
+import statistics
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from benches.pair_post import FigureError, read_figure
+from mamris.primitives.params import PairParams
+from mamris.primitives.schematic import pair_module, spice_text
+
+ROOT   = Path(__file__).resolve().parents[2]
+DECK   = ROOT / "benches" / "pair.sp"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+# ----------------------------------------------------------------------------
+# Candidates       ratio A:B        finger W x L, um
+# ----------------------------------------------------------------------------
+RATIOS  = [(4, 3), (8, 6), (3, 2), (6, 4), (2, 1), (4, 2)]
+SIZES   = [(2.0, 2.0), (4.0, 4.0), (6.0, 6.0)]
+TEMPS   = [27, -40]
+SAMPLES = 40
+SIGMAS  = 3.5
+
+
+def candidate_name(a, b, width, length):
+    return f"cand_n{a}{b}_{width:g}x{length:g}".replace(".", "p")
+
+
+def bench_body(cell):
+    title, body = DECK.read_text().split("\n", 1)
+    instance = [line for line in body.splitlines() if line.startswith("Xdut")]
+    if len(instance) != 1:
+        raise SystemExit(f"pair_mismatch: {DECK} must hold one Xdut line")
+    return body.replace(instance[0], " ".join(instance[0].split()[:-1] + [cell]))
+
+
+def write_deck(folder, cell, netlist, temp, seed):
+    deck = folder / f"{cell}_{temp}_{seed}.sp"
+    deck.write_text(
+        f"* pair mismatch run {cell} {temp} C seed {seed}\n"
+        f".lib {MODELS}/models/cornerMOShv.lib mos_tt_mismatch\n"
+        f".option seed={seed}\n"
+        f".temp {temp}\n"
+        f".param vdd=1.4\n"
+        f".include {netlist}\n"
+        + bench_body(cell))
+    return deck
+
+
+def run(job):
+    folder, cell, netlist, temp, seed = job
+    deck = write_deck(folder, cell, netlist, temp, seed)
+    environment = dict(os.environ, PDK_ROOT=str(MODELS.parents[2]), PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    if result.returncode != 0:
+        raise SystemExit(f"pair_mismatch: ngspice failed on {deck}")
+    return cell, temp, read_figure(result.stdout, "vos_mv")
+
+
+# ----------------------------------------------------------------------------
+# Statistics
+# ----------------------------------------------------------------------------
+def summary(values):
+    return {"mean": statistics.mean(values), "sigma": statistics.stdev(values), "least": min(values)}
+
+
+def margin(cold):
+    """Mean at -40 C less 3.5 sigma of pair plus an equal load mirror."""
+    return cold["mean"] - SIGMAS * (2 ** 0.5) * cold["sigma"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Offset spread of candidate pairs")
+    parser.add_argument("--out", default="build/study/pair_mismatch")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+
+    folder = Path(args.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text((MODELS / ".spiceinit").read_text())
+
+    jobs, order = [], []
+    for (a, b), (width, length) in itertools.product(RATIOS, SIZES):
+        cell = candidate_name(a, b, width, length)
+        netlist = folder / f"{cell}.spice"
+        netlist.write_text(spice_text(pair_module(PairParams(cell, "n", width, length, a, b))))
+        order.append((cell, a, b, width, length))
+        for temp in TEMPS:
+            for seed in range(1, SAMPLES + 1):
+                jobs.append((folder, cell, netlist, temp, seed))
+
+    values = {}
+    try:
+        with ThreadPoolExecutor(args.jobs) as pool:
+            for cell, temp, vos in pool.map(run, jobs):
+                values.setdefault((cell, temp), []).append(vos)
+    except FigureError as error:
+        print(f"pair_mismatch: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{'ratio':>6} {'finger':>7} {'mean27':>7} {'sigma27':>7} {'least27':>7} "
+          f"{'mean-40':>7} {'sigma-40':>8} {'least-40':>8} {'margin':>7}")
+    for cell, a, b, width, length in order:
+        warm = summary(values[(cell, 27)])
+        cold = summary(values[(cell, -40)])
+        print(f"{a:>3}:{b:<2} {width:g}x{length:g}".ljust(15)
+              + f"{warm['mean']:7.2f} {warm['sigma']:7.2f} {warm['least']:7.2f} "
+              + f"{cold['mean']:7.2f} {cold['sigma']:8.2f} {cold['least']:8.2f} {margin(cold):7.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
