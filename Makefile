@@ -18,7 +18,7 @@ export PYTHONPATH   := $(CURDIR)
 CONFIGS     := signoff/primitives.toml
 
 .PHONY: all venv netlists layouts views checks check-fingers check-rings \
-        signoff test clean
+        signoff test clean pair-study
 
 # ----------------------------------------------------------------------------
 # Top level
@@ -73,3 +73,9 @@ signoff:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Characterisation outside CI
+# ----------------------------------------------------------------------------
+pair-study: venv
+	$(PYTHON) -m mamris.study.pair_mismatch --out build/study/pair_mismatch

@@ -74,6 +74,7 @@ def test_offset_is_thermal_voltage_log(tmp_path, temp_c):
     cell, vos_mv = run_bench(tmp_path, temp_c)
     ratio = (cell.fingers_a * cell.width) / (cell.fingers_b * cell.width)
     expected_mv = thermal_voltage_mv(temp_c) * math.log(ratio)
+    print(f"{cell.name} {temp_c:4d} C  vos_mv {vos_mv:7.3f}  UT ln {expected_mv:7.3f}")
     assert vos_mv == pytest.approx(expected_mv, abs=TOLERANCE_MV), (
         f"{cell.name} at {temp_c} C: vos_mv {vos_mv:.3f} mV, UT ln({ratio:g}) {expected_mv:.3f} mV"
     )

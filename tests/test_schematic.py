@@ -1,0 +1,100 @@
+# ============================================================================
+# test_schematic.py   Pair parameters, finger order and netlists
+# ============================================================================
+
+import re
+
+import pytest
+
+from mamris.primitives import catalog, schematic
+from mamris.primitives.params import PairParams, ParameterError, RingParams
+
+
+def instances(text):
+    found = re.findall(r"^x(\S+)\n\+ (.*?)\s*\n\+ (\S+)\n\+ (.*?)\s*$", text, re.MULTILINE)
+    return [(name, nets.split(), model, size) for name, nets, model, size in found]
+
+
+# ----------------------------------------------------------------------------
+# Finger order
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("a, b, row", [
+    (4, 3, "DABABABAD"),
+    (2, 1, "DABAD"),
+    (1, 2, "DBABD"),
+    (3, 2, "DABABAD"),
+    (6, 4, "DABABAABABAD"),
+])
+def test_pattern_interleaves(a, b, row):
+    assert "".join(PairParams("x", "n", 2.0, 2.0, a, b).pattern()) == row
+
+
+def test_pattern_keeps_whole_fingers():
+    for params in catalog.PAIRS:
+        row = params.pattern()
+        assert row.count("A") == params.fingers_a
+        assert row.count("B") == params.fingers_b
+        assert row[0] == row[-1] == "D"
+
+
+# ----------------------------------------------------------------------------
+# Refused parameters
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("fields, message", [
+    (dict(fingers_a=0),   "side A"),
+    (dict(fingers_b=0),   "side B"),
+    (dict(fingers_a=2.5), "side A"),
+    (dict(width=0.29),    "under the kit minimum"),
+    (dict(width=2.005),   "multiple of 10 nm"),
+    (dict(length=0.44),   "under the kit minimum"),
+    (dict(polarity="x"),  "polarity"),
+    (dict(dummies=-1),    "dummies"),
+])
+def test_bad_pair_refused(fields, message):
+    values = dict(name="bad", polarity="n", width=2.0, length=2.0, fingers_a=4, fingers_b=3)
+    values.update(fields)
+    with pytest.raises(ParameterError, match=message):
+        schematic.pair_module(PairParams(**values))
+
+
+def test_limits_just_inside_pass():
+    schematic.pair_module(PairParams("edge_n", "n", 0.30, 0.45, 1, 1))
+    schematic.pair_module(PairParams("edge_p", "p", 0.30, 0.40, 1, 1))
+
+
+def test_pmos_length_limit():
+    with pytest.raises(ParameterError, match="under the kit minimum"):
+        schematic.pair_module(PairParams("short_p", "p", 0.30, 0.39, 1, 1))
+
+
+def test_bad_ring_refused():
+    with pytest.raises(ParameterError, match="ring width"):
+        schematic.ring_module(RingParams("thin", "p", 4.0, 3.0, 0.2))
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+def test_pair_netlist_ports_and_devices():
+    params = PairParams("pair_t", "n", 2.0, 1.0, 4, 3)
+    text = schematic.spice_text(schematic.pair_module(params))
+    assert re.search(r"^\.SUBCKT pair_t\n\+ S1 S2 G D1 D2 B\s*$", text, re.MULTILINE)
+
+    devices = instances(text)
+    assert len(devices) == 9
+    nets = {tuple(nets) for _, nets, _, _ in devices}
+    assert nets == {("D1", "G", "S1", "B"), ("D2", "G", "S2", "B"), ("B", "B", "B", "B")}
+    assert sum(tuple(n) == ("D1", "G", "S1", "B") for _, n, _, _ in devices) == 4
+    assert sum(tuple(n) == ("D2", "G", "S2", "B") for _, n, _, _ in devices) == 3
+    assert all(model == "sg13_hv_nmos" for _, _, model, _ in devices)
+    assert all("w='2u' l='1u' ng='1' m='1'" == size for _, _, _, size in devices)
+
+
+def test_pmos_pair_model():
+    text = schematic.spice_text(schematic.pair_module(PairParams("pair_t", "p", 2.0, 1.0, 2, 1)))
+    assert {model for _, _, model, _ in instances(text)} == {"sg13_hv_pmos"}
+
+
+def test_unknown_cell_fails(tmp_path):
+    assert schematic.main(["--out", str(tmp_path), "nokit_cell"]) == 1
+    assert not list(tmp_path.iterdir())

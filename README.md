@@ -23,8 +23,11 @@ project's root.
 | `make` | Builds the venv, every netlist, layout and view, runs the own layout checks and `signoff run` on every configuration |
 | `make test` | Runs the tests, then the same checks and sign-off |
 
-`.ci/run` installs the Debian packages it needs, calls `make test`, prints
-`signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR.
+Both need the machine image's tools of Section 2 and the Debian packages
+python3-venv, make and patch. `.ci/run` installs those packages, calls
+`make test`, prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF
+ERROR. `make pair-study` reruns the mismatch study of the input pair
+(`doc/pair.rst`), which CI does not run.
 
 ## 2 Tools
 
@@ -57,7 +60,8 @@ The repository follows the flow from parameters to sign-off.
 | `mamris/checks/` | Finger check and ring check, which read only the GDS for what is drawn |
 | `benches/` | ngspice decks and their post scripts |
 | `signoff/` | Configurations, copies of the locked limits, the pending list |
-| `doc/` | Design review table and short reports |
+| `mamris/study/` | Characterisation scripts run outside CI |
+| `doc/` | Design review table, datasheets and short reports |
 | `tests/` | pytest tests, own inputs in `tests/cases/`, outside files in `tests/fixtures/`, fault patches in `tests/faults/` |
 
 Build products go to `build/` and are not committed: `build/netlists/CELL.spice`,
