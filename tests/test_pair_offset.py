@@ -3,66 +3,31 @@
 # ============================================================================
 
 import math
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-from benches.pair_post import read_figure
+from benches.pair_run import DECK, deck_cell, run_deck, write_deck
 from mamris.primitives import catalog
 from mamris.primitives.schematic import module_for, spice_text
-
-ROOT     = Path(__file__).resolve().parents[1]
-DECK     = ROOT / "benches" / "pair.sp"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-NGSPICE  = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 BOLTZMANN    = 1.380649e-23
 CHARGE       = 1.602176634e-19
 TOLERANCE_MV = 0.3
-RUN_SECONDS  = 120
 
 
 def thermal_voltage_mv(temp_c):
     return 1e3 * BOLTZMANN * (temp_c + 273.15) / CHARGE
 
 
-def bench_cell(text):
-    names = re.findall(r"^xdut\s.*\s(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
-    assert len(names) == 1, f"pair.sp holds {len(names)} Xdut lines, expected one"
-    return catalog.find(names[0])
-
-
 # ----------------------------------------------------------------------------
 # Bench on the schematic netlist, tt models
 # ----------------------------------------------------------------------------
 def run_bench(folder, temp_c):
-    title, body = DECK.read_text().split("\n", 1)
-    cell = bench_cell(body)
-
+    cell = catalog.find(deck_cell())
     netlist = folder / f"{cell.name}.spice"
     netlist.write_text(spice_text(module_for(cell)))
-    header = [
-        title,
-        f".lib {NGSPICE / 'models' / 'cornerMOShv.lib'} mos_tt",
-        f".include {netlist}",
-        f".temp {temp_c}",
-        ".param vdd=1.4",
-    ]
-    deck = folder / "pair.sp"
-    deck.write_text("\n".join(header) + "\n" + body)
-    shutil.copy(NGSPICE / ".spiceinit", folder / ".spiceinit")
-
-    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=RUN_SECONDS)
-    log = result.stdout + result.stderr
-    (folder / "pair.log").write_text(log)
-    assert result.returncode == 0, f"ngspice exited with {result.returncode}:\n{log[-2000:]}"
-    return cell, read_figure(log, "vos_mv")
+    return cell, run_deck(write_deck(folder, netlist, temp_c))
 
 
 def test_bench_is_single_threaded():

@@ -4,20 +4,15 @@
 
 import argparse
 import itertools
-import os
 import statistics
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from benches.pair_post import FigureError, read_figure
+from benches.pair_post import FigureError
+from benches.pair_run import run_deck, write_deck
 from mamris.primitives.params import PairParams
 from mamris.primitives.schematic import pair_module, spice_text
-
-ROOT   = Path(__file__).resolve().parents[2]
-DECK   = ROOT / "benches" / "pair.sp"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 
 # ----------------------------------------------------------------------------
 # Candidates       ratio A:B        finger W x L, um
@@ -33,36 +28,10 @@ def candidate_name(a, b, width, length):
     return f"cand_n{a}{b}_{width:g}x{length:g}".replace(".", "p")
 
 
-def bench_body(cell):
-    title, body = DECK.read_text().split("\n", 1)
-    instance = [line for line in body.splitlines() if line.startswith("Xdut")]
-    if len(instance) != 1:
-        raise SystemExit(f"pair_mismatch: {DECK} must hold one Xdut line")
-    return body.replace(instance[0], " ".join(instance[0].split()[:-1] + [cell]))
-
-
-def write_deck(folder, cell, netlist, temp, seed):
-    deck = folder / f"{cell}_{temp}_{seed}.sp"
-    deck.write_text(
-        f"* pair mismatch run {cell} {temp} C seed {seed}\n"
-        f".lib {MODELS}/models/cornerMOShv.lib mos_tt_mismatch\n"
-        f".option seed={seed}\n"
-        f".temp {temp}\n"
-        f".param vdd=1.4\n"
-        f".include {netlist}\n"
-        + bench_body(cell))
-    return deck
-
-
 def run(job):
     folder, cell, netlist, temp, seed = job
-    deck = write_deck(folder, cell, netlist, temp, seed)
-    environment = dict(os.environ, PDK_ROOT=str(MODELS.parents[2]), PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    if result.returncode != 0:
-        raise SystemExit(f"pair_mismatch: ngspice failed on {deck}")
-    return cell, temp, read_figure(result.stdout, "vos_mv")
+    deck = write_deck(folder, netlist, temp, "mos_tt_mismatch", seed, cell)
+    return cell, temp, run_deck(deck)
 
 
 # ----------------------------------------------------------------------------
@@ -85,7 +54,6 @@ def main(argv=None):
 
     folder = Path(args.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((MODELS / ".spiceinit").read_text())
 
     jobs, order = [], []
     for (a, b), (width, length) in itertools.product(RATIOS, SIZES):
