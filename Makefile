@@ -17,7 +17,7 @@ export PYTHONPATH   := $(CURDIR)
 
 CONFIGS     := signoff/primitives.toml
 
-.PHONY: all venv netlists layouts views checks check-fingers check-rings \
+.PHONY: all venv netlists layouts views checks check-fingers check-rings check-pins \
         signoff test clean pair-study
 
 # ----------------------------------------------------------------------------
@@ -55,13 +55,16 @@ views: netlists layouts
 # ----------------------------------------------------------------------------
 # Own layout checks
 # ----------------------------------------------------------------------------
-checks: check-fingers check-rings
+checks: check-fingers check-rings check-pins
 
 check-fingers: venv
 	$(PYTHON) -m mamris.checks.fingers --cases tests/cases/pair_ratios.toml --gds build/gds
 
 check-rings: venv
 	$(PYTHON) -m mamris.checks.rings --netlists build/netlists --gds build/gds
+
+check-pins: venv
+	$(PYTHON) -m mamris.checks.pins --netlists build/netlists --gds build/gds
 
 # ----------------------------------------------------------------------------
 # Sign-off

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_fingers.py   Tests of the finger count check
+# test_fingers.py   Tests of the finger count and order check
 # ============================================================================
 
 import random
@@ -28,23 +28,34 @@ def run(capsys, cases, gds):
     return code, capsys.readouterr().out
 
 
+def case_text(a, b, pattern, polarity="n", cell="pair_x"):
+    return (f'{cell} = {{ polarity = "{polarity}", fingers_1 = {a}, fingers_2 = {b}, '
+            f'pattern = "{pattern}" }}\n')
+
+
 def case_43(polarity="n"):
-    return f'pair_x = {{ polarity = "{polarity}", fingers_a = 4, fingers_b = 3 }}\n'
+    return case_text(4, 3, "D1212121D", polarity)
+
+
+def built_gds():
+    """Folder of the built layouts; a missing build is a failure, not a skip."""
+    assert BUILT.is_dir(), f"{BUILT} is missing: run 'make layouts' before the tests"
+    return BUILT
 
 
 # ----------------------------------------------------------------------------
 # Passing pairs
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("pattern, polarity, a, b", [
-    ("DABABABAD",   "n", 4, 3),
-    ("DABABABAD",   "p", 4, 3),
-    ("DABAD",       "n", 2, 1),
-    ("DDABABABADD", "n", 4, 3),
-    ("gABABABAg",   "n", 4, 3),
+@pytest.mark.parametrize("pattern, expected, polarity, a, b", [
+    ("D1212121D",   "D1212121D",   "n", 4, 3),
+    ("D1212121D",   "D1212121D",   "p", 4, 3),
+    ("D121D",       "D121D",       "n", 2, 1),
+    ("DD1212121DD", "DD1212121DD", "n", 4, 3),
+    ("g1212121g",   "D1212121D",   "n", 4, 3),
 ])
-def test_correct_pair_passes(tmp_path, capsys, pattern, polarity, a, b):
+def test_correct_pair_passes(tmp_path, capsys, pattern, expected, polarity, a, b):
     draw_pair_cell(tmp_path, "pair_x", pattern, polarity).write(tmp_path)
-    cases = write_cases(tmp_path, f'pair_x = {{ polarity = "{polarity}", fingers_a = {a}, fingers_b = {b} }}\n')
+    cases = write_cases(tmp_path, case_text(a, b, expected, polarity))
     code, out = run(capsys, cases, tmp_path)
     assert code == 0, out
     assert f"found {a}:{b}".replace(" ", "") in out.replace(" ", "")
@@ -54,36 +65,70 @@ def test_correct_pair_passes(tmp_path, capsys, pattern, polarity, a, b):
 # Drift by one finger
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("pattern, found", [
-    ("DABABABAAD",  "5:3"),
-    ("DABABABD",    "3:3"),
-    ("DABABABABD",  "4:4"),
-    ("DABABAAD",    "4:2"),
-    ("DABAAABAD",   "5:2"),
-    ("DABABABBD",   "3:4"),
-    ("DgBABABAD",   "3:3"),
+    ("D12121211D",  "5:3"),
+    ("D121212D",    "3:3"),
+    ("D12121212D",  "4:4"),
+    ("D121211D",    "4:2"),
+    ("D1211121D",   "5:2"),
+    ("D1212122D",   "3:4"),
+    ("Dg212121D",   "3:3"),
 ])
 def test_drift_by_one_fails(tmp_path, capsys, pattern, found):
     draw_pair_cell(tmp_path, "pair_x", pattern).write(tmp_path)
     code, out = run(capsys, write_cases(tmp_path, case_43()), tmp_path)
     assert code != 0
-    assert "FAIL" in out and f"side A:B is {found}" in out
+    assert "FAIL" in out and f"side 1:2 is {found}" in out
 
 
 def test_swapped_sides_fail(tmp_path, capsys):
-    draw_pair_cell(tmp_path, "pair_x", "DBABD").write(tmp_path)
-    cases = write_cases(tmp_path, 'pair_x = { polarity = "n", fingers_a = 2, fingers_b = 1 }\n')
+    draw_pair_cell(tmp_path, "pair_x", "D212D").write(tmp_path)
+    cases = write_cases(tmp_path, case_text(2, 1, "D121D"))
     code, out = run(capsys, cases, tmp_path)
-    assert code != 0 and "side A:B is 1:2" in out
+    assert code != 0 and "side 1:2 is 1:2" in out
+
+
+# ----------------------------------------------------------------------------
+# Order along the row
+# ----------------------------------------------------------------------------
+# Two inner fingers of different sides swapped: the ratio holds, so only the
+# order can see it.  The first three are the orders of the random fault draw.
+@pytest.mark.parametrize("drawn, expected, polarity, a, b", [
+    ("D112D",        "D121D",        "p", 2, 1),
+    ("D2212111D",    "D1212121D",    "p", 4, 3),
+    ("D1221121D",    "D1212121D",    "p", 4, 3),
+    ("D1212121D",    "D2121211D",    "n", 4, 3),
+    ("D1211212121D", "D1212112121D", "n", 6, 4),
+])
+def test_swapped_inner_fingers_fail(tmp_path, capsys, drawn, expected, polarity, a, b):
+    draw_pair_cell(tmp_path, "pair_x", drawn, polarity).write(tmp_path)
+    code, out = run(capsys, write_cases(tmp_path, case_text(a, b, expected, polarity)), tmp_path)
+    assert code != 0
+    assert f"order along the row is {drawn}, expected {expected}" in out
+    assert "side 1:2 is" not in out
+
+
+def test_missing_dummy_fails_order(tmp_path, capsys):
+    draw_pair_cell(tmp_path, "pair_x", "D1212121").write(tmp_path)
+    code, out = run(capsys, write_cases(tmp_path, case_43()), tmp_path)
+    assert code != 0 and "order along the row is D1212121, expected D1212121D" in out
+
+
+def test_label_off_metal_fails(tmp_path, capsys):
+    sketch = draw_pair_cell(tmp_path, "pair_x", "D1212121D")
+    sketch.label("Metal2.text", "S1", 0.0, 20.0)
+    sketch.write(tmp_path)
+    code, out = run(capsys, write_cases(tmp_path, case_43()), tmp_path)
+    assert code != 0 and "label S1 at (0.00, 20.00) on no metal" in out
 
 
 def test_finger_on_neither_side_fails(tmp_path, capsys):
-    draw_pair_cell(tmp_path, "pair_x", "DABABABAxD").write(tmp_path)
+    draw_pair_cell(tmp_path, "pair_x", "D1212121xD").write(tmp_path)
     code, out = run(capsys, write_cases(tmp_path, case_43()), tmp_path)
     assert code != 0 and "on neither side" in out
 
 
 def test_shorted_sides_fail(tmp_path, capsys):
-    sketch = draw_pair_cell(tmp_path, "pair_x", "DABABABAD")
+    sketch = draw_pair_cell(tmp_path, "pair_x", "D1212121D")
     sketch.box("Metal2", 1.0, 4.0, 1.4, 5.0)
     sketch.write(tmp_path)
     code, out = run(capsys, write_cases(tmp_path, case_43()), tmp_path)
@@ -91,7 +136,7 @@ def test_shorted_sides_fail(tmp_path, capsys):
 
 
 def test_wrong_polarity_fails(tmp_path, capsys):
-    draw_pair_cell(tmp_path, "pair_x", "DABABABAD", "n").write(tmp_path)
+    draw_pair_cell(tmp_path, "pair_x", "D1212121D", "n").write(tmp_path)
     code, out = run(capsys, write_cases(tmp_path, case_43("p")), tmp_path)
     assert code != 0 and "9 sg13_hv_nmos gates" in out
 
@@ -116,14 +161,14 @@ def test_random_bytes_gds_fails(tmp_path, capsys):
 
 
 def test_truncated_gds_fails(tmp_path, capsys):
-    path = draw_pair_cell(tmp_path, "pair_x", "DABABABAD").write(tmp_path)
+    path = draw_pair_cell(tmp_path, "pair_x", "D1212121D").write(tmp_path)
     path.write_bytes(path.read_bytes()[:600])
     code, out = run(capsys, write_cases(tmp_path, case_43()), tmp_path)
     assert code != 0 and "unreadable GDS" in out
 
 
 def test_cell_missing_from_gds_fails(tmp_path, capsys):
-    sketch = draw_pair_cell(tmp_path, "other", "DABABABAD")
+    sketch = draw_pair_cell(tmp_path, "other", "D1212121D")
     sketch.cell_name = "pair_x"
     sketch.write(tmp_path)
     code, out = run(capsys, write_cases(tmp_path, case_43()), tmp_path)
@@ -131,25 +176,33 @@ def test_cell_missing_from_gds_fails(tmp_path, capsys):
 
 
 def test_pair_missing_from_cases_fails(tmp_path, capsys):
-    draw_pair_cell(tmp_path, "pair_x", "DABABABAD").write(tmp_path)
-    draw_pair_cell(tmp_path, "pair_y", "DABAD").write(tmp_path)
+    draw_pair_cell(tmp_path, "pair_x", "D1212121D").write(tmp_path)
+    draw_pair_cell(tmp_path, "pair_y", "D121D").write(tmp_path)
     code, out = run(capsys, write_cases(tmp_path, case_43()), tmp_path)
     assert code != 0 and "pair_y.gds is not in" in out
 
 
+GOOD = 'polarity = "n", fingers_1 = 4, fingers_2 = 3, pattern = "D1212121D"'
+
+
 @pytest.mark.parametrize("text", [
     "",
-    "pair_x = { polarity = \"n\", fingers_a = 4, fingers_b = 3\n",
-    "pair_x = { polarity = \"n\", fingers_a = 4 }\n",
-    "pair_x = { polarity = \"n\", fingers_a = 4, fingers_b = 3, dummies = 1 }\n",
-    "pair_x = { polarity = \"x\", fingers_a = 4, fingers_b = 3 }\n",
-    "pair_x = { polarity = \"n\", fingers_a = 0, fingers_b = 3 }\n",
-    "pair_x = { polarity = \"n\", fingers_a = 4, fingers_b = true }\n",
-    "pair_x = { polarity = \"n\", fingers_a = 4.0, fingers_b = 3 }\n",
+    "pair_x = { " + GOOD + "\n",
+    'pair_x = { polarity = "n", fingers_1 = 4, pattern = "D1212121D" }\n',
+    'pair_x = { polarity = "n", fingers_1 = 4, fingers_2 = 3 }\n',
+    "pair_x = { " + GOOD + ", dummies = 1 }\n",
+    "pair_x = { " + GOOD.replace('"n"', '"x"') + " }\n",
+    "pair_x = { " + GOOD.replace("fingers_1 = 4", "fingers_1 = 0") + " }\n",
+    "pair_x = { " + GOOD.replace("fingers_2 = 3", "fingers_2 = true") + " }\n",
+    "pair_x = { " + GOOD.replace("fingers_1 = 4", "fingers_1 = 4.0") + " }\n",
+    "pair_x = { " + GOOD.replace("D1212121D", "D1212121X") + " }\n",
+    "pair_x = { " + GOOD.replace("D1212121D", "D12121212D") + " }\n",
+    "pair_x = { " + GOOD.replace("D1212121D", "") + " }\n",
+    "pair_x = { " + GOOD.replace('"D1212121D"', "1212121") + " }\n",
     "pair_x = 4\n",
 ])
 def test_garbled_cases_fail(tmp_path, capsys, text):
-    draw_pair_cell(tmp_path, "pair_x", "DABABABAD").write(tmp_path)
+    draw_pair_cell(tmp_path, "pair_x", "D1212121D").write(tmp_path)
     code, out = run(capsys, write_cases(tmp_path, text), tmp_path)
     assert code != 0 and "FAIL" in out
 
@@ -170,25 +223,27 @@ def test_missing_cases_fail(tmp_path, capsys):
 # Committed cases and built layouts
 # ----------------------------------------------------------------------------
 def test_committed_cases_read():
-    cases = {case.cell: case.ratio for case in fingers.read_cases(CASES)}
-    assert cases == {"pair_n43": "4:3", "pair_n21": "2:1", "pair_p43": "4:3",
-                     "pair_p21_long": "2:1", "pair_n64": "6:4"}
+    cases = {case.cell: (case.ratio, case.pattern) for case in fingers.read_cases(CASES)}
+    assert cases == {"pair_n43":      ("4:3", "D1212121D"),
+                     "pair_n21":      ("2:1", "D121D"),
+                     "pair_p43":      ("4:3", "D1212121D"),
+                     "pair_p21_long": ("2:1", "D121D"),
+                     "pair_n64":      ("6:4", "D1212112121D")}
 
 
 def test_command_line_on_synthetic(tmp_path):
-    draw_pair_cell(tmp_path, "pair_x", "DABABABAD").write(tmp_path)
+    draw_pair_cell(tmp_path, "pair_x", "D1212121D").write(tmp_path)
     cases = write_cases(tmp_path, case_43())
     command = [sys.executable, "-m", "mamris.checks.fingers", "--cases", str(cases), "--gds", str(tmp_path)]
     good = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert good.returncode == 0, good.stdout + good.stderr
-    draw_pair_cell(tmp_path, "pair_x", "DABABAAD").write(tmp_path)
+    draw_pair_cell(tmp_path, "pair_x", "D121211D").write(tmp_path)
     bad = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert bad.returncode == 1 and "FAIL" in bad.stdout
 
 
-@pytest.mark.skipif(not BUILT.is_dir(), reason="build/gds absent, run make layouts")
 def test_built_pairs_match_cases(capsys):
-    code, out = run(capsys, CASES, BUILT)
+    code, out = run(capsys, CASES, built_gds())
     assert code == 0, out
 
 
@@ -196,15 +251,15 @@ def drifted_cases():
     """Every committed ratio moved by one finger, where both sides keep one."""
     for cell, entry in sorted(tomllib.loads(CASES.read_text()).items()):
         for da, db in [(1, 0), (-1, 0), (0, 1), (0, -1), (1, -1), (-1, 1)]:
-            a, b = entry["fingers_a"] + da, entry["fingers_b"] + db
+            a, b = entry["fingers_1"] + da, entry["fingers_2"] + db
             if min(a, b) >= 1:
                 yield pytest.param(cell, entry["polarity"], a, b, id=f"{cell}-{a}:{b}")
 
 
-@pytest.mark.skipif(not BUILT.is_dir(), reason="build/gds absent, run make layouts")
 @pytest.mark.parametrize("cell, polarity, a, b", list(drifted_cases()))
 def test_built_pair_against_drifted_cases_fails(tmp_path, capsys, cell, polarity, a, b):
-    shutil.copy(BUILT / f"{cell}.gds", tmp_path)
-    cases = write_cases(tmp_path, f'{cell} = {{ polarity = "{polarity}", fingers_a = {a}, fingers_b = {b} }}\n')
+    shutil.copy(built_gds() / f"{cell}.gds", tmp_path)
+    pattern = "D" + "1" * a + "2" * b + "D"
+    cases = write_cases(tmp_path, case_text(a, b, pattern, polarity, cell))
     code, out = run(capsys, cases, tmp_path)
     assert code != 0 and f"expected {a}:{b}" in out, out

@@ -20,8 +20,8 @@ GOOD_PAIR = {
     "polarity":  "n",
     "width":     2.0,
     "length":    1.0,
-    "fingers_a": 2,
-    "fingers_b": 1,
+    "fingers_1": 2,
+    "fingers_2": 1,
 }
 
 
@@ -45,7 +45,7 @@ def pair(**changes):
 # Refused parameters
 # ----------------------------------------------------------------------------
 BAD = [
-    ("zero_fingers", pair(fingers_b=0),                 "fingers of side B must be a whole number of at least 1, got 0"),
+    ("zero_fingers", pair(fingers_2=0),                 "fingers of side 2 must be a whole number of at least 1, got 0"),
     ("narrow",       pair(width=0.25),                  "finger width 0.25 um is under the kit minimum 0.3 um"),
     ("off_grid",     pair(width=2.005),                 "finger width 2.005 um is not a multiple of 10 nm"),
     ("short_n",      pair(length=0.44),                 "gate length 0.44 um is under the kit minimum 0.45 um"),

@@ -37,7 +37,7 @@ def test_bench_is_single_threaded():
 @pytest.mark.parametrize("temp_c", [-40, 27, 125])
 def test_offset_is_thermal_voltage_log(tmp_path, temp_c):
     cell, vos_mv = run_bench(tmp_path, temp_c)
-    ratio = (cell.fingers_a * cell.width) / (cell.fingers_b * cell.width)
+    ratio = (cell.fingers_1 * cell.width) / (cell.fingers_2 * cell.width)
     expected_mv = thermal_voltage_mv(temp_c) * math.log(ratio)
     print(f"{cell.name} {temp_c:4d} C  vos_mv {vos_mv:7.3f}  UT ln {expected_mv:7.3f}")
     assert vos_mv == pytest.approx(expected_mv, abs=TOLERANCE_MV), (

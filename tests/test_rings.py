@@ -16,7 +16,7 @@ from conftest import (LAYER, ROOT, Sketch, draw_collector, draw_pair, draw_pair_
 from mamris.checks import rings
 
 BUILT = ROOT / "build" / "gds"
-PATTERN = "DABABABAD"
+PATTERN = "D1212121D"
 
 
 def run(capsys, folders, *options):
@@ -117,6 +117,13 @@ def test_unlabelled_ring_fails(folders, capsys):
     fails(*run(capsys, folders), "ring net unlabelled")
 
 
+def test_label_off_metal_fails(folders, capsys):
+    sketch = pair_case(folders)
+    sketch.label("Metal1.text", "G", 30.0, 30.0)
+    sketch.write(folders[0])
+    fails(*run(capsys, folders), "label G at (30.00, 30.00)")
+
+
 def test_ring_joined_without_own_label_passes(folders, capsys):
     pair_case(folders, label=None, join=True).write(folders[0])
     code, out = run(capsys, folders)
@@ -156,7 +163,7 @@ def test_device_type_not_in_netlist_fails(folders, capsys):
 def test_netlist_with_more_devices_fails(folders, capsys):
     gds, netlists = folders
     pair_case(folders).write(gds)
-    (netlists / "pair_x.spice").write_text(pair_spice("pair_x", "DABABABABAD"))
+    (netlists / "pair_x.spice").write_text(pair_spice("pair_x", "D121212121D"))
     fails(*run(capsys, folders), "9 gates in the ring, netlist has 11")
 
 
@@ -448,7 +455,7 @@ def test_missing_folder_fails(folders, capsys, folder):
 
 
 GARBLED = {
-    "resistor":      ("xma1", "R1 D1 S1 1k\nxma1"),
+    "resistor":      ("xm1_1", "R1 D1 S1 1k\nxm1_1"),
     "parameter":     (".SUBCKT pair_x", ".param wide=2u\n.SUBCKT pair_x"),
     "include":       (".SUBCKT pair_x", ".include models.lib\n.SUBCKT pair_x"),
     "lv device":     ("+ sg13_hv_nmos", "+ sg13_lv_nmos"),
@@ -499,7 +506,15 @@ def test_command_line_on_synthetic(folders):
 # ----------------------------------------------------------------------------
 PAIRS = sorted(tomllib.loads((ROOT / "tests" / "cases" / "pair_ratios.toml").read_text()))
 RINGS = ["ring_n", "ring_p"]
-needs_build = pytest.mark.skipif(not BUILT.is_dir(), reason="build/gds absent, run make layouts")
+
+
+# A missing build is a failure, not a skip.
+@pytest.fixture
+def built():
+    assert BUILT.is_dir(), f"{BUILT} is missing: run 'make layouts' before the tests"
+
+
+needs_build = pytest.mark.usefixtures("built")
 
 
 @pytest.fixture(scope="module")

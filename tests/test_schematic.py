@@ -19,11 +19,11 @@ def instances(text):
 # Finger order
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("a, b, row", [
-    (4, 3, "DABABABAD"),
-    (2, 1, "DABAD"),
-    (1, 2, "DBABD"),
-    (3, 2, "DABABAD"),
-    (6, 4, "DABABAABABAD"),
+    (4, 3, "D1212121D"),
+    (2, 1, "D121D"),
+    (1, 2, "D212D"),
+    (3, 2, "D12121D"),
+    (6, 4, "D1212112121D"),
 ])
 def test_pattern_interleaves(a, b, row):
     assert "".join(PairParams("x", "n", 2.0, 2.0, a, b).pattern()) == row
@@ -32,8 +32,8 @@ def test_pattern_interleaves(a, b, row):
 def test_pattern_keeps_whole_fingers():
     for params in catalog.PAIRS:
         row = params.pattern()
-        assert row.count("A") == params.fingers_a
-        assert row.count("B") == params.fingers_b
+        assert row.count("1") == params.fingers_1
+        assert row.count("2") == params.fingers_2
         assert row[0] == row[-1] == "D"
 
 
@@ -41,9 +41,9 @@ def test_pattern_keeps_whole_fingers():
 # Refused parameters
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("fields, message", [
-    (dict(fingers_a=0),   "side A"),
-    (dict(fingers_b=0),   "side B"),
-    (dict(fingers_a=2.5), "side A"),
+    (dict(fingers_1=0),   "side 1"),
+    (dict(fingers_2=0),   "side 2"),
+    (dict(fingers_1=2.5), "side 1"),
     (dict(width=0.29),    "under the kit minimum"),
     (dict(width=2.005),   "multiple of 10 nm"),
     (dict(length=0.44),   "under the kit minimum"),
@@ -51,7 +51,7 @@ def test_pattern_keeps_whole_fingers():
     (dict(dummies=-1),    "dummies"),
 ])
 def test_bad_pair_refused(fields, message):
-    values = dict(name="bad", polarity="n", width=2.0, length=2.0, fingers_a=4, fingers_b=3)
+    values = dict(name="bad", polarity="n", width=2.0, length=2.0, fingers_1=4, fingers_2=3)
     values.update(fields)
     with pytest.raises(ParameterError, match=message):
         schematic.pair_module(PairParams(**values))

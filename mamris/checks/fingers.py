@@ -1,5 +1,5 @@
 # ============================================================================
-# fingers.py   Finger count of each pair side, read from GDS
+# fingers.py   Finger count and order of each pair, read from GDS
 # ============================================================================
 
 import argparse
@@ -11,12 +11,14 @@ from pathlib import Path
 
 from mamris.checks.gds import Drawing, LayoutError
 
-SIDES = {"A": ("S1", "D1"), "B": ("S2", "D2")}
+SIDES = {"1": ("S1", "D1"), "2": ("S2", "D2")}
+DUMMY = "D"
 BULK = "B"
 PORTS = ("S1", "S2", "G", "D1", "D2", "B")
 MODEL = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
-KEYS = {"polarity", "fingers_a", "fingers_b"}
+KEYS = {"polarity", "fingers_1", "fingers_2", "pattern"}
 CELL_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+PATTERN = re.compile(r"^[12D]+$")
 
 
 class CasesError(Exception):
@@ -30,12 +32,13 @@ class CasesError(Exception):
 class Case:
     cell:      str
     polarity:  str
-    fingers_a: int
-    fingers_b: int
+    fingers_1: int
+    fingers_2: int
+    pattern:   str
 
     @property
     def ratio(self):
-        return f"{self.fingers_a}:{self.fingers_b}"
+        return f"{self.fingers_1}:{self.fingers_2}"
 
 
 def read_cases(path):
@@ -57,11 +60,17 @@ def read_cases(path):
             raise CasesError(f"{path}: {cell} must give exactly {', '.join(sorted(KEYS))}")
         if entry["polarity"] not in MODEL:
             raise CasesError(f"{path}: {cell} polarity must be 'n' or 'p'")
-        for key in ("fingers_a", "fingers_b"):
+        for key in ("fingers_1", "fingers_2"):
             value = entry[key]
             if not isinstance(value, int) or isinstance(value, bool) or value < 1:
                 raise CasesError(f"{path}: {cell} {key} must be a whole number of at least 1")
-        cases.append(Case(cell, entry["polarity"], entry["fingers_a"], entry["fingers_b"]))
+        pattern = entry["pattern"]
+        if not isinstance(pattern, str) or not PATTERN.match(pattern):
+            raise CasesError(f"{path}: {cell} pattern must be a string of 1, 2 and D")
+        if pattern.count("1") != entry["fingers_1"] or pattern.count("2") != entry["fingers_2"]:
+            raise CasesError(f"{path}: {cell} pattern {pattern} does not hold "
+                             f"{entry['fingers_1']}:{entry['fingers_2']} fingers")
+        cases.append(Case(cell, entry["polarity"], entry["fingers_1"], entry["fingers_2"], pattern))
     return cases
 
 
@@ -88,9 +97,9 @@ def net_name(names):
 
 
 def classify(gate_names, piece_names):
-    """Side of one gate: A, B, dummy, or None with the reason."""
+    """Side of one gate: 1, 2, D (dummy), or None with the reason."""
     if net_name(gate_names) == BULK:
-        return "dummy", None
+        return DUMMY, None
     if len(piece_names) != 2:
         return None, f"{len(piece_names)} S/D regions beside the gate"
     terminals = sorted(net_name(names) for names in piece_names)
@@ -110,7 +119,8 @@ def check_cell(case, folder):
         result.problems.append(str(error))
         return result
 
-    counts = {"A": 0, "B": 0, "dummy": 0}
+    counts = {"1": 0, "2": 0, DUMMY: 0}
+    order = []
     shorts = set()
     others = {}
     for gate, (gate_names, piece_names) in zip(gates, terminals):
@@ -123,8 +133,10 @@ def check_cell(case, folder):
         side, reason = classify(gate_names, piece_names)
         if side is None:
             result.problems.append(f"gate at {gate.where} on neither side ({reason})")
+            order.append("?")
             continue
         counts[side] += 1
+        order.append(side)
 
     for model, places in sorted(others.items()):
         result.problems.append(f"{len(places)} {model} gates (first at {places[0]}), "
@@ -133,10 +145,15 @@ def check_cell(case, folder):
         result.problems.append(f"{short} on one net")
     if not gates:
         result.problems.append("no gates drawn")
-    result.found = f"{counts['A']}:{counts['B']}"
+    for label in drawing.floating_labels():
+        result.problems.append(f"label {label} on no metal")
+    result.found = f"{counts['1']}:{counts['2']}"
+    row = "".join(order)
+    if row != case.pattern:
+        result.problems.insert(0, f"order along the row is {row}, expected {case.pattern}")
     if result.found != case.ratio:
-        result.problems.insert(0, f"side A:B is {result.found}, expected {case.ratio}")
-    result.notes.append(f"{counts['dummy']} dummies")
+        result.problems.insert(0, f"side 1:2 is {result.found}, expected {case.ratio}")
+    result.notes.append(f"order {row}")
     return result
 
 
@@ -153,8 +170,8 @@ def report(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Count the fingers of each pair side in GDS")
-    parser.add_argument("--cases", required=True, help="TOML file of expected finger counts")
+    parser = argparse.ArgumentParser(description="Count and order the fingers of each pair in GDS")
+    parser.add_argument("--cases", required=True, help="TOML file of expected finger counts and orders")
     parser.add_argument("--gds", required=True, help="folder of CELL.gds files")
     args = parser.parse_args(argv)
 

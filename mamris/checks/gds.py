@@ -199,6 +199,11 @@ class Drawing:
                     continue
                 self.names.setdefault(net.cluster_id, set()).add(text)
 
+    def floating_labels(self):
+        """Port labels that sit on no shape of their metal."""
+        self.connect()
+        return list(self.floating)
+
     def net_at(self, layer, polygon):
         """Labels of the net under polygon on layer; None if no net is there."""
         self.connect()

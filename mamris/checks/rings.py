@@ -209,12 +209,14 @@ def check_cell(netlist_path, gds_folder, contact_gap_um, collector=None):
     except LayoutError as error:
         return [Line(cell, "layout", "-", False, str(error))]
 
+    floating = [Line(cell, f"label {label}", "-", False, "on no metal")
+                for label in drawing.floating_labels()]
     if not netlist.devices:
         lines = check_ring_cell(cell, netlist, judge) + unlisted(cell, gates, set())
         if collector:
             lines.append(Line(cell, f"collector on {collector}", "-", False, "no sg13_hv_nmos group"))
-        return lines
-    return check_devices(cell, netlist, judge, gates, collector)
+        return lines + floating
+    return check_devices(cell, netlist, judge, gates, collector) + floating
 
 
 # ----------------------------------------------------------------------------

@@ -60,7 +60,7 @@ PSD_RING        = 0.18      # pSD around the ptap ring
 NWELL_RING      = 0.31      # NWell around the ntap ring
 
 RAILS     = ("S1", "S2", "D1", "D2")
-NETS      = {"A": ("S1", "D1"), "B": ("S2", "D2")}
+NETS      = {"1": ("S1", "D1"), "2": ("S2", "D2")}
 RING_KIND = {"n": "p", "p": "n"}   # ptap ring around NMOS, ntap ring around PMOS
 
 
@@ -87,6 +87,7 @@ class Canvas:
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
+        self.ports = []
 
     def layer(self, spec):
         return self.layout.layer(*spec)
@@ -106,13 +107,19 @@ class Canvas:
         return self.box(spec, x - half, y - half, x + half, y + half)
 
     def port(self, name, metal, rect):
-        pin, text = {METAL1: (METAL1_PIN, METAL1_TEXT),
-                     METAL2: (METAL2_PIN, METAL2_TEXT)}[metal]
-        self.box(pin, *rect)
-        x = grid((rect[0] + rect[2]) / 2)
-        y = grid((rect[1] + rect[3]) / 2)
-        label = pya.Text(name, pya.Trans(dbu(x), dbu(y)))
-        self.cell.shapes(self.layer(text)).insert(label)
+        self.ports.append((name, metal, rect))
+
+    # Ports are drawn last, after the PCells' own pins are stripped, because
+    # the strip clears the whole Metal1 pin layer.
+    def draw_ports(self):
+        for name, metal, rect in self.ports:
+            pin, text = {METAL1: (METAL1_PIN, METAL1_TEXT),
+                         METAL2: (METAL2_PIN, METAL2_TEXT)}[metal]
+            self.box(pin, *rect)
+            x = grid((rect[0] + rect[2]) / 2)
+            y = grid((rect[1] + rect[3]) / 2)
+            label = pya.Text(name, pya.Trans(dbu(x), dbu(y)))
+            self.cell.shapes(self.layer(text)).insert(label)
 
 
 def bbox(*rects):
@@ -366,6 +373,7 @@ def build(params, folder):
 
     top.flatten(True)
     strip_pcell_extras(layout, top)
+    canvas.draw_ports()
     for cell in [c for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
         if cell.is_top():
             layout.delete_cell_rec(cell.cell_index())

@@ -54,8 +54,8 @@ class PairParams:
     polarity:  str      # n or p
     width:     float    # finger width, um
     length:    float    # gate length, um
-    fingers_a: int      # side A: S1, D1
-    fingers_b: int      # side B: S2, D2
+    fingers_1: int      # side 1: S1, D1
+    fingers_2: int      # side 2: S2, D2
     dummies:   int = 1  # at each end of the row
 
     ports = ("S1", "S2", "G", "D1", "D2", "B")
@@ -64,8 +64,8 @@ class PairParams:
         check_polarity(self.name, self.polarity)
         check_size(self.name, "finger width", self.width, MIN_WIDTH[self.polarity])
         check_size(self.name, "gate length", self.length, MIN_LENGTH[self.polarity])
-        check_count(self.name, "fingers of side A", self.fingers_a, 1)
-        check_count(self.name, "fingers of side B", self.fingers_b, 1)
+        check_count(self.name, "fingers of side 1", self.fingers_1, 1)
+        check_count(self.name, "fingers of side 2", self.fingers_2, 1)
         check_count(self.name, "dummies", self.dummies, 0)
         return self
 
@@ -74,10 +74,10 @@ class PairParams:
         return MODEL[self.polarity]
 
     def pattern(self):
-        """Finger order along the row: A, B or D (dummy)."""
+        """Finger order along the row: 1, 2 or D (dummy)."""
         self.check()
-        keys = [((k + 0.5) / self.fingers_a, 0, "A") for k in range(self.fingers_a)]
-        keys += [((k + 0.5) / self.fingers_b, 1, "B") for k in range(self.fingers_b)]
+        keys = [((k + 0.5) / self.fingers_1, 0, "1") for k in range(self.fingers_1)]
+        keys += [((k + 0.5) / self.fingers_2, 1, "2") for k in range(self.fingers_2)]
         inner = [side for _, _, side in sorted(keys)]
         return ["D"] * self.dummies + inner + ["D"] * self.dummies
 

@@ -30,13 +30,13 @@ def pair_module(params: PairParams):
     device = DEVICE[params.polarity](size)
 
     terminals = {
-        "A": dict(d="D1", g="G", s="S1", b="B"),
-        "B": dict(d="D2", g="G", s="S2", b="B"),
+        "1": dict(d="D1", g="G", s="S1", b="B"),
+        "2": dict(d="D2", g="G", s="S2", b="B"),
         "D": dict(d="B",  g="B", s="B",  b="B"),
     }
     for index, side in enumerate(params.pattern()):
         nets = {pin: module.get(net) for pin, net in terminals[side].items()}
-        module.add(device(**nets), name=f"m{side.lower()}{index}")
+        module.add(device(**nets), name=f"m{side.lower()}_{index}")
     return module
 
 

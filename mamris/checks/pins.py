@@ -1,0 +1,133 @@
+# ============================================================================
+# pins.py   Port labels on pin shapes, read from GDS
+# ============================================================================
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from mamris.checks.gds import LAYERS, Drawing, LayoutError
+from mamris.checks.spice import NetlistError, read_netlist
+
+# ----------------------------------------------------------------------------
+# Layers (sg13g2.map)
+# ----------------------------------------------------------------------------
+PIN  = {"Metal1": (8, 2),  "Metal2": (10, 2),  "Metal3": (30, 2)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+
+
+@dataclass
+class Result:
+    cell:     str
+    labels:   int = 0
+    problems: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.problems
+
+
+# ----------------------------------------------------------------------------
+# One cell
+# ----------------------------------------------------------------------------
+def texts(drawing, spec):
+    index = drawing.layer_index(*spec)
+    if index is None:
+        return []
+    found = []
+    iterator = drawing.top.begin_shapes_rec(index)
+    while not iterator.at_end():
+        shape = iterator.shape()
+        if shape.is_text():
+            text = shape.text.transformed(iterator.trans())
+            found.append((text.string, text.trans.disp.to_p()))
+        iterator.next()
+    return found
+
+
+def region(drawing, spec):
+    index = drawing.layer_index(*spec)
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(drawing.top.begin_shapes_rec(index)).merged()
+
+
+def touches(shapes, point):
+    """True if point lies inside or on the edge of a shape."""
+    return any(polygon.inside(point) for polygon in shapes.each())
+
+
+def check_cell(netlist_path, gds_folder):
+    cell = Path(netlist_path).stem
+    result = Result(cell)
+    try:
+        netlist = read_netlist(netlist_path)
+        drawing = Drawing.read(Path(gds_folder) / f"{cell}.gds", netlist.cell)
+    except (NetlistError, LayoutError) as error:
+        result.problems.append(str(error))
+        return result
+
+    named = set()
+    for metal in PIN:
+        pins = region(drawing, PIN[metal])
+        bare = pins - region(drawing, LAYERS[metal])
+        if not bare.is_empty():
+            box = bare.bbox()
+            result.problems.append(f"{metal} pin shape off {metal} at "
+                                   f"{drawing.point_text(box.center())}")
+        for spec in (TEXT[metal], PIN[metal]):
+            for name, point in texts(drawing, spec):
+                result.labels += 1
+                named.add(name)
+                if not touches(pins, point):
+                    result.problems.append(f"label {name} at {drawing.point_text(point)} "
+                                           f"on no {metal} pin shape")
+
+    for port in netlist.ports:
+        if port not in named:
+            result.problems.append(f"port {port} has no label")
+    for name in sorted(named - set(netlist.ports)):
+        result.problems.append(f"label {name} is no port of the netlist")
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check that every port label sits on a pin shape")
+    parser.add_argument("--netlists", required=True, help="folder of CELL.spice files")
+    parser.add_argument("--gds", required=True, help="folder of CELL.gds files")
+    args = parser.parse_args(argv)
+
+    netlists, gds = Path(args.netlists), Path(args.gds)
+    for folder in (netlists, gds):
+        if not folder.is_dir():
+            print(f"pins: FAIL {folder}: folder missing")
+            return 1
+    paths = sorted(netlists.glob("*.spice"))
+    if not paths:
+        print(f"pins: FAIL {netlists}: no netlists")
+        return 1
+
+    results = [check_cell(path, gds) for path in paths]
+    cells = {path.stem for path in paths}
+    for path in sorted(gds.glob("*.gds")):
+        if path.stem not in cells:
+            results.append(Result(path.stem, problems=[f"{path.name} has no netlist"]))
+
+    width = max(len(result.cell) for result in results)
+    for result in results:
+        verdict = "pass" if result.passed else "FAIL"
+        detail = "; ".join(result.problems)
+        print(f"{result.cell:<{width}}  {result.labels:>3} labels  {verdict}  {detail}".rstrip())
+    failed = sum(not result.passed for result in results)
+    print(f"pins: {len(results)} cells, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
