@@ -8,11 +8,12 @@ Design review
 1 Findings
 ----------
 
-The plan of the rectifier was reviewed before design work, and a second set
-of cases was filed later. Each finding below is fixed in the plan, the locked
-limits or the project, and names the test or run that covers it. Where the
-part is not built yet, the issue that builds it is named and the item stands
-in ``signoff/pending``.
+Each finding on the plan below is fixed in the plan, the locked limits or
+the project, and names the test or run that covers it. The figures in the
+failing cases are those of the plan's design review record (its own small
+ngspice runs of the kit's models, or hand calculations where the row says
+so). None of them was rerun in this project unless the row names the run.
+Where the part is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +27,9 @@ in ``signoff/pending``.
    * - DR1
      - high
      - The D1 gate rests at 0.57 V to 0.84 V and the D2 gate near 0.8 V in
-       regulation, so a Schmitt trigger on G1 never toggles and the block
-       runs as a half-wave rectifier.
+       regulation (design review runs at tt 1.38 V, tt 1.50 V and ff 125 C
+       1.50 V), so a Schmitt trigger on G1 never toggles and the block runs
+       as a half-wave rectifier.
      - pzctrl is clocked from a conduction detector on each diode, a pass
        device copy at about 1/1000 width with a few-nA sink, followed by a
        current-starved inverter.
@@ -35,16 +37,18 @@ in ``signoff/pending``.
        and an adiode plus pzctrl bench, pending as ``pzrect:spec:resets``.
    * - DR2
      - high
-     - The held bench delivers about 13.6 uA into VRECT, so the mean current
-       from the held supplies is negative and iq_run can never fail.
+     - The held bench delivers about 13.6 uA into VRECT (hand figure of the
+       design review), so the mean current from the held supplies is
+       negative and iq_run can never fail.
      - iq_ua (held) is the mean VDD current plus the mean VRECT current in
        windows where both diodes are off and CLK has settled.
      - Not built yet (held bench). Post-script tests on synthetic records,
        pending as ``pzrect:spec:iq_run``.
    * - DR3
      - high
-     - VRECT settles with a 0.5 s time constant, so a CL and RL bench of a
-       few cycles never settles and a faulted circuit voids the run.
+     - VRECT settles with a 0.5 s time constant (hand figure of the design
+       review), so a CL and RL bench of a few cycles never settles and a
+       faulted circuit voids the run.
      - Load-line power bench with VRECT and VDD held, one settle and one
        measured cycle per run, own row settle_pct.
      - Not built yet (power bench). A 3 s CL and RL run at tt against the
@@ -55,11 +59,13 @@ in ``signoff/pending``.
      - VDD and VRECT tied in the power bench and held by one source, every
        supply ramped from 0 V.
      - Not built yet (power bench). A deck test for one source and a
-       1.38 MOhm load moving eff_pct by 6.7 points.
+       1.38 MOhm load moving eff_pct by 6.7 points (hand figure of the
+       design review).
    * - DR5
      - high
      - With PCLK and NCLK both from CLK the shoot-through is at most about
-       11 nA, so neither iq_run nor eff_100k can fail.
+       11 nA (design review runs with 20 ns to 2 us edges), so neither
+       iq_run nor eff_100k can fail.
      - Locked row deadtime, at least 10 ns at the PCLK and NCLK probes. The
        iq and efficiency catch stays a listed miss.
      - Not built yet (pzctrl). Fault deadtime_bypassed, pending as
@@ -68,26 +74,32 @@ in ``signoff/pending``.
      - medium
      - The ring check and the finger test compared the layout with a record
        written by the same generator, so a patch in the generator passed.
-     - Rings required from the schematic netlist, pair ratios from
-       ``tests/cases/pair_ratios.toml``. Both checks read only the GDS for
-       what is drawn.
+     - Rings required from the schematic netlist, pair ratios and literal
+       row orders from ``tests/cases/pair_ratios.toml``. Both checks read
+       only the GDS for what is drawn.
      - ``make check-rings`` and ``make check-fingers`` with their tests, and
-       the faults ring_deleted, pair_finger_drift_layout and
-       pair_finger_drift_params in ``signoff/primitives.toml``.
+       the faults ring_deleted, pair_finger_drift_layout,
+       pair_finger_drift_params and pair_finger_swap in
+       ``signoff/primitives.toml``.
    * - DR7
      - high
      - A source-input pair gives UT ln(W1/W2), not n UT ln(W1/W2), and the
-       load mirror adds its mismatch one to one, so a 4:3 pair of small
-       fingers flips sign in one of 40 samples.
+       load mirror adds its mismatch one to one. For a 4:3 pair of
+       2 x 2 um fingers with a 2 x 4 um mirror, a hand estimate of the whole
+       amplifier gives about 3.9 mV sigma against 7.4 mV, so one of 40
+       samples is negative with about 23 % probability. No simulation of
+       the whole amplifier exists yet.
      - The offset of the whole amplifier is budgeted to keep 1 mV at
        3.5 sigma at -40 C. Rows for the bare pair and for each active diode.
      - Pair: ``tests/test_pair_offset.py`` (UT ln(W1/W2) within 0.3 mV at
-       -40, 27 and 125 C) and rows pair_offset, pair_offset_mismatch. Sizing
-       and adiode rows not built yet (sizing issue, adiode).
+       -40, 27 and 125 C through ``signoff sim``), the mismatch draw test
+       of ``tests/test_pair_mismatch.py`` and rows pair_offset,
+       pair_offset_mismatch. Sizing and adiode rows not built yet.
    * - DR8
      - medium
-     - On-resistance at a 1.2 V gate is worst at ss and 125 C, so switches
-       sized at ss and -40 C fail at ss_hot.
+     - On-resistance at a 1.2 V gate is worst at ss and 125 C (design
+       review runs: 731 Ohm against 445 Ohm for a 10 um NMOS finger), so
+       switches sized at ss and -40 C fail at ss_hot.
      - Sizing takes the worst of fifteen process and temperature points at
        the lowest VRECT of the load range.
      - Not built yet (primitives II issue, sizing issue). Rows switch_ron_n
@@ -95,7 +107,8 @@ in ``signoff/pending``.
    * - DR9
      - high
      - One pzrect run needs about 55 power points plus held runs and fault
-       re-runs, which passes 60 minutes on two cores.
+       re-runs, which passes 60 minutes on two cores (design review probe of
+       122 HV devices, 113 s of CPU for 8 cycles).
      - All pzrect simulations within 90 CPU-minutes, about 40 s per power
        point, load-line bench and a lean netlist.
      - Not built yet (primitives II issue). ``make ci-time`` and
@@ -103,21 +116,26 @@ in ``signoff/pending``.
    * - R2.1
      - high
      - A D2 that turns on 20 us late leaves B clamped near -0.7 V by the n+
-       junctions, which inject about 17 nC per cycle into the substrate.
+       junctions, which inject about 17 nC per cycle into the substrate
+       (hand figures of the second review case, not simulated).
        Resets still reads 2, vmax_v does not rise and the models return the
        junction current to VSS, so no locked row sees it.
-     - Own row d2_late on the power and held benches: the time B stays below
-       -0.3 V after each reset edge, at most 1 us at every corner and load.
+     - Locked rows d2_late (power bench, 80 to 120 kOhm) and d2_late_held
+       (held bench, 1.2 V and 1.4 V): the time B stays below -0.3 V after
+       each reset edge, at most 1 us at every corner.
      - Not built yet (power and held benches), pending as
-       ``pzrect:spec:d2_late``.
+       ``pzrect:spec:d2_late`` and ``pzrect:spec:d2_late_held``.
    * - R2.2
      - medium
      - The net of the n-well collector ring around D2 and SW2 is not stated.
        Tied to a supply it collects about 3 nC per negative reset from CL,
-       up to about 4 points of efficiency, and neither the models, LVS nor
-       a ring check that tests only enclosure can see it.
-     - The collector ring is on VSS with its own low-resistance path to the
-       VSS pin. The ring check takes ``--collector CELL:NET`` and fails on a
-       collector ring that is absent or on another net.
-     - Ring check tests on drawn cases. The rectifier cell is not built yet,
-       pending as ``pzrect:rings:collector_net``.
+       up to about 4 points of efficiency (hand figures of the second review
+       case), and neither the models, LVS nor a ring check that tests only
+       enclosure can see it.
+     - The collector ring is on VSS with its own wide path to the VSS pin.
+     - ``--collector CELL:NET`` of the ring check fails unless a closed
+       ntap ring, with Metal1 closed over it and no stretch of more than
+       2 um without Cont, encloses the ptap ring and carries the label NET. It does not test
+       the width or resistance of the path to the VSS pin. Tested on drawn
+       cases only, because the rectifier cell is not built yet, pending as
+       ``pzrect:rings:collector_net``.

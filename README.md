@@ -57,12 +57,12 @@ The repository follows the flow from parameters to sign-off.
 | Path | Contents |
 |---|---|
 | `mamris/primitives/` | Parameter classes, catalog of built cells, Hdl21 and KLayout generators |
-| `mamris/checks/` | Finger check and ring check, which read only the GDS for what is drawn |
+| `mamris/checks/` | Finger check, ring check and pin check, which read only the GDS for what is drawn |
 | `benches/` | ngspice decks and their post scripts |
 | `signoff/` | Configurations, copies of the locked limits, the pending list |
 | `mamris/study/` | Characterisation scripts run outside CI |
 | `doc/` | Design review table, datasheets and short reports |
-| `tests/` | pytest tests, own inputs in `tests/cases/`, outside files in `tests/fixtures/`, fault patches in `tests/faults/` |
+| `tests/` | pytest tests, own inputs in `tests/cases/`, fault patches in `tests/faults/` |
 
 Build products go to `build/` and are not committed: `build/netlists/CELL.spice`,
 `build/gds/CELL.gds` and the sign-off reports under `build/signoff/`.
