@@ -2,7 +2,7 @@
 # catalog.py   Primitive cells that are built and signed off
 # ============================================================================
 
-from mamris.primitives.params import PairParams, RingParams
+from mamris.primitives.params import PairParams, RingMosParams, RingParams
 
 # ----------------------------------------------------------------------------
 # Pairs            name             pol  width  length  A  B
@@ -24,12 +24,21 @@ RINGS = [
 ]
 
 
+# ----------------------------------------------------------------------------
+# Rings with a device   name           pol  width  length
+# ----------------------------------------------------------------------------
+RING_MOS = [
+    RingMosParams("ring_p_nmos", "n",  1.00,  0.45),
+    RingMosParams("ring_n_pmos", "p",  1.00,  0.40),
+]
+
+
 def cells():
-    return [p.name for p in PAIRS] + [r.name for r in RINGS]
+    return [item.name for item in PAIRS + RINGS + RING_MOS]
 
 
 def find(name):
-    for item in PAIRS + RINGS:
+    for item in PAIRS + RINGS + RING_MOS:
         if item.name == name:
             return item
     raise KeyError(name)

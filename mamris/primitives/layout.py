@@ -14,7 +14,8 @@ VARIABLES = {key: globals().get(key) for key in ("root", "out", "spec", "cell")}
 sys.path.insert(0, str(Path(VARIABLES["root"] or ".").resolve()))
 
 from mamris.primitives import catalog  # noqa: E402
-from mamris.primitives.params import PCELL, PairParams, ParameterError, RingParams  # noqa: E402
+from mamris.primitives.params import (PCELL, PairParams, ParameterError,  # noqa: E402
+                                      RingMosParams, RingParams)
 
 # ----------------------------------------------------------------------------
 # Layers (GDS layer, datatype)
@@ -345,6 +346,51 @@ def draw_pair(canvas, params):
 
 
 # ----------------------------------------------------------------------------
+# One device in its ring
+# ----------------------------------------------------------------------------
+def draw_ring_mos(canvas, params):
+    params.check()
+    device = device_cell(canvas.layout, params)
+    canvas.cell.insert(pya.CellInstArray(device["cell"].cell_index(), pya.Trans()))
+    finger = Finger("1", 0.0, device)
+    top = device["activ"][3]
+
+    # gate pad
+    draw_gate_pad(canvas, finger, top)
+    gate = canvas.box(METAL1, finger.gate[0], top + STRAP_LOW, finger.gate[2], top + PAD_HEIGHT)
+
+    # ThickGateOx, and for PMOS pSD, over device and pad
+    cell = canvas.cell
+    poly = layer_box(cell, GATPOLY)
+    cell.flatten(True)
+    covers = []
+    for spec, margin in ((THICKGATEOX, TGO_OVER_POLY), (PSD, PSD_OVER_POLY)):
+        own = layer_box(cell, spec)
+        if own is None:
+            continue
+        cell.shapes(canvas.layer(spec)).clear()
+        covers.append(canvas.box(spec, *bbox(own, grow(poly, margin))))
+
+    # ring, and one n-well over device and ring
+    contents = grow(bbox(device["activ"], gate, *covers), RING_CLEARANCE)
+    left = floor_grid(contents[0])
+    bottom = floor_grid(contents[1])
+    inner_w = round(ceil_grid(contents[2]) - left, 4)
+    inner_h = round(ceil_grid(contents[3]) - bottom, 4)
+    ring = RingParams(params.name, params.ring_polarity, inner_w, inner_h, params.ring_width)
+    draw_ring(canvas, ring, left, bottom)
+    if params.polarity == "p":
+        well = layer_box(cell, NWELL)
+        cell.shapes(canvas.layer(NWELL)).clear()
+        canvas.box(NWELL, *well)
+
+    # ports
+    canvas.port("G", METAL1, gate)
+    canvas.port("S", METAL1, finger.source)
+    canvas.port("D", METAL1, finger.drain)
+
+
+# ----------------------------------------------------------------------------
 # Cell and file
 # ----------------------------------------------------------------------------
 def strip_pcell_extras(layout, cell):
@@ -368,6 +414,8 @@ def build(params, folder):
 
     if isinstance(params, PairParams):
         draw_pair(canvas, params)
+    elif isinstance(params, RingMosParams):
+        draw_ring_mos(canvas, params)
     else:
         draw_ring(canvas, params, 0.0, 0.0)
 
@@ -398,9 +446,9 @@ def from_spec(text):
     if not isinstance(fields, dict):
         raise ParameterError("spec must be a JSON object")
     kind = fields.pop("kind", None)
-    classes = {"pair": PairParams, "ring": RingParams}
+    classes = {"pair": PairParams, "ring": RingParams, "ring_mos": RingMosParams}
     if kind not in classes:
-        raise ParameterError(f"spec: kind must be 'pair' or 'ring', got {kind!r}")
+        raise ParameterError(f"spec: kind must be 'pair' or 'ring' or 'ring_mos', got {kind!r}")
     fields.setdefault("name", kind)
     try:
         return classes[kind](**fields)
@@ -416,7 +464,7 @@ def selected(variables):
             return [catalog.find(variables["cell"])]
         except KeyError:
             raise ParameterError(f"cell {variables['cell']!r} is not in the catalog")
-    return catalog.PAIRS + catalog.RINGS
+    return catalog.PAIRS + catalog.RINGS + catalog.RING_MOS
 
 
 def main(variables):

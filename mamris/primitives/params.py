@@ -102,3 +102,32 @@ class RingParams:
         check_size(self.name, "inner height", self.inner_h, 1.0)
         check_size(self.name, "ring width", self.width, MIN_RING_UM)
         return self
+
+
+# ----------------------------------------------------------------------------
+# One device in its guard ring
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class RingMosParams:
+    name:       str
+    polarity:   str            # device: n in a ptap ring, p in an ntap ring
+    width:      float          # um
+    length:     float          # um
+    ring_width: float = 0.60
+
+    ports = ("D", "G", "S", "B")
+
+    def check(self):
+        check_polarity(self.name, self.polarity)
+        check_size(self.name, "device width", self.width, MIN_WIDTH[self.polarity])
+        check_size(self.name, "gate length", self.length, MIN_LENGTH[self.polarity])
+        check_size(self.name, "ring width", self.ring_width, MIN_RING_UM)
+        return self
+
+    @property
+    def model(self):
+        return MODEL[self.polarity]
+
+    @property
+    def ring_polarity(self):
+        return {"n": "p", "p": "n"}[self.polarity]

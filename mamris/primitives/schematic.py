@@ -13,7 +13,7 @@ from ihp_hdl21 import IhpMosHvParams
 from ihp_hdl21 import primitives as kit
 
 from mamris.primitives import catalog
-from mamris.primitives.params import PairParams, ParameterError, RingParams
+from mamris.primitives.params import PairParams, ParameterError, RingMosParams, RingParams
 
 DEVICE = {"n": kit.HV_NMOS, "p": kit.HV_PMOS}
 
@@ -51,9 +51,26 @@ def ring_module(params: RingParams):
     return module
 
 
+# ----------------------------------------------------------------------------
+# One device in its ring
+# ----------------------------------------------------------------------------
+def ring_mos_module(params: RingMosParams):
+    params.check()
+    module = h.Module(name=params.name)
+    for port in params.ports:
+        module.add(h.Port(name=port))
+    size = IhpMosHvParams(w=params.width * µ, l=params.length * µ)
+    device = DEVICE[params.polarity](size)
+    nets = {pin: module.get(net) for pin, net in (("d", "D"), ("g", "G"), ("s", "S"), ("b", "B"))}
+    module.add(device(**nets), name="m0")
+    return module
+
+
 def module_for(params):
     if isinstance(params, PairParams):
         return pair_module(params)
+    if isinstance(params, RingMosParams):
+        return ring_mos_module(params)
     return ring_module(params)
 
 
