@@ -68,6 +68,31 @@ def test_bad_spec_is_refused(tmp_path, spec, message):
     assert not folder.exists()
 
 
+def ring_mos(**changes):
+    return json.dumps({"kind": "ring_mos", "name": "ring_mos_probe", "polarity": "n",
+                       "width": 1.0, "length": 0.45, **changes})
+
+
+BAD_RING_MOS = [
+    ("narrow",     ring_mos(width=0.29),                "device width 0.29 um is under the kit minimum 0.3 um"),
+    ("short_n",    ring_mos(length=0.44),               "gate length 0.44 um is under the kit minimum 0.45 um"),
+    ("short_p",    ring_mos(polarity="p", length=0.39), "gate length 0.39 um is under the kit minimum 0.4 um"),
+    ("thin_ring",  ring_mos(ring_width=0.29),           "ring width 0.29 um is under the kit minimum 0.3 um"),
+    ("no_type",    ring_mos(polarity="x"),              "polarity must be 'n' or 'p', got 'x'"),
+    ("ring_field", ring_mos(inner_w=4.0),               "unexpected keyword argument 'inner_w'"),
+]
+
+
+@pytest.mark.parametrize("spec, message", [case[1:] for case in BAD_RING_MOS],
+                         ids=[case[0] for case in BAD_RING_MOS])
+def test_bad_ring_mos_spec_is_refused(tmp_path, spec, message):
+    folder = tmp_path / "gds"
+    result = generate(folder, spec=spec)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not folder.exists()
+
+
 def test_unknown_cell_is_refused(tmp_path):
     folder = tmp_path / "gds"
     result = generate(folder, cell="pair_none")
@@ -114,3 +139,15 @@ def test_good_ring_is_written(tmp_path):
     tops, found = labels(folder / "ring_probe.gds")
     assert tops == ["ring_probe"]
     assert ("B", 8, 25) in found
+
+
+@pytest.mark.parametrize("polarity, length", [("n", 0.45), ("p", 0.40)])
+def test_good_ring_mos_is_written(tmp_path, polarity, length):
+    folder = tmp_path / "gds"
+    result = generate(folder, spec=ring_mos(polarity=polarity, length=length))
+    assert result.returncode == 0, result.stderr
+    assert sorted(p.name for p in folder.iterdir()) == ["ring_mos_probe.gds"]
+
+    tops, found = labels(folder / "ring_mos_probe.gds")
+    assert tops == ["ring_mos_probe"]
+    assert {(net, 8, 25) for net in ("D", "G", "S", "B")} <= found

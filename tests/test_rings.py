@@ -506,6 +506,7 @@ def test_command_line_on_synthetic(folders):
 # ----------------------------------------------------------------------------
 PAIRS = sorted(tomllib.loads((ROOT / "tests" / "cases" / "pair_ratios.toml").read_text()))
 RINGS = ["ring_n", "ring_p"]
+RING_MOS = ["ring_n_pmos", "ring_p_nmos"]
 
 
 # A missing build is a failure, not a skip.
@@ -522,7 +523,7 @@ def schematics(tmp_path_factory):
     from mamris.primitives import schematic
 
     folder = tmp_path_factory.mktemp("netlists")
-    assert schematic.main(["--out", str(folder), *PAIRS, *RINGS]) == 0
+    assert schematic.main(["--out", str(folder), *PAIRS, *RINGS, *RING_MOS]) == 0
     return folder
 
 
@@ -590,10 +591,21 @@ def run_built(capsys, tmp_path, schematics, cell, action):
 
 
 @needs_build
-@pytest.mark.parametrize("cell", PAIRS + RINGS)
+@pytest.mark.parametrize("cell", PAIRS + RINGS + RING_MOS)
 def test_built_cell_passes(tmp_path, capsys, schematics, cell):
     code, out = run_built(capsys, tmp_path, schematics, cell, None)
     assert code == 0, out
+
+
+@needs_build
+@pytest.mark.parametrize("cell, subject", [
+    ("ring_p_nmos", "sg13_hv_nmos on B, ptap ring 1/1 pass"),
+    ("ring_n_pmos", "sg13_hv_pmos on B, ntap ring 1/1 pass"),
+])
+def test_built_device_in_ring_passes(tmp_path, capsys, schematics, cell, subject):
+    code, out = run_built(capsys, tmp_path, schematics, cell, None)
+    assert code == 0, out
+    assert subject in flat(out), out
 
 
 @needs_build
@@ -602,12 +614,12 @@ def test_built_cell_passes(tmp_path, capsys, schematics, cell):
     ("gap_activ",  "no closed Activ ring"),
     ("gap_metal1", "Metal1 not closed over the ring"),
 ])
-@pytest.mark.parametrize("cell", PAIRS + RINGS)
+@pytest.mark.parametrize("cell", PAIRS + RINGS + RING_MOS)
 def test_built_cell_with_broken_ring_fails(tmp_path, capsys, schematics, cell, action, reason):
     fails(*run_built(capsys, tmp_path, schematics, cell, action), reason)
 
 
 @needs_build
-@pytest.mark.parametrize("cell", PAIRS)
-def test_built_pair_with_ring_moved_away_fails(tmp_path, capsys, schematics, cell):
+@pytest.mark.parametrize("cell", PAIRS + RING_MOS)
+def test_built_cell_with_ring_moved_away_fails(tmp_path, capsys, schematics, cell):
     fails(*run_built(capsys, tmp_path, schematics, cell, "move"), "no closed Activ ring around it")

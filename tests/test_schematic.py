@@ -7,7 +7,7 @@ import re
 import pytest
 
 from mamris.primitives import catalog, schematic
-from mamris.primitives.params import PairParams, ParameterError, RingParams
+from mamris.primitives.params import PairParams, ParameterError, RingMosParams, RingParams
 
 
 def instances(text):
@@ -72,6 +72,27 @@ def test_bad_ring_refused():
         schematic.ring_module(RingParams("thin", "p", 4.0, 3.0, 0.2))
 
 
+@pytest.mark.parametrize("fields, message", [
+    (dict(polarity="x"),                 "polarity must be 'n' or 'p'"),
+    (dict(width=0.29),                   "device width 0.29 um is under the kit minimum 0.3 um"),
+    (dict(width=1.005),                  "device width 1.005 um is not a multiple of 10 nm"),
+    (dict(length=0.44),                  "gate length 0.44 um is under the kit minimum 0.45 um"),
+    (dict(polarity="p", length=0.39),    "gate length 0.39 um is under the kit minimum 0.4 um"),
+    (dict(length="0.45"),                "gate length '0.45' is not a number"),
+    (dict(ring_width=0.29),              "ring width 0.29 um is under the kit minimum 0.3 um"),
+])
+def test_bad_ring_mos_refused(fields, message):
+    values = dict(name="bad", polarity="n", width=1.0, length=0.45)
+    values.update(fields)
+    with pytest.raises(ParameterError, match=re.escape(message)):
+        schematic.ring_mos_module(RingMosParams(**values))
+
+
+def test_ring_mos_limits_just_inside_pass():
+    schematic.ring_mos_module(RingMosParams("edge_n", "n", 0.30, 0.45, 0.30))
+    schematic.ring_mos_module(RingMosParams("edge_p", "p", 0.30, 0.40, 0.30))
+
+
 # ----------------------------------------------------------------------------
 # Netlists
 # ----------------------------------------------------------------------------
@@ -93,6 +114,27 @@ def test_pair_netlist_ports_and_devices():
 def test_pmos_pair_model():
     text = schematic.spice_text(schematic.pair_module(PairParams("pair_t", "p", 2.0, 1.0, 2, 1)))
     assert {model for _, _, model, _ in instances(text)} == {"sg13_hv_pmos"}
+
+
+@pytest.mark.parametrize("polarity, model, size", [
+    ("n", "sg13_hv_nmos", "w='1u' l='0.45u' ng='1' m='1'"),
+    ("p", "sg13_hv_pmos", "w='1u' l='0.4u' ng='1' m='1'"),
+])
+def test_ring_mos_netlist(polarity, model, size):
+    length = {"n": 0.45, "p": 0.40}[polarity]
+    text = schematic.spice_text(schematic.ring_mos_module(RingMosParams("ring_t", polarity, 1.0, length)))
+    assert re.search(r"^\.SUBCKT ring_t\n\+ D G S B\s*$", text, re.MULTILINE)
+    assert instances(text) == [("m0", ["D", "G", "S", "B"], model, size)]
+
+
+def test_ring_mos_catalog():
+    found = {params.name: params for params in catalog.RING_MOS}
+    assert sorted(found) == ["ring_n_pmos", "ring_p_nmos"]
+    assert (found["ring_p_nmos"].model, found["ring_p_nmos"].ring_polarity) == ("sg13_hv_nmos", "p")
+    assert (found["ring_n_pmos"].model, found["ring_n_pmos"].ring_polarity) == ("sg13_hv_pmos", "n")
+    for params in catalog.RING_MOS:
+        assert catalog.find(params.name) is params
+        assert params.name in catalog.cells()
 
 
 def test_unknown_cell_fails(tmp_path):
