@@ -6,8 +6,11 @@ MAMRIS pair bench: preset offset of the D2 input pair
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
+* S2 set point, a parameter so that --at can step it
+.param vset=0.15
+
 Vdd     vdd  0    {vdd}
-Vset    set  0    0.15
+Vset    set  0    {vset}
 Isink1  s1   0    20n
 Isink2  s2   0    20n
 
