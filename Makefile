@@ -81,4 +81,4 @@ clean:
 # Characterisation outside CI
 # ----------------------------------------------------------------------------
 pair-study: venv
-	$(PYTHON) -m mamris.study.pair_mismatch --out build/study/pair_mismatch
+	$(PYTHON) -m mamris.study.pair_mismatch --out build/study/pair_mismatch --jobs 2

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_pair_offset.py   Pair bench offset against UT ln(WA/WB)
+# test_pair_offset.py   Pair bench offset against UT ln(W1/W2)
 # ============================================================================
 
 import math
@@ -7,10 +7,13 @@ import re
 
 import pytest
 
-from benches.pair_run import DECK, deck_cell, run_deck, write_deck
+from benches.signoff_sim import ROOT, Where, pick, simulate
 from mamris.primitives import catalog
-from mamris.primitives.schematic import module_for, spice_text
+from mamris.study.pair_mismatch import DECK, bench_cell
 
+CONFIG       = ROOT / "signoff" / "primitives.toml"
+NETLISTS     = ROOT / "build" / "netlists"
+TEMPS        = [-40, 27, 125]
 BOLTZMANN    = 1.380649e-23
 CHARGE       = 1.602176634e-19
 TOLERANCE_MV = 0.3
@@ -23,20 +26,36 @@ def thermal_voltage_mv(temp_c):
 # ----------------------------------------------------------------------------
 # Bench on the schematic netlist, tt models
 # ----------------------------------------------------------------------------
-def run_bench(folder, temp_c):
-    cell = catalog.find(deck_cell())
-    netlist = folder / f"{cell.name}.spice"
-    netlist.write_text(spice_text(module_for(cell)))
-    return cell, run_deck(write_deck(folder, netlist, temp_c))
+def bench_cell_built():
+    cell = catalog.find(bench_cell(DECK.read_text()))
+    netlist = NETLISTS / f"{cell.name}.spice"
+    assert netlist.is_file(), f"{netlist} is missing; make views writes it"
+    return cell
+
+
+@pytest.fixture(scope="module")
+def offsets(tmp_path_factory):
+    """One signoff sim run over the three temperatures, made on first use."""
+    found = {}
+
+    def run():
+        if not found:
+            rows = simulate(CONFIG, "pair", tmp_path_factory.mktemp("pair_offset"), corner="tt",
+                            schematic=True, samples=0, at={"temp": TEMPS})
+            row = pick(rows, "pair_offset", "mV", "schematic")
+            found.update({temp: row.value(Where.of("tt", temp=temp)) for temp in TEMPS})
+        return found
+    return run
 
 
 def test_bench_is_single_threaded():
     assert re.search(r"^\s*set\s+num_threads\s*=\s*1\s*$", DECK.read_text(), re.MULTILINE)
 
 
-@pytest.mark.parametrize("temp_c", [-40, 27, 125])
-def test_offset_is_thermal_voltage_log(tmp_path, temp_c):
-    cell, vos_mv = run_bench(tmp_path, temp_c)
+@pytest.mark.parametrize("temp_c", TEMPS)
+def test_offset_is_thermal_voltage_log(offsets, temp_c):
+    cell = bench_cell_built()
+    vos_mv = offsets()[temp_c]
     ratio = (cell.fingers_1 * cell.width) / (cell.fingers_2 * cell.width)
     expected_mv = thermal_voltage_mv(temp_c) * math.log(ratio)
     print(f"{cell.name} {temp_c:4d} C  vos_mv {vos_mv:7.3f}  UT ln {expected_mv:7.3f}")
