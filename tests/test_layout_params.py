@@ -28,8 +28,9 @@ GOOD_PAIR = {
 def generate(folder, **variables):
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"
     environment = dict(os.environ)
-    pdk_root = environment.setdefault("PDK_ROOT", "/opt/pdk")
     environment.setdefault("KLAYOUT_PATH", f"{pdk_root}/ihp-sg13g2/libs.tech/klayout")
     command = [klayout, "-zz", "-r", str(GENERATOR), "-rd", f"root={ROOT}", "-rd", f"out={folder}"]
     for key, value in variables.items():
