@@ -31,7 +31,7 @@ BENCH       = "candidate"
 DECK        = ROOT / "benches" / "pair.sp"
 FOLDER      = ROOT / "build" / "study" / "pair_mismatch"
 SLOPE_STEPS = (0.14, 0.15, 0.16)
-INSTANCE    = re.compile(r"^(xdut\s.*\s)(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+INSTANCE    = re.compile(r"^(xdut[ \t].*[ \t])(\S+)[ \t]*$", re.MULTILINE | re.IGNORECASE)
 
 
 class StudyError(ValueError):
