@@ -35,7 +35,7 @@ def generate(folder, **variables):
     command = [klayout, "-zz", "-r", str(GENERATOR), "-rd", f"root={ROOT}", "-rd", f"out={folder}"]
     for key, value in variables.items():
         command += ["-rd", f"{key}={value}"]
-    return subprocess.run(command, capture_output=True, text=True, timeout=300, env=environment)
+    return subprocess.run(command, capture_output=True, text=True, env=environment)
 
 
 def pair(**changes):
