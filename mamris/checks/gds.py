@@ -49,6 +49,22 @@ class LayoutError(Exception):
 
 
 # ----------------------------------------------------------------------------
+# Cell files
+# ----------------------------------------------------------------------------
+def cell_files(netlists, gds):
+    """Netlists of a folder, and the layouts that no netlist covers."""
+    netlists, gds = Path(netlists), Path(gds)
+    for folder in (netlists, gds):
+        if not folder.is_dir():
+            raise LayoutError(f"{folder}: folder missing")
+    paths = sorted(netlists.glob("*.spice"))
+    if not paths:
+        raise LayoutError(f"{netlists}: no netlists")
+    cells = {path.stem for path in paths}
+    return paths, [path for path in sorted(gds.glob("*.gds")) if path.stem not in cells]
+
+
+# ----------------------------------------------------------------------------
 # Geometry helpers
 # ----------------------------------------------------------------------------
 def inner_point(polygon):

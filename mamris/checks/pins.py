@@ -9,14 +9,11 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from mamris.checks.gds import LAYERS, Drawing, LayoutError
+from mamris.checks.gds import LAYERS, Drawing, LayoutError, cell_files
 from mamris.checks.spice import NetlistError, read_netlist
 
-# ----------------------------------------------------------------------------
-# Layers (sg13g2.map)
-# ----------------------------------------------------------------------------
-PIN  = {"Metal1": (8, 2),  "Metal2": (10, 2),  "Metal3": (30, 2)}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+# Pin shapes (sg13g2.map); labels come from the text and pin layers
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
 
 
 @dataclass
@@ -33,21 +30,6 @@ class Result:
 # ----------------------------------------------------------------------------
 # One cell
 # ----------------------------------------------------------------------------
-def texts(drawing, spec):
-    index = drawing.layer_index(*spec)
-    if index is None:
-        return []
-    found = []
-    iterator = drawing.top.begin_shapes_rec(index)
-    while not iterator.at_end():
-        shape = iterator.shape()
-        if shape.is_text():
-            text = shape.text.transformed(iterator.trans())
-            found.append((text.string, text.trans.disp.to_p()))
-        iterator.next()
-    return found
-
-
 def region(drawing, spec):
     index = drawing.layer_index(*spec)
     if index is None:
@@ -78,13 +60,12 @@ def check_cell(netlist_path, gds_folder):
             box = bare.bbox()
             result.problems.append(f"{metal} pin shape off {metal} at "
                                    f"{drawing.point_text(box.center())}")
-        for spec in (TEXT[metal], PIN[metal]):
-            for name, point in texts(drawing, spec):
-                result.labels += 1
-                named.add(name)
-                if not touches(pins, point):
-                    result.problems.append(f"label {name} at {drawing.point_text(point)} "
-                                           f"on no {metal} pin shape")
+        for name, point in drawing.texts(metal):
+            result.labels += 1
+            named.add(name)
+            if not touches(pins, point):
+                result.problems.append(f"label {name} at {drawing.point_text(point)} "
+                                       f"on no {metal} pin shape")
 
     for port in netlist.ports:
         if port not in named:
@@ -103,21 +84,14 @@ def main(argv=None):
     parser.add_argument("--gds", required=True, help="folder of CELL.gds files")
     args = parser.parse_args(argv)
 
-    netlists, gds = Path(args.netlists), Path(args.gds)
-    for folder in (netlists, gds):
-        if not folder.is_dir():
-            print(f"pins: FAIL {folder}: folder missing")
-            return 1
-    paths = sorted(netlists.glob("*.spice"))
-    if not paths:
-        print(f"pins: FAIL {netlists}: no netlists")
+    try:
+        paths, orphans = cell_files(args.netlists, args.gds)
+    except LayoutError as error:
+        print(f"pins: FAIL {error}")
         return 1
 
-    results = [check_cell(path, gds) for path in paths]
-    cells = {path.stem for path in paths}
-    for path in sorted(gds.glob("*.gds")):
-        if path.stem not in cells:
-            results.append(Result(path.stem, problems=[f"{path.name} has no netlist"]))
+    results = [check_cell(path, args.gds) for path in paths]
+    results += [Result(path.stem, problems=[f"{path.name} has no netlist"]) for path in orphans]
 
     width = max(len(result.cell) for result in results)
     for result in results:

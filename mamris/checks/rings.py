@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from mamris.checks.gds import Drawing, LayoutError, encloses, holes_of
+from mamris.checks.gds import Drawing, LayoutError, cell_files, encloses, holes_of
 from mamris.checks.spice import NetlistError, read_netlist
 
 RING_FOR = {"sg13_hv_nmos": "ptap", "sg13_hv_pmos": "ntap"}
@@ -259,25 +259,20 @@ def main(argv=None):
     if not args.contact_gap > 0:
         print("rings: FAIL --contact-gap must be positive")
         return 1
-    netlists, gds = Path(args.netlists), Path(args.gds)
-    for folder in (netlists, gds):
-        if not folder.is_dir():
-            print(f"rings: FAIL {folder}: folder missing")
-            return 1
-    paths = sorted(netlists.glob("*.spice"))
-    if not paths:
-        print(f"rings: FAIL {netlists}: no netlists")
+    try:
+        paths, orphans = cell_files(args.netlists, args.gds)
+    except LayoutError as error:
+        print(f"rings: FAIL {error}")
         return 1
 
     lines = []
     for path in paths:
-        lines += check_cell(path, gds, args.contact_gap, collectors.get(path.stem))
+        lines += check_cell(path, args.gds, args.contact_gap, collectors.get(path.stem))
 
     # Layouts and options that no netlist covers
     cells = {path.stem for path in paths}
-    for path in sorted(gds.glob("*.gds")):
-        if path.stem not in cells:
-            lines.append(Line(path.stem, "netlist", "-", False, f"{path.name} has no netlist"))
+    for path in orphans:
+        lines.append(Line(path.stem, "netlist", "-", False, f"{path.name} has no netlist"))
     for cell in sorted(set(collectors) - cells):
         lines.append(Line(cell, "collector", "-", False, "no netlist for this cell"))
 

@@ -18,16 +18,26 @@ from mamris.primitives.params import PairParams, ParameterError, RingMosParams, 
 DEVICE = {"n": kit.HV_NMOS, "p": kit.HV_PMOS}
 
 
-# ----------------------------------------------------------------------------
-# Pair
-# ----------------------------------------------------------------------------
-def pair_module(params: PairParams):
+def empty_module(params):
+    """Checked parameters, and a module holding only the ports."""
     params.check()
     module = h.Module(name=params.name)
     for port in params.ports:
         module.add(h.Port(name=port))
+    return module
+
+
+def device_of(params):
     size = IhpMosHvParams(w=params.width * µ, l=params.length * µ)
-    device = DEVICE[params.polarity](size)
+    return DEVICE[params.polarity](size)
+
+
+# ----------------------------------------------------------------------------
+# Pair
+# ----------------------------------------------------------------------------
+def pair_module(params: PairParams):
+    module = empty_module(params)
+    device = device_of(params)
 
     terminals = {
         "1": dict(d="D1", g="G", s="S1", b="B"),
@@ -44,23 +54,15 @@ def pair_module(params: PairParams):
 # Ring
 # ----------------------------------------------------------------------------
 def ring_module(params: RingParams):
-    params.check()
-    module = h.Module(name=params.name)
-    for port in params.ports:
-        module.add(h.Port(name=port))
-    return module
+    return empty_module(params)
 
 
 # ----------------------------------------------------------------------------
 # One device in its ring
 # ----------------------------------------------------------------------------
 def ring_mos_module(params: RingMosParams):
-    params.check()
-    module = h.Module(name=params.name)
-    for port in params.ports:
-        module.add(h.Port(name=port))
-    size = IhpMosHvParams(w=params.width * µ, l=params.length * µ)
-    device = DEVICE[params.polarity](size)
+    module = empty_module(params)
+    device = device_of(params)
     nets = {pin: module.get(net) for pin, net in (("d", "D"), ("g", "G"), ("s", "S"), ("b", "B"))}
     module.add(device(**nets), name="m0")
     return module
