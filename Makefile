@@ -18,7 +18,7 @@ export PYTHONPATH   := $(CURDIR)
 CONFIGS     := signoff/primitives.toml
 
 .PHONY: all venv netlists layouts views checks check-fingers check-rings check-pins \
-        signoff test clean pair-study
+        signoff test clean pair-study coupling
 
 # ----------------------------------------------------------------------------
 # Top level
@@ -76,6 +76,15 @@ signoff:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Port coupling of the extracted pairs
+# ----------------------------------------------------------------------------
+PAIR_CELLS  := pair_n43 pair_n21 pair_p43 pair_p21_long pair_n64
+
+coupling: views
+	$(SIGNOFF) extract $(CONFIGS) $(PAIR_CELLS)
+	$(PYTHON) -m mamris.study.coupling --extracted build/extracted $(PAIR_CELLS)
 
 # ----------------------------------------------------------------------------
 # Characterisation outside CI
