@@ -50,18 +50,24 @@ PAD_HEIGHT      = 0.50      # Activ top to pad top
 STRAP_LOW       = 0.20      # Activ top to strap bottom
 VIA_SIZE        = 0.19
 LANDING         = 0.30      # Metal1 and Metal2 around Via1
-RAIL_FIRST      = 0.60      # Activ bottom to first rail centre
+RAIL_FIRST      = 0.60      # Activ bottom to B shield centre
 RAIL_PITCH      = 0.60
 RAIL_END        = 0.25      # rail past the outer vias
+HOP_LANDING     = 0.35      # strap top to the Via1 centre above it
 TGO_OVER_POLY   = 0.34
 PSD_OVER_POLY   = 0.18
 RING_CLEARANCE  = 0.30      # contents to ring inner edge
 PSD_RING        = 0.18      # pSD around the ptap ring
 NWELL_RING      = 0.31      # NWell around the ntap ring
 
-RAILS     = ("S1", "S2", "D1", "D2")
-NETS      = {"1": ("S1", "D1"), "2": ("S2", "D2")}
-RING_KIND = {"n": "p", "p": "n"}   # ptap ring around NMOS, ntap ring around PMOS
+# Sources go down to rails below the row and drains up over the gate strap
+# to rails above it, so no source wire runs beside or across a drain wire.
+# A B shield on Metal2 above the source rails takes the gate's fringe field,
+# which would otherwise all land on the nearest source rail.
+SOURCE_RAILS = ("S1", "S2")                 # from the shield down
+DRAIN_RAILS  = ("D1", "D2")                 # from the strap up
+NETS         = {"1": ("S1", "D1"), "2": ("S2", "D2")}
+RING_KIND    = {"n": "p", "p": "n"}         # ptap ring around NMOS, ntap ring around PMOS
 
 
 def dbu(value):
@@ -284,17 +290,40 @@ def draw_pair(canvas, params):
     strap = (inner[0].gate[0], top + STRAP_LOW, inner[-1].gate[2], top + PAD_HEIGHT)
     canvas.box(METAL1, *strap)
 
-    # sources and drains down to the Metal2 rails
-    rail_y = {net: -(RAIL_FIRST + k * RAIL_PITCH) for k, net in enumerate(RAILS)}
-    drops = []
+    # sources down past the shield to the Metal2 rails below the row
+    shield_y = -RAIL_FIRST
+    rail_y = {net: shield_y - (k + 1) * RAIL_PITCH for k, net in enumerate(SOURCE_RAILS)}
+    source_x = [draw_rail_drop(canvas, finger.source, rail_y[NETS[finger.side][0]])
+                for finger in inner]
+
+    # drains up over the gate strap on Metal2, the far rail through a Metal1
+    # drop that crosses the near one
+    near, far = DRAIN_RAILS
+    low = top - LANDING / 2
+    hop_y = strap[3] + HOP_LANDING
+    rail_y[near] = hop_y + RAIL_PITCH
+    rail_y[far] = hop_y + 2 * RAIL_PITCH
+    drain_x = []
     for finger in inner:
-        source_net, drain_net = NETS[finger.side]
-        drops.append(draw_rail_drop(canvas, finger.source, rail_y[source_net]))
-        drops.append(draw_rail_drop(canvas, finger.drain, rail_y[drain_net]))
+        x = grid((finger.drain[0] + finger.drain[2]) / 2)
+        west, east = x - LANDING / 2, x + LANDING / 2
+        canvas.square(METAL1, x, low, LANDING)
+        canvas.square(VIA1, x, low, VIA_SIZE)
+        if NETS[finger.side][1] == near:
+            canvas.box(METAL2, west, low - LANDING / 2, east, rail_y[near])
+        else:
+            canvas.box(METAL2, west, low - LANDING / 2, east, hop_y + LANDING / 2)
+            canvas.square(VIA1, x, hop_y, VIA_SIZE)
+            canvas.box(METAL1, west, hop_y - LANDING / 2, east, rail_y[far] + LANDING / 2)
+            canvas.square(VIA1, x, rail_y[far], VIA_SIZE)
+        drain_x.append(x)
+
     rails = {}
-    for net, y in rail_y.items():
-        rails[net] = canvas.box(METAL2, min(drops) - RAIL_END, y - LANDING / 2,
-                                max(drops) + RAIL_END, y + LANDING / 2)
+    for nets, xs in ((SOURCE_RAILS, source_x), (DRAIN_RAILS, drain_x)):
+        for net in nets:
+            y = rail_y[net]
+            rails[net] = canvas.box(METAL2, min(xs) - RAIL_END, y - LANDING / 2,
+                                    max(xs) + RAIL_END, y + LANDING / 2)
 
     # one ThickGateOx, and for PMOS one pSD, over the whole row
     cell = canvas.cell
@@ -321,8 +350,14 @@ def draw_pair(canvas, params):
         cell.shapes(canvas.layer(NWELL)).clear()
         canvas.box(NWELL, *well)
 
-    # dummies tied to the ring at both ends
+    # shield across the ring, on its Metal1 at both ends
     middle = (left - ring.width / 2, left + inner_w + ring.width / 2)
+    canvas.box(METAL2, middle[0] - LANDING / 2, shield_y - LANDING / 2,
+               middle[1] + LANDING / 2, shield_y + LANDING / 2)
+    for x in middle:
+        canvas.square(VIA1, x, shield_y, VIA_SIZE)
+
+    # dummies tied to the ring at both ends
     first = fingers.index(inner[0])
     last = fingers.index(inner[-1])
     groups = {"left": fingers[:first], "right": fingers[last + 1:]}
