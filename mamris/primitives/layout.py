@@ -259,6 +259,38 @@ def draw_row(canvas, params, device):
     return fingers
 
 
+def merge_covers(canvas):
+    """Flatten, then one ThickGateOx and one pSD box over all the poly."""
+    cell = canvas.cell
+    poly = layer_box(cell, GATPOLY)
+    cell.flatten(True)
+    covers = []
+    for spec, margin in ((THICKGATEOX, TGO_OVER_POLY), (PSD, PSD_OVER_POLY)):
+        own = layer_box(cell, spec)
+        if own is None:
+            continue
+        cell.shapes(canvas.layer(spec)).clear()
+        covers.append(canvas.box(spec, *bbox(own, grow(poly, margin))))
+    return covers
+
+
+def merge_well(canvas):
+    well = layer_box(canvas.cell, NWELL)
+    canvas.cell.shapes(canvas.layer(NWELL)).clear()
+    canvas.box(NWELL, *well)
+
+
+def ring_around(name, polarity, contents, width=None):
+    """Ring parameters and lower-left inner corner for a ring that clears contents."""
+    contents = grow(contents, RING_CLEARANCE)
+    left = floor_grid(contents[0])
+    bottom = floor_grid(contents[1])
+    inner_w = round(ceil_grid(contents[2]) - left, 4)
+    inner_h = round(ceil_grid(contents[3]) - bottom, 4)
+    sizes = {} if width is None else {"width": width}
+    return RingParams(name, polarity, inner_w, inner_h, **sizes), left, bottom
+
+
 def draw_gate_pad(canvas, finger, top):
     left, _, right, _ = finger.gate
     canvas.box(GATPOLY, left, top, right, top + PAD_HEIGHT)
@@ -327,32 +359,17 @@ def draw_pair(canvas, params):
                                     max(xs) + RAIL_END, y + LANDING / 2)
 
     # one ThickGateOx, and for PMOS one pSD, over the whole row
-    cell = canvas.cell
-    poly = layer_box(cell, GATPOLY)
-    cell.flatten(True)
-    covers = {}
-    for spec, margin in ((THICKGATEOX, TGO_OVER_POLY), (PSD, PSD_OVER_POLY)):
-        own = layer_box(cell, spec)
-        if own is None:
-            continue
-        cell.shapes(canvas.layer(spec)).clear()
-        covers[spec] = canvas.box(spec, *bbox(own, grow(poly, margin)))
+    covers = merge_covers(canvas)
 
     # ring around row, strap and rails
-    contents = grow(bbox(strap, *rails.values(), *covers.values()), RING_CLEARANCE)
-    left = floor_grid(contents[0])
-    bottom = floor_grid(contents[1])
-    inner_w = round(ceil_grid(contents[2]) - left, 4)
-    inner_h = round(ceil_grid(contents[3]) - bottom, 4)
-    ring = RingParams(params.name, RING_KIND[params.polarity], inner_w, inner_h)
+    contents = bbox(strap, *rails.values(), *covers)
+    ring, left, bottom = ring_around(params.name, RING_KIND[params.polarity], contents)
     draw_ring(canvas, ring, left, bottom)
     if params.polarity == "p":
-        well = layer_box(cell, NWELL)
-        cell.shapes(canvas.layer(NWELL)).clear()
-        canvas.box(NWELL, *well)
+        merge_well(canvas)
 
     # shield across the ring, on its Metal1 at both ends
-    middle = (left - ring.width / 2, left + inner_w + ring.width / 2)
+    middle = (left - ring.width / 2, left + ring.inner_w + ring.width / 2)
     canvas.box(METAL2, middle[0] - LANDING / 2, shield_y - LANDING / 2,
                middle[1] + LANDING / 2, shield_y + LANDING / 2)
     for x in middle:
@@ -395,29 +412,14 @@ def draw_ring_mos(canvas, params):
     gate = canvas.box(METAL1, finger.gate[0], top + STRAP_LOW, finger.gate[2], top + PAD_HEIGHT)
 
     # ThickGateOx, and for PMOS pSD, over device and pad
-    cell = canvas.cell
-    poly = layer_box(cell, GATPOLY)
-    cell.flatten(True)
-    covers = []
-    for spec, margin in ((THICKGATEOX, TGO_OVER_POLY), (PSD, PSD_OVER_POLY)):
-        own = layer_box(cell, spec)
-        if own is None:
-            continue
-        cell.shapes(canvas.layer(spec)).clear()
-        covers.append(canvas.box(spec, *bbox(own, grow(poly, margin))))
+    covers = merge_covers(canvas)
 
     # ring, and one n-well over device and ring
-    contents = grow(bbox(device["activ"], gate, *covers), RING_CLEARANCE)
-    left = floor_grid(contents[0])
-    bottom = floor_grid(contents[1])
-    inner_w = round(ceil_grid(contents[2]) - left, 4)
-    inner_h = round(ceil_grid(contents[3]) - bottom, 4)
-    ring = RingParams(params.name, params.ring_polarity, inner_w, inner_h, params.ring_width)
+    contents = bbox(device["activ"], gate, *covers)
+    ring, left, bottom = ring_around(params.name, params.ring_polarity, contents, params.ring_width)
     draw_ring(canvas, ring, left, bottom)
     if params.polarity == "p":
-        well = layer_box(cell, NWELL)
-        cell.shapes(canvas.layer(NWELL)).clear()
-        canvas.box(NWELL, *well)
+        merge_well(canvas)
 
     # ports
     canvas.port("G", METAL1, gate)
