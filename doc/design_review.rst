@@ -139,3 +139,53 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        the width or resistance of the path to the VSS pin. Tested on drawn
        cases only, because the rectifier cell is not built yet, pending as
        ``pzrect:rings:collector_net``.
+
+2 Findings on primitives I
+--------------------------
+
+The findings below were made on the first landing of the pair and ring
+primitives. Each names the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - Of 30 random layout faults (seed 91422), three swapped two inner
+       fingers of different sides. The ratio held, so the finger count and
+       LVS passed while the interdigitation was lost.
+     - The finger check compares the order along the row with a pattern
+       written out per pair in ``tests/cases/pair_ratios.toml``.
+     - ``tests/test_fingers.py`` on the three swapped orders of the draw
+       and two more, and fault pair_finger_swap.
+   * - P2
+     - The offset test and the mismatch study ran ngspice through their
+       own deck header, with a limit in seconds.
+     - Both run through ``signoff sim``, the study with
+       ``signoff/pair_study.toml``.
+     - ``tests/test_signoff_sim.py``, ``tests/test_pair_mismatch.py`` and
+       ``tests/test_pair_sigma.py`` (offset sigma 0.984 mV against
+       0.856 mV from the kit's coefficient over the slope factor).
+   * - P3
+     - The strip of the PCells' pins cleared the Metal1 pin shapes of G
+       and B, and labels on no metal were dropped without a word.
+     - Ports are drawn after the strip. The finger and ring checks fail a
+       label on no metal.
+     - ``make check-pins`` with ``tests/test_pins.py``, and the label tests
+       of ``tests/test_fingers.py`` and ``tests/test_rings.py``.
+   * - P4
+     - With the rails in the order S1, S2, D1, D2 below the row, D1-S2 was
+       9.33 fF against 1.59 fF for D2-S1 in pair_n64.
+     - Sources go down past a B shield and drains up over the gate strap.
+     - ``make coupling``: D1-S2 against D2-S1 within 2.0 % on every pair.
+       G-S1 against G-S2 is still 18 % to 47 % apart and stands in
+       ``signoff/pending`` (``doc/pair.rst``, Section 3).
+   * - P5
+     - signoff's LVS refuses the lone rings, which have no device.
+     - ring_p_nmos and ring_n_pmos hold one small device with its bulk on
+       the ring and take the lone rings' place in the sign-off.
+     - LVS of both cells in ``signoff run signoff/primitives.toml``.
