@@ -26,8 +26,11 @@ project's root.
 Both need the machine image's tools of Section 2 and the Debian packages
 python3-venv, make and patch. `.ci/run` installs those packages, calls
 `make test`, prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF
-ERROR. `make pair-study` reruns the mismatch study of the input pair
-(`doc/pair.rst`), which CI does not run.
+ERROR. Two studies of `doc/pair.rst` are not run by CI: `make pair-study`
+reruns the mismatch study of the input pair through `signoff sim` with
+`signoff/pair_study.toml`, which is no sign-off configuration, and
+`make coupling` extracts the pairs and prints their port-to-port
+capacitance.
 
 ## 2 Tools
 
@@ -38,7 +41,7 @@ checked by `.ci/run` and are not installed by it.
 |---|---|---|
 | `signoff` | machine image | Sign-off: DRC, LVS, PEX, specification rows, planted faults |
 | KLayout 0.30 | machine image | Layout generators (`klayout -zz -r`) with the kit's SG13_dev PCells |
-| ngspice 45 | machine image | Benches and the offset test |
+| ngspice 45 | machine image | Benches, run through `signoff sim` by the tests and studies |
 | Magic, Netgen | machine image | Extraction and LVS inside `signoff` |
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) | Models, PCells, rule decks |
 | Python venv | `.venv`, from `requirements.txt` | hdl21 7.0.0, ihp-hdl21 7.0.0, klayout 0.30.8 (Python module), pytest |
