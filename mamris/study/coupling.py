@@ -8,6 +8,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from mamris.checks.spice import NetlistError, logical_lines
+
 LIMIT = 0.10
 
 # Each side comparison holds two net pairs that a symmetric layout loads equally.
@@ -62,22 +64,6 @@ def spice_number(text):
     return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
-def logical_lines(text, path):
-    """Lines with their numbers, continuation lines joined."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise CouplingError(f"{path}:{number}: continuation with nothing before it")
-            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:].strip()}")
-            continue
-        lines.append((number, line))
-    return lines
-
-
 def read_extracted(path):
     path = Path(path)
     try:
@@ -87,9 +73,14 @@ def read_extracted(path):
     except (OSError, UnicodeDecodeError) as error:
         raise CouplingError(f"{path}: unreadable ({error})") from None
 
+    try:
+        lines = logical_lines(text, path)
+    except NetlistError as error:
+        raise CouplingError(str(error)) from None
+
     extracted = None
     ended = False
-    for number, line in logical_lines(text, path):
+    for number, line in lines:
         fields = line.split()
         head = fields[0].lower()
         where = f"{path}:{number}"
