@@ -10,9 +10,9 @@ Design review
 
 Each finding on the plan below is fixed in the plan, the locked limits or
 the project, and names the test or run that covers it. The figures in the
-failing cases are those of the plan's design review record (its own small
-ngspice runs of the kit's models, or hand calculations where the row says
-so). None of them was rerun in this project unless the row names the run.
+failing cases are those of the plan's design review record, which worked
+them out with hand calculations and small ngspice runs of the kit's models.
+None of them was rerun in this project unless the row names the run.
 Where the part is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -37,8 +37,8 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        and an adiode plus pzctrl bench, pending as ``pzrect:spec:resets``.
    * - DR2
      - high
-     - The held bench delivers about 13.6 uA into VRECT (hand figure of the
-       design review), so the mean current from the held supplies is
+     - The held bench delivers about 13.6 uA into VRECT (design review
+       figure), so the mean current from the held supplies is
        negative and iq_run can never fail.
      - iq_ua (held) is the mean VDD current plus the mean VRECT current in
        windows where both diodes are off and CLK has settled.
@@ -46,8 +46,8 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        pending as ``pzrect:spec:iq_run``.
    * - DR3
      - high
-     - VRECT settles with a 0.5 s time constant (hand figure of the design
-       review), so a CL and RL bench of a few cycles never settles and a
+     - VRECT settles with a 0.5 s time constant (design review
+       figure), so a CL and RL bench of a few cycles never settles and a
        faulted circuit voids the run.
      - Load-line power bench with VRECT and VDD held, one settle and one
        measured cycle per run, own row settle_pct.
@@ -59,8 +59,8 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
      - VDD and VRECT tied in the power bench and held by one source, every
        supply ramped from 0 V.
      - Not built yet (power bench). A deck test for one source and a
-       1.38 MOhm load moving eff_pct by 6.7 points (hand figure of the
-       design review).
+       1.38 MOhm load moving eff_pct by 6.7 points (design review
+       figure).
    * - DR5
      - high
      - With PCLK and NCLK both from CLK the shoot-through is at most about
