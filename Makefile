@@ -46,9 +46,16 @@ $(VENV)/stamp: requirements.txt
 netlists: venv
 	$(PYTHON) -m mamris.primitives.schematic --out build/netlists
 
+# The kit's PCell library writes each preprocessed module to the temporary
+# folder under a fixed name and deletes it after the import, so two KLayout
+# runs that share that folder can delete each other's module.  Each run gets
+# its own folder.
 layouts:
-	mkdir -p build/gds
-	$(KLAYOUT) -zz -r mamris/primitives/layout.py -rd root=$(CURDIR) -rd out=build/gds
+	mkdir -p build/gds build/tmp
+	scratch=$$(mktemp -d build/tmp/klayout.XXXXXX) && \
+	TMPDIR=$(CURDIR)/$$scratch $(KLAYOUT) -zz -r mamris/primitives/layout.py \
+	    -rd root=$(CURDIR) -rd out=build/gds; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 views: netlists layouts
 

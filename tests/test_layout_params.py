@@ -32,6 +32,11 @@ def generate(folder, **variables):
     assert pdk_root, "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"
     environment = dict(os.environ)
     environment.setdefault("KLAYOUT_PATH", f"{pdk_root}/ihp-sg13g2/libs.tech/klayout")
+
+    # own temporary folder, as in the Makefile's layouts target
+    scratch = Path(folder).parent / "klayout_tmp"
+    scratch.mkdir(parents=True, exist_ok=True)
+    environment["TMPDIR"] = str(scratch)
     command = [klayout, "-zz", "-r", str(GENERATOR), "-rd", f"root={ROOT}", "-rd", f"out={folder}"]
     for key, value in variables.items():
         command += ["-rd", f"{key}={value}"]
