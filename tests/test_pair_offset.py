@@ -35,17 +35,12 @@ def bench_cell_built():
 
 @pytest.fixture(scope="module")
 def offsets(tmp_path_factory):
-    """One signoff sim run over the three temperatures, made on first use."""
-    found = {}
-
-    def run():
-        if not found:
-            rows = simulate(CONFIG, "pair", tmp_path_factory.mktemp("pair_offset"), corner="tt",
-                            schematic=True, samples=0, at={"temp": TEMPS})
-            row = pick(rows, "pair_offset", "mV", "schematic")
-            found.update({temp: row.value(Where.of("tt", temp=temp)) for temp in TEMPS})
-        return found
-    return run
+    """One signoff sim run over the three temperatures."""
+    bench_cell_built()
+    rows = simulate(CONFIG, "pair", tmp_path_factory.mktemp("pair_offset"), corner="tt",
+                    schematic=True, samples=0, at={"temp": TEMPS})
+    row = pick(rows, "pair_offset", "mV", "schematic")
+    return {temp: row.value(Where.of("tt", temp=temp)) for temp in TEMPS}
 
 
 def test_bench_is_single_threaded():
@@ -55,7 +50,7 @@ def test_bench_is_single_threaded():
 @pytest.mark.parametrize("temp_c", TEMPS)
 def test_offset_is_thermal_voltage_log(offsets, temp_c):
     cell = bench_cell_built()
-    vos_mv = offsets()[temp_c]
+    vos_mv = offsets[temp_c]
     ratio = (cell.fingers_1 * cell.width) / (cell.fingers_2 * cell.width)
     expected_mv = thermal_voltage_mv(temp_c) * math.log(ratio)
     print(f"{cell.name} {temp_c:4d} C  vos_mv {vos_mv:7.3f}  UT ln {expected_mv:7.3f}")

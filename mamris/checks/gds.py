@@ -22,6 +22,9 @@ LAYERS = {
     "Metal2":      (10, 0),
     "Via2":        (29, 0),
     "Metal3":      (30, 0),
+    "Metal1.pin":  (8, 2),
+    "Metal2.pin":  (10, 2),
+    "Metal3.pin":  (30, 2),
 }
 
 # Text on the pin layer is taken as a label too, because some generators

@@ -7,13 +7,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import klayout.db as kdb
-
-from mamris.checks.gds import LAYERS, Drawing, LayoutError, cell_files
+from mamris.checks.gds import LABELS, Drawing, LayoutError, cell_files
 from mamris.checks.spice import NetlistError, read_netlist
-
-# Pin shapes (sg13g2.map); labels come from the text and pin layers
-PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
 
 
 @dataclass
@@ -30,13 +25,6 @@ class Result:
 # ----------------------------------------------------------------------------
 # One cell
 # ----------------------------------------------------------------------------
-def region(drawing, spec):
-    index = drawing.layer_index(*spec)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(drawing.top.begin_shapes_rec(index)).merged()
-
-
 def touches(shapes, point):
     """True if point lies inside or on the edge of a shape."""
     return any(polygon.inside(point) for polygon in shapes.each())
@@ -53,9 +41,9 @@ def check_cell(netlist_path, gds_folder):
         return result
 
     named = set()
-    for metal in PIN:
-        pins = region(drawing, PIN[metal])
-        bare = pins - region(drawing, LAYERS[metal])
+    for metal in LABELS:
+        pins = drawing.region(f"{metal}.pin")
+        bare = pins - drawing.region(metal)
         if not bare.is_empty():
             box = bare.bbox()
             result.problems.append(f"{metal} pin shape off {metal} at "
