@@ -58,7 +58,7 @@ BAD = [
     ("short_p",      pair(polarity="p", length=0.39),   "gate length 0.39 um is under the kit minimum 0.4 um"),
     ("unknown_key",  pair(fingers=3),                   "unexpected keyword argument 'fingers'"),
     ("garbled",      '{"kind": "pair", "width": ',      "spec is not valid JSON"),
-    ("no_kind",      json.dumps({"name": "x"}),         "kind must be 'pair' or 'ring'"),
+    ("no_kind",      json.dumps({"name": "x"}),         "kind must be one of pair, ring"),
     ("thin_ring",    json.dumps({"kind": "ring", "name": "ring_x", "polarity": "p",
                                  "inner_w": 4.0, "inner_h": 3.0, "width": 0.2}),
                                                         "ring width 0.2 um is under the kit minimum 0.3 um"),

@@ -2,7 +2,7 @@
 # catalog.py   Primitive cells that are built and signed off
 # ============================================================================
 
-from mamris.primitives.params import PairParams, RingMosParams, RingParams
+from mamris.primitives.params import PairParams, PowerSwitchParams, RingMosParams, RingParams
 
 # ----------------------------------------------------------------------------
 # Pairs            name             pol  width  length  A  B
@@ -32,13 +32,28 @@ RING_MOS = [
     RingMosParams("ring_n_pmos", "p",  1.00,  0.40),
 ]
 
+# ----------------------------------------------------------------------------
+# Power switches    name            pol  finger  fingers  length
+# ----------------------------------------------------------------------------
+POWERSW = [
+    PowerSwitchParams("powersw_sw2",   "n",  10.00,     6,   0.45),
+    PowerSwitchParams("powersw_sw1",   "p",  10.00,    14,   0.40),
+    PowerSwitchParams("powersw_d2",    "n",  10.00,     7,   0.45),
+    PowerSwitchParams("powersw_d1",    "p",  10.00,    20,   0.40),
+    PowerSwitchParams("powersw_small", "n",   2.00,     2,   0.45),
+]
+
+
+def everything():
+    return PAIRS + RINGS + RING_MOS + POWERSW
+
 
 def cells():
-    return [item.name for item in PAIRS + RINGS + RING_MOS]
+    return [item.name for item in everything()]
 
 
 def find(name):
-    for item in PAIRS + RINGS + RING_MOS:
+    for item in everything():
         if item.name == name:
             return item
     raise KeyError(name)

@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(VARIABLES["root"] or ".").resolve()))
 
 from mamris.primitives import catalog  # noqa: E402
 from mamris.primitives.params import (PCELL, PairParams, ParameterError,  # noqa: E402
-                                      RingMosParams, RingParams)
+                                      PowerSwitchParams, RingMosParams, RingParams)
 
 # ----------------------------------------------------------------------------
 # Layers (GDS layer, datatype)
@@ -428,6 +428,110 @@ def draw_ring_mos(canvas, params):
 
 
 # ----------------------------------------------------------------------------
+# Power switch
+# ----------------------------------------------------------------------------
+# Sources go down to a Metal2 bus below the row and drains up to one above
+# it, each strip on its own Metal2 line with a Via1 column, so the gate straps
+# at both ends of the fingers stay on Metal1 and close round the row.
+BUS_WIDTH    = 1.00
+BUS_GAP      = 0.30         # strap to bus, in y
+BAR_GAP      = 0.30         # outer strip to gate bar
+BAR_WIDTH    = 0.40
+VIA_PITCH    = 0.45
+VIA_END      = 0.25         # Activ edge to the outer Via1 centre
+STRIP_METAL  = 0.26         # Metal1 and Metal2 over a strip
+
+# The PCell's strips are only as wide as their contacts, too narrow to land a
+# Via1, so each strip is widened on Metal1 before its Via1 column.
+
+
+def multi_finger_cell(layout, params):
+    """One PCell of all the fingers, with its strips and gates."""
+    values = {"w": f"{params.total_width:g}u", "l": f"{params.length:g}u",
+              "ng": str(params.fingers)}
+    cell = layout.create_cell(PCELL[params.polarity], "SG13_dev", values)
+    if cell is None:
+        raise RuntimeError(f"{params.name}: PCell {PCELL[params.polarity]} not found in SG13_dev")
+
+    def boxes(spec):
+        region = pya.Region(cell.begin_shapes_rec(layout.layer(*spec)))
+        return sorted(microns(polygon.bbox()) for polygon in region.merged().each())
+
+    activ = boxes(ACTIV)
+    strips = boxes(METAL1)
+    gates = boxes(GATPOLY)
+    if len(activ) != 1 or len(strips) != params.fingers + 1 or len(gates) != params.fingers:
+        raise RuntimeError(f"{params.name}: unexpected {PCELL[params.polarity]} geometry "
+                           f"({len(strips)} strips, {len(gates)} gates)")
+    activ = activ[0]
+    gates = [(gate[0], activ[1], gate[2], activ[3]) for gate in gates]
+    return {"cell": cell, "activ": activ, "strips": strips, "gates": gates}
+
+
+def draw_gate_pads(canvas, gates, edge, direction):
+    """Poly pads with contacts past one Activ edge, direction +1 up or -1 down."""
+    far = edge + direction * PAD_HEIGHT
+    low = edge + direction * PAD_CONT_LOW
+    for left, _, right, _ in gates:
+        canvas.box(GATPOLY, left, min(edge, far), right, max(edge, far))
+        for x in cont_fill(left + CONT_ENCLOSURE, right - CONT_ENCLOSURE):
+            y = low + direction * CONT_SIZE / 2
+            canvas.square(CONT, x, y, CONT_SIZE)
+
+
+def draw_powersw(canvas, params):
+    params.check()
+    device = multi_finger_cell(canvas.layout, params)
+    canvas.cell.insert(pya.CellInstArray(device["cell"].cell_index(), pya.Trans()))
+    activ = device["activ"]
+    strips = device["strips"]
+    bottom, top = activ[1], activ[3]
+
+    # gate pads and straps at both ends, joined by bars past the outer strips
+    draw_gate_pads(canvas, device["gates"], top, +1)
+    draw_gate_pads(canvas, device["gates"], bottom, -1)
+    bar_left = (strips[0][0] - BAR_GAP - BAR_WIDTH, strips[0][0] - BAR_GAP)
+    bar_right = (strips[-1][2] + BAR_GAP, strips[-1][2] + BAR_GAP + BAR_WIDTH)
+    upper = canvas.box(METAL1, bar_left[0], top + STRAP_LOW, bar_right[1], top + PAD_HEIGHT)
+    lower = canvas.box(METAL1, bar_left[0], bottom - PAD_HEIGHT, bar_right[1], bottom - STRAP_LOW)
+    for west, east in (bar_left, bar_right):
+        canvas.box(METAL1, west, lower[1], east, upper[3])
+
+    # strips on Metal2, sources down to their bus and drains up to theirs
+    source_y = lower[1] - BUS_GAP - BUS_WIDTH
+    drain_y = upper[3] + BUS_GAP
+    vias = cont_row(bottom + VIA_END, top - VIA_END, VIA_PITCH)
+    for index, strip in enumerate(strips):
+        x = grid((strip[0] + strip[2]) / 2)
+        west, east = x - STRIP_METAL / 2, x + STRIP_METAL / 2
+        canvas.box(METAL1, west, strip[1], east, strip[3])
+        for y in vias:
+            canvas.square(VIA1, x, y, VIA_SIZE)
+        if index % 2 == 0:
+            canvas.box(METAL2, west, source_y, east, vias[-1] + LANDING / 2)
+        else:
+            canvas.box(METAL2, west, vias[0] - LANDING / 2, east, drain_y + BUS_WIDTH)
+    span = (strips[0][0], strips[-1][2])
+    source_bus = canvas.box(METAL2, span[0], source_y, span[1], source_y + BUS_WIDTH)
+    drain_bus = canvas.box(METAL2, span[0], drain_y, span[1], drain_y + BUS_WIDTH)
+
+    # ThickGateOx, and for PMOS pSD, over fingers and pads
+    covers = merge_covers(canvas)
+
+    # ring, and one n-well over device and ring
+    contents = bbox(upper, lower, source_bus, drain_bus, *covers)
+    ring, left, ring_bottom = ring_around(params.name, params.ring_polarity, contents, params.ring_width)
+    draw_ring(canvas, ring, left, ring_bottom)
+    if params.polarity == "p":
+        merge_well(canvas)
+
+    # ports
+    canvas.port("G", METAL1, upper)
+    canvas.port("S", METAL2, source_bus)
+    canvas.port("D", METAL2, drain_bus)
+
+
+# ----------------------------------------------------------------------------
 # Cell and file
 # ----------------------------------------------------------------------------
 def strip_pcell_extras(layout, cell):
@@ -453,6 +557,8 @@ def build(params, folder):
         draw_pair(canvas, params)
     elif isinstance(params, RingMosParams):
         draw_ring_mos(canvas, params)
+    elif isinstance(params, PowerSwitchParams):
+        draw_powersw(canvas, params)
     else:
         draw_ring(canvas, params, 0.0, 0.0)
 
@@ -483,9 +589,10 @@ def from_spec(text):
     if not isinstance(fields, dict):
         raise ParameterError("spec must be a JSON object")
     kind = fields.pop("kind", None)
-    classes = {"pair": PairParams, "ring": RingParams, "ring_mos": RingMosParams}
+    classes = {"pair": PairParams, "ring": RingParams, "ring_mos": RingMosParams,
+               "powersw": PowerSwitchParams}
     if kind not in classes:
-        raise ParameterError(f"spec: kind must be 'pair' or 'ring' or 'ring_mos', got {kind!r}")
+        raise ParameterError(f"spec: kind must be one of {', '.join(classes)}, got {kind!r}")
     fields.setdefault("name", kind)
     try:
         return classes[kind](**fields)
@@ -501,7 +608,7 @@ def selected(variables):
             return [catalog.find(variables["cell"])]
         except KeyError:
             raise ParameterError(f"cell {variables['cell']!r} is not in the catalog")
-    return catalog.PAIRS + catalog.RINGS + catalog.RING_MOS
+    return catalog.everything()
 
 
 def main(variables):

@@ -131,3 +131,44 @@ class RingMosParams:
     @property
     def ring_polarity(self):
         return {"n": "p", "p": "n"}[self.polarity]
+
+
+# ----------------------------------------------------------------------------
+# Multi-finger power switch
+# ----------------------------------------------------------------------------
+MAX_FINGER_UM = 10.0
+
+
+@dataclass(frozen=True)
+class PowerSwitchParams:
+    name:       str
+    polarity:   str            # n or p
+    width:      float          # finger width, um
+    fingers:    int
+    length:     float          # gate length, um
+    ring_width: float = 0.60
+
+    ports = ("D", "G", "S", "B")
+
+    def check(self):
+        check_polarity(self.name, self.polarity)
+        check_size(self.name, "finger width", self.width, MIN_WIDTH[self.polarity])
+        if self.width > MAX_FINGER_UM + 1e-9:
+            raise ParameterError(f"{self.name}: finger width {self.width} um is over the "
+                                 f"{MAX_FINGER_UM:g} um limit of a switch finger")
+        check_count(self.name, "fingers", self.fingers, 1)
+        check_size(self.name, "gate length", self.length, MIN_LENGTH[self.polarity])
+        check_size(self.name, "ring width", self.ring_width, MIN_RING_UM)
+        return self
+
+    @property
+    def model(self):
+        return MODEL[self.polarity]
+
+    @property
+    def ring_polarity(self):
+        return {"n": "p", "p": "n"}[self.polarity]
+
+    @property
+    def total_width(self):
+        return round(self.width * self.fingers, 4)

@@ -13,7 +13,8 @@ from ihp_hdl21 import IhpMosHvParams
 from ihp_hdl21 import primitives as kit
 
 from mamris.primitives import catalog
-from mamris.primitives.params import PairParams, ParameterError, RingMosParams, RingParams
+from mamris.primitives.params import (PairParams, ParameterError, PowerSwitchParams, RingMosParams,
+                                      RingParams)
 
 DEVICE = {"n": kit.HV_NMOS, "p": kit.HV_PMOS}
 
@@ -68,9 +69,23 @@ def ring_mos_module(params: RingMosParams):
     return module
 
 
+# ----------------------------------------------------------------------------
+# Power switch, one kit device a finger
+# ----------------------------------------------------------------------------
+def powersw_module(params: PowerSwitchParams):
+    module = empty_module(params)
+    device = device_of(params)
+    nets = {pin: module.get(net) for pin, net in (("d", "D"), ("g", "G"), ("s", "S"), ("b", "B"))}
+    for index in range(params.fingers):
+        module.add(device(**nets), name=f"m{index}")
+    return module
+
+
 def module_for(params):
     if isinstance(params, PairParams):
         return pair_module(params)
+    if isinstance(params, PowerSwitchParams):
+        return powersw_module(params)
     if isinstance(params, RingMosParams):
         return ring_mos_module(params)
     return ring_module(params)
