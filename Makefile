@@ -18,7 +18,7 @@ export PYTHONPATH   := $(CURDIR)
 CONFIGS     := signoff/primitives.toml
 
 .PHONY: all venv netlists layouts views checks check-fingers check-rings check-pins \
-        signoff test clean pair-study coupling
+        signoff test clean pair-study coupling switch-study
 
 # ----------------------------------------------------------------------------
 # Top level
@@ -98,3 +98,6 @@ coupling: views
 # ----------------------------------------------------------------------------
 pair-study: venv
 	$(PYTHON) -m mamris.study.pair_mismatch --out build/study/pair_mismatch --jobs 2
+
+switch-study: venv
+	$(PYTHON) -m mamris.study.switch_ron --out build/study/switch_ron --jobs 2

@@ -102,8 +102,15 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        switches sized at ss and -40 C fail at ss_hot.
      - Sizing takes the worst of fifteen process and temperature points at
        the lowest VRECT of the load range.
-     - Not built yet (primitives II issue, sizing issue). Rows switch_ron_n
-       and switch_ron_p at every primitive corner.
+     - Rows switch_ron_n and switch_ron_p at every primitive corner, run
+       in ``signoff run signoff/primitives.toml`` at commit fcac827 on the
+       extracted switches: met, worst at ss_hot with 122.5 Ohm for SW2
+       (6 x 10 um) and 130.1 Ohm for SW1 (14 x 10 um). The bare finger
+       gave 730.7 Ohm at ss_hot and 445.2 Ohm at ss_cold (``make
+       switch-study``), as the finding states. ``tests/test_switch_ron.py``
+       tests the worst pick of ``mamris/study/switch_ron.py`` with hot and
+       cold values in both orders. The fifteen-point pick of the sizing
+       study is not built yet (``doc/powersw.rst``, Section 3).
    * - DR9
      - high
      - One pzrect run needs about 55 power points plus held runs and fault
