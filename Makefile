@@ -98,3 +98,11 @@ coupling: views
 # ----------------------------------------------------------------------------
 pair-study: venv
 	$(PYTHON) -m mamris.study.pair_mismatch --out build/study/pair_mismatch --jobs 2
+
+# ----------------------------------------------------------------------------
+# CI time on two CPUs, outside CI
+# ----------------------------------------------------------------------------
+.PHONY: ci-time
+
+ci-time: venv
+	$(PYTHON) -m mamris.study.ci_time --out build/ci_time
