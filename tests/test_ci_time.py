@@ -278,7 +278,7 @@ def test_plan_of_a_clone(tmp_path):
     assert [(idle.check, idle.reason) for idle in found.idle] == [
         ("lock", "there is no ../shared/lock, so nothing was compared")]
     assert found.seconds[("signoff/x.toml", "drc")] == 5.4
-    assert found.steps[-1].argv[-2:] == ["--out", "build/ci_time/sim.x.amp.--corner.tt.--samples.40"]
+    assert found.steps[-1].argv[-2:] == ["--out", "build/ci_time/sim.x.amp.corner.tt.samples.40"]
 
 
 def test_plan_without_replay_report_fails(tmp_path):

@@ -87,7 +87,7 @@ STAGES = [
 
 
 def slug(*words):
-    return ".".join(re.sub(r"[^\w-]+", "_", str(word)) for word in words)
+    return ".".join(re.sub(r"\W+", "_", str(word)).strip("_") for word in words)
 
 
 # ----------------------------------------------------------------------------
@@ -431,7 +431,7 @@ def report_text(plan_, result):
               "``report.json``.", ""]
     rows = [[f"``{row.step.text}``", figure(row.wall), figure(row.cpu),
              figure(plan_.seconds[(row.step.config, row.step.check)])] for row in checks]
-    lines += list_table(["Check", "Wall (s)", "CPU (s)", "In make test (s)"], rows)
+    lines += list_table(["Check", "Wall (s)", "CPU (s)", "In the replay (s)"], rows)
 
     if plan_.idle:
         lines += ["", "The checks below were N/A in the replay and were not run alone, because",
@@ -456,7 +456,7 @@ def summary(result, parts):
         verdict = "within" if within_limit(result.replay.wall) else "over"
         lines.append(f"``make test`` took {result.replay.wall:.1f} s of wall time and "
                      f"{result.replay.cpu:.1f} s of CPU time on two CPUs, {verdict} the limit "
-                     f"of {LIMIT_S:.0f} s.")
+                     f"of {LIMIT_S:.0f} s (60 minutes).")
     if parts and result.replay is not None:
         lines.append(f"The stages and checks run alone add up to "
                      f"{sum(row.wall for row in parts):.1f} s of wall time and "
