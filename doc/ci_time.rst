@@ -1,0 +1,230 @@
+.. ===========================================================================
+.. ci_time.rst   CPU time of make test on two CPUs
+.. ===========================================================================
+
+CI time
+=======
+
+1 Replay
+--------
+
+CI runs on two cores and must end within 60 minutes. ``make ci-time``
+replays ``make test`` under those conditions outside CI and measures each
+check and bench on its own (``mamris/study/ci_time.py``). The committed
+HEAD is cloned with git into ``build/ci_time/clone``, so uncommitted
+changes are not measured. Every step is started in the clone by
+``taskset -c A,B`` on the two highest-numbered CPUs that the script may
+use, with HOME set to an empty temporary folder, CI=true and
+PIP_NO_CACHE_DIR=1 as in ``.ci/run``. Make's own flags are not passed on,
+and the clone's ``..`` holds no ``shared/lock``.
+
+The steps below are run in this order, each with its own log in
+``build/ci_time/logs``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Command in the clone
+     - Taken from
+   * - Replay
+     - ``make test``
+     - fixed
+   * - Stages
+     - ``make venv`` after ``.venv`` is removed, ``make views``,
+       ``.venv/bin/python -m pytest -q tests``, ``make checks``
+     - fixed, after the recipe of ``make test``
+   * - Checks
+     - ``signoff run CONFIG --only CHECK --out build/ci_time/...``
+     - the ``checks`` keys of the replay's ``build/signoff/NAME/report.json``,
+       for every configuration in CONFIGS of the Makefile
+   * - Benches
+     - ``signoff sim CONFIG BENCH --samples 0``, and
+       ``--corner C --samples N`` for every corner list and sample count of a
+       sampled row
+     - the ``[[bench]]`` tables and ``[[spec]]`` rows of each configuration
+       and its included limits
+
+A check that was N/A in the replay is not run alone, because a run that
+judges nothing ends in SIGNOFF FAIL. The wall time is taken on the
+monotonic clock around the child. The CPU time is the user and system time
+of the child and every descendant that it waited for, from ``os.wait4``.
+Each log ends with one line in the format below, which the report reads
+back.
+
+.. code-block:: text
+
+   ci-time: exit 0, wall 103.00 s, cpu 121.62 s (user 107.44 s, system 14.19 s), cpus 6,7
+
+``build/ci_time/report.rst`` is then written from the logs alone, and
+``make ci-time`` ends with a line ``ci-time: PASS`` or ``ci-time: FAIL``.
+It fails on any of the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Example
+   * - A planned log is missing
+     - ``run.primitives.spec.log is missing``
+   * - The last line of a log is no timing line, or is garbled
+     - an interrupted step, ``wall x.00 s``, cpu not user plus system
+   * - CPU time exceeds twice the wall time by more than 0.1 s
+     - a step that was not held to two CPUs
+   * - Logs of different commits or CPUs
+     - a stale log of an earlier run
+   * - A step exits non-zero
+     - a failed test, SIGNOFF FAIL (exit 1) or ERROR (exit 2)
+   * - A verdict other than PASS or OPEN in the replay, or other than PASS,
+       OPEN or PARTIAL in a check run, or not one verdict per run
+     - SIGNOFF FAIL printed with exit 0
+   * - The replay's ``report.json`` is missing or garbled
+     - the replay stopped before ``make signoff``
+   * - ``make test`` takes more than 3600 s of wall time
+     - 3600.01 s
+
+``python -m mamris.study.ci_time --report-only`` judges the logs of an
+earlier run again and rewrites the report.
+
+2 Results
+---------
+
+The tables of this section were copied from ``build/ci_time/report.rst``
+of ``make ci-time`` at commit 0428eb4, on CPUs 6 and 7 of an 8-core AMD
+EPYC machine. To update them, the command is rerun and the file's tables
+are copied in place of these. The replay and the stages of ``make test``
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall (s)
+     - CPU (s)
+   * - ``make test``
+     - 103.0
+     - 121.6
+   * - ``.venv/bin/python -m pytest -q tests``
+     - 52.7
+     - 56.8
+   * - ``make venv``
+     - 21.1
+     - 19.6
+   * - ``make views``
+     - 2.7
+     - 2.8
+   * - ``make checks``
+     - 0.5
+     - 0.5
+
+The checks that judged something in the replay were run alone as below.
+The last column is the check's wall time (``seconds``) in the replay's
+``report.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Wall (s)
+     - CPU (s)
+     - In the replay (s)
+   * - ``signoff run signoff/primitives.toml --only faults``
+     - 10.1
+     - 15.5
+     - 10.7
+   * - ``signoff run signoff/primitives.toml --only drc``
+     - 8.0
+     - 11.7
+     - 9.3
+   * - ``signoff run signoff/primitives.toml --only spec``
+     - 7.6
+     - 11.3
+     - 12.8
+   * - ``signoff run signoff/primitives.toml --only pex``
+     - 2.8
+     - 2.6
+     - 2.4
+   * - ``signoff run signoff/primitives.toml --only lvs``
+     - 2.6
+     - 2.6
+     - 2.4
+
+The checks below were N/A in the replay and were not run alone. Note that
+lock is N/A only because a clone has no ``../shared/lock``, so it was not
+measured at all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Reason
+   * - primitives lock
+     - there is no ../shared/lock, so nothing was compared
+   * - primitives lef
+     - no block is handed over with a LEF
+   * - primitives rebuilt
+     - no [[rebuilt]] view is listed
+   * - primitives goals
+     - no [[goal]] has a bound
+
+The bench runs are listed below. They are a breakdown of the spec check,
+not time added to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench run
+     - Wall (s)
+     - CPU (s)
+   * - ``signoff sim signoff/primitives.toml pair --corner tt --samples 40``
+     - 5.8
+     - 9.8
+   * - ``signoff sim signoff/primitives.toml pair --samples 0``
+     - 1.5
+     - 2.0
+
+``make test`` took 103.0 s of wall time and 121.6 s of CPU time on two
+CPUs, within the limit of 3600 s (60 minutes). The stages and checks run
+alone add up to 108.1 s of wall time and 123.5 s of CPU time. The replay
+keeps 1.2 CPUs busy on average. The checks' seconds in the replay add up to
+37.6 s, while 26.0 s of the replay's wall time is left once the stages'
+times are taken off, so signoff runs its checks side by side.
+
+The largest step is the test suite. ``pytest -q tests --durations=0``, run
+in the same clone on the same CPUs at commit 0428eb4, gave 45.2 s of its
+61.4 s to the 20 tests of ``tests/test_layout_params.py``, each of which
+starts KLayout, and 11.3 s to ``tests/test_pair_sigma.py``.
+
+3 Not measured
+--------------
+
+The figures leave out the items below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Reason
+   * - ``apt-get update`` and ``apt-get install`` of ``.ci/run``, and its
+       tool checks
+     - The replay starts at ``make test``.
+   * - The lock check
+     - N/A in a clone, see Section 2.
+   * - The CI runner itself
+     - The replay ran on two CPUs of a larger machine, whose other CPUs
+       were free to run other work and share its caches and memory.
+   * - Processes that leave the process tree
+     - ``os.wait4`` counts only descendants that were waited for.
+
+The venv's pip install from PyPI is inside the replay and is measured again
+as the stage ``make venv``, without a pip cache. Its time follows the
+network and will differ on the CI runner.
+
+4 Rectifier runs
+----------------
+
+The rectifier, its power, held and quiescent benches and their faults are
+not built yet. DR9 of ``doc/design_review.rst`` books all pzrect
+simulations within 90 CPU-minutes. Their ``[[bench]]`` tables and rows
+will be picked up by ``make ci-time`` from the configurations in CONFIGS
+without a change to the script.
