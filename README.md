@@ -32,6 +32,13 @@ reruns the mismatch study of the input pair through `signoff sim` with
 `make coupling` extracts the pairs and prints their port-to-port
 capacitance.
 
+`make ci-time` is not run by CI either. It clones the committed HEAD into
+`build/ci_time`, replays `make test` there on two CPUs with an empty HOME,
+then times each stage of `make test`, each sign-off check and each bench on
+its own. It writes the wall and CPU time of every step to
+`build/ci_time/report.rst` and ends in PASS only when every step passed
+and the replay stayed within CI's 60 minutes (`doc/ci_time.rst`).
+
 ## 2 Tools
 
 The project needs the tools below. The ones from the machine image are
