@@ -101,3 +101,11 @@ pair-study: venv
 
 switch-study: venv
 	$(PYTHON) -m mamris.study.switch_ron --out build/study/switch_ron --jobs 2
+
+# ----------------------------------------------------------------------------
+# CI time on two CPUs, outside CI
+# ----------------------------------------------------------------------------
+.PHONY: ci-time
+
+ci-time: venv
+	$(PYTHON) -m mamris.study.ci_time --out build/ci_time

@@ -34,6 +34,13 @@ capacitance. `make switch-study` prints the on-resistance of one bare
 switch finger at the worst corner for three gate drives, through
 `signoff sim` with `signoff/switch_study.toml` (`doc/powersw.rst`).
 
+`make ci-time` is not run by CI either. It clones the committed HEAD into
+`build/ci_time`, replays `make test` there on two CPUs with an empty HOME,
+then times each stage of `make test`, each sign-off check and each bench on
+its own. It writes the wall and CPU time of every step to
+`build/ci_time/report.rst` and ends in PASS only when every step passed
+and the replay stayed within CI's 60 minutes (`doc/ci_time.rst`).
+
 ## 2 Tools
 
 The project needs the tools below. The ones from the machine image are
