@@ -131,3 +131,43 @@ class RingMosParams:
     @property
     def ring_polarity(self):
         return {"n": "p", "p": "n"}[self.polarity]
+
+
+# ----------------------------------------------------------------------------
+# Current mirror
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class MirrorParams:
+    name:      str
+    polarity:  str      # n or p
+    width:     float    # unit width, um
+    length:    float    # unit length, um
+    units_in:  int      # reference side, diode-connected: IN
+    units_out: int      # output side: OUT
+    dummies:   int = 1  # at each end of the row
+
+    ports = ("IN", "OUT", "S", "B")
+
+    def check(self):
+        check_polarity(self.name, self.polarity)
+        check_size(self.name, "unit width", self.width, MIN_WIDTH[self.polarity])
+        check_size(self.name, "unit length", self.length, MIN_LENGTH[self.polarity])
+        check_count(self.name, "units of the input side", self.units_in, 1)
+        check_count(self.name, "units of the output side", self.units_out, 1)
+        check_count(self.name, "dummies", self.dummies, 0)
+        return self
+
+    @property
+    def model(self):
+        return MODEL[self.polarity]
+
+    @property
+    def ratio(self):
+        return self.units_out / self.units_in
+
+    def pattern(self):
+        """Unit order along the row: 1 (IN), 2 (OUT) or D (dummy), spread as in the pair."""
+        self.check()
+        row = PairParams(self.name, self.polarity, self.width, self.length,
+                         self.units_in, self.units_out, self.dummies)
+        return row.pattern()

@@ -14,6 +14,7 @@ from ihp_hdl21 import primitives as kit
 
 from mamris.primitives import catalog
 from mamris.primitives.params import PairParams, ParameterError, RingMosParams, RingParams
+from mamris.primitives.params import MirrorParams
 
 DEVICE = {"n": kit.HV_NMOS, "p": kit.HV_PMOS}
 
@@ -68,11 +69,32 @@ def ring_mos_module(params: RingMosParams):
     return module
 
 
+# ----------------------------------------------------------------------------
+# Current mirror
+# ----------------------------------------------------------------------------
+def mirror_module(params: MirrorParams):
+    module = empty_module(params)
+    device = device_of(params)
+
+    terminals = {
+        "1": dict(d="IN",  g="IN", s="S", b="B"),
+        "2": dict(d="OUT", g="IN", s="S", b="B"),
+        "D": dict(d="B",   g="B",  s="B", b="B"),
+    }
+    names = {"1": "in", "2": "out", "D": "d"}
+    for index, side in enumerate(params.pattern()):
+        nets = {pin: module.get(net) for pin, net in terminals[side].items()}
+        module.add(device(**nets), name=f"m{names[side]}_{index}")
+    return module
+
+
 def module_for(params):
     if isinstance(params, PairParams):
         return pair_module(params)
     if isinstance(params, RingMosParams):
         return ring_mos_module(params)
+    if isinstance(params, MirrorParams):
+        return mirror_module(params)
     return ring_module(params)
 
 
