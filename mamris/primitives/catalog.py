@@ -3,6 +3,7 @@
 # ============================================================================
 
 from mamris.primitives.params import PairParams, RingMosParams, RingParams
+from mamris.primitives.params import MirrorParams
 
 # ----------------------------------------------------------------------------
 # Pairs            name             pol  width  length  A  B
@@ -33,12 +34,25 @@ RING_MOS = [
 ]
 
 
+# ----------------------------------------------------------------------------
+# Mirrors          name           pol  width  length  in  out
+# ----------------------------------------------------------------------------
+MIRRORS = [
+    MirrorParams("mirror_n11", "n",  4.00,  8.00,  1,  1),
+    MirrorParams("mirror_n14", "n",  4.00,  8.00,  1,  4),
+    MirrorParams("mirror_n25", "n",  4.00,  8.00,  2,  5),
+    MirrorParams("mirror_p11", "p",  4.00,  8.00,  1,  1),
+    MirrorParams("mirror_p14", "p",  4.00,  8.00,  1,  4),
+    MirrorParams("mirror_p25", "p",  4.00,  8.00,  2,  5),
+]
+
+
 def cells():
-    return [item.name for item in PAIRS + RINGS + RING_MOS]
+    return [item.name for item in PAIRS + RINGS + RING_MOS + MIRRORS]
 
 
 def find(name):
-    for item in PAIRS + RINGS + RING_MOS:
+    for item in PAIRS + RINGS + RING_MOS + MIRRORS:
         if item.name == name:
             return item
     raise KeyError(name)

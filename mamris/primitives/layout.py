@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(VARIABLES["root"] or ".").resolve()))
 from mamris.primitives import catalog  # noqa: E402
 from mamris.primitives.params import (PCELL, PairParams, ParameterError,  # noqa: E402
                                       RingMosParams, RingParams)
+from mamris.primitives.params import MirrorParams  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Layers (GDS layer, datatype)
@@ -428,6 +429,102 @@ def draw_ring_mos(canvas, params):
 
 
 # ----------------------------------------------------------------------------
+# Current mirror
+# ----------------------------------------------------------------------------
+# Sources go down to the S rail below the row and drains up over the gate
+# strap, IN to the near rail and OUT to the far one, as D1 and D2 in the pair.
+MIRROR_NETS = {"1": "IN", "2": "OUT"}
+
+
+def tie_dummies(canvas, fingers, inner, middle, top):
+    """End dummies joined at strap height to the ring's Metal1 at each end."""
+    first = fingers.index(inner[0])
+    last = fingers.index(inner[-1])
+    groups = {"left": fingers[:first], "right": fingers[last + 1:]}
+    for end, group in groups.items():
+        if not group:
+            continue
+        for finger in group:
+            for stub in (finger.source, finger.drain):
+                canvas.box(METAL1, stub[0], stub[3], stub[2], top + PAD_HEIGHT)
+        if end == "left":
+            span = (middle[0], group[-1].drain[2])
+        else:
+            span = (group[0].source[0], middle[1])
+        canvas.box(METAL1, span[0], top + STRAP_LOW, span[1], top + PAD_HEIGHT)
+
+
+def draw_mirror(canvas, params):
+    params.check()
+    device = device_cell(canvas.layout, params)
+    fingers = draw_row(canvas, params, device)
+    top = device["activ"][3]
+    inner = [f for f in fingers if f.side != "D"]
+
+    # gate pads on every unit, one strap over the active ones
+    for finger in fingers:
+        draw_gate_pad(canvas, finger, top)
+    strap = (inner[0].gate[0], top + STRAP_LOW, inner[-1].gate[2], top + PAD_HEIGHT)
+    canvas.box(METAL1, *strap)
+
+    # sources down to the S rail
+    rail_y = {"S": -RAIL_FIRST}
+    xs = {"S": [draw_rail_drop(canvas, finger.source, rail_y["S"]) for finger in inner],
+          "IN": [], "OUT": []}
+
+    # drains up over the strap, OUT through a Metal1 drop that crosses IN
+    low = top - LANDING / 2
+    hop_y = strap[3] + HOP_LANDING
+    rail_y["IN"] = hop_y + RAIL_PITCH
+    rail_y["OUT"] = hop_y + 2 * RAIL_PITCH
+    for finger in inner:
+        net = MIRROR_NETS[finger.side]
+        x = grid((finger.drain[0] + finger.drain[2]) / 2)
+        west, east = x - LANDING / 2, x + LANDING / 2
+        canvas.square(METAL1, x, low, LANDING)
+        canvas.square(VIA1, x, low, VIA_SIZE)
+        if net == "IN":
+            canvas.box(METAL2, west, low - LANDING / 2, east, rail_y["IN"])
+        else:
+            canvas.box(METAL2, west, low - LANDING / 2, east, hop_y + LANDING / 2)
+            canvas.square(VIA1, x, hop_y, VIA_SIZE)
+            canvas.box(METAL1, west, hop_y - LANDING / 2, east, rail_y["OUT"] + LANDING / 2)
+            canvas.square(VIA1, x, rail_y["OUT"], VIA_SIZE)
+        xs[net].append(x)
+
+    # strap up to the IN rail over the gates at both ends of the strap
+    for finger in {id(f): f for f in (inner[0], inner[-1])}.values():
+        x = grid((finger.gate[0] + finger.gate[2]) / 2)
+        canvas.box(METAL1, x - LANDING / 2, strap[1], x + LANDING / 2, rail_y["IN"] + LANDING / 2)
+        canvas.square(VIA1, x, rail_y["IN"], VIA_SIZE)
+        xs["IN"].append(x)
+
+    rails = {}
+    for net in ("S", "IN", "OUT"):
+        y = rail_y[net]
+        rails[net] = canvas.box(METAL2, min(xs[net]) - RAIL_END, y - LANDING / 2,
+                                max(xs[net]) + RAIL_END, y + LANDING / 2)
+
+    # one ThickGateOx, and for PMOS one pSD, over the whole row
+    covers = merge_covers(canvas)
+
+    # ring around row, strap and rails
+    contents = bbox(strap, *rails.values(), *covers)
+    ring, left, bottom = ring_around(params.name, RING_KIND[params.polarity], contents)
+    draw_ring(canvas, ring, left, bottom)
+    if params.polarity == "p":
+        merge_well(canvas)
+
+    # dummies tied to the ring
+    middle = (left - ring.width / 2, left + ring.inner_w + ring.width / 2)
+    tie_dummies(canvas, fingers, inner, middle, top)
+
+    # ports
+    for net, rect in rails.items():
+        canvas.port(net, METAL2, rect)
+
+
+# ----------------------------------------------------------------------------
 # Cell and file
 # ----------------------------------------------------------------------------
 def strip_pcell_extras(layout, cell):
@@ -453,6 +550,8 @@ def build(params, folder):
         draw_pair(canvas, params)
     elif isinstance(params, RingMosParams):
         draw_ring_mos(canvas, params)
+    elif isinstance(params, MirrorParams):
+        draw_mirror(canvas, params)
     else:
         draw_ring(canvas, params, 0.0, 0.0)
 
@@ -484,8 +583,9 @@ def from_spec(text):
         raise ParameterError("spec must be a JSON object")
     kind = fields.pop("kind", None)
     classes = {"pair": PairParams, "ring": RingParams, "ring_mos": RingMosParams}
+    classes["mirror"] = MirrorParams
     if kind not in classes:
-        raise ParameterError(f"spec: kind must be 'pair' or 'ring' or 'ring_mos', got {kind!r}")
+        raise ParameterError(f"spec: kind must be 'pair' or 'ring' or 'ring_mos' or 'mirror', got {kind!r}")
     fields.setdefault("name", kind)
     try:
         return classes[kind](**fields)
@@ -501,7 +601,7 @@ def selected(variables):
             return [catalog.find(variables["cell"])]
         except KeyError:
             raise ParameterError(f"cell {variables['cell']!r} is not in the catalog")
-    return catalog.PAIRS + catalog.RINGS + catalog.RING_MOS
+    return catalog.PAIRS + catalog.RINGS + catalog.RING_MOS + catalog.MIRRORS
 
 
 def main(variables):
