@@ -38,12 +38,12 @@ RING_MOS = [
 # Mirrors          name           pol  width  length  in  out
 # ----------------------------------------------------------------------------
 MIRRORS = [
-    MirrorParams("mirror_n11", "n",  4.00,  8.00,  1,  1),
-    MirrorParams("mirror_n14", "n",  4.00,  8.00,  1,  4),
-    MirrorParams("mirror_n25", "n",  4.00,  8.00,  2,  5),
-    MirrorParams("mirror_p11", "p",  4.00,  8.00,  1,  1),
-    MirrorParams("mirror_p14", "p",  4.00,  8.00,  1,  4),
-    MirrorParams("mirror_p25", "p",  4.00,  8.00,  2,  5),
+    MirrorParams("mirror_n11", "n",  5.00, 10.00,  1,  1),
+    MirrorParams("mirror_n14", "n",  5.00, 10.00,  1,  4),
+    MirrorParams("mirror_n25", "n",  5.00, 10.00,  2,  5),
+    MirrorParams("mirror_p11", "p",  5.00, 10.00,  1,  1),
+    MirrorParams("mirror_p14", "p",  5.00, 10.00,  1,  4),
+    MirrorParams("mirror_p25", "p",  5.00, 10.00,  2,  5),
 ]
 
 
