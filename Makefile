@@ -98,3 +98,11 @@ coupling: views
 # ----------------------------------------------------------------------------
 pair-study: venv
 	$(PYTHON) -m mamris.study.pair_mismatch --out build/study/pair_mismatch --jobs 2
+
+# ----------------------------------------------------------------------------
+# Mirror unit sizes
+# ----------------------------------------------------------------------------
+.PHONY: mirror-study
+
+mirror-study: venv
+	$(PYTHON) -m mamris.study.mirror_sizing --out build/study/mirror_sizing --jobs 2

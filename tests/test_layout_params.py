@@ -157,3 +157,43 @@ def test_good_ring_mos_is_written(tmp_path, polarity, length):
     tops, found = labels(folder / "ring_mos_probe.gds")
     assert tops == ["ring_mos_probe"]
     assert {(net, 8, 25) for net in ("D", "G", "S", "B")} <= found
+
+
+# ----------------------------------------------------------------------------
+# Mirror
+# ----------------------------------------------------------------------------
+def mirror(**changes):
+    return json.dumps({"kind": "mirror", "name": "mirror_probe", "polarity": "n", "width": 2.0,
+                       "length": 4.0, "units_in": 1, "units_out": 2, **changes})
+
+
+BAD_MIRROR = [
+    ("no_input",    mirror(units_in=0),                  "units of the input side must be a whole number of at least 1, got 0"),
+    ("off_grid",    mirror(length=4.005),                "unit length 4.005 um is not a multiple of 10 nm"),
+    ("short_p",     mirror(polarity="p", length=0.39),   "unit length 0.39 um is under the kit minimum 0.4 um"),
+    ("no_type",     mirror(polarity="x"),                "polarity must be 'n' or 'p', got 'x'"),
+    ("pair_field",  mirror(fingers_1=2),                 "unexpected keyword argument 'fingers_1'"),
+    ("no_dummies",  mirror(dummies=-1),                  "dummies must be a whole number of at least 0, got -1"),
+]
+
+
+@pytest.mark.parametrize("spec, message", [case[1:] for case in BAD_MIRROR],
+                         ids=[case[0] for case in BAD_MIRROR])
+def test_bad_mirror_spec_is_refused(tmp_path, spec, message):
+    folder = tmp_path / "gds"
+    result = generate(folder, spec=spec)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not folder.exists()
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_good_mirror_is_written(tmp_path, polarity):
+    folder = tmp_path / "gds"
+    result = generate(folder, spec=mirror(polarity=polarity))
+    assert result.returncode == 0, result.stderr
+    assert sorted(p.name for p in folder.iterdir()) == ["mirror_probe.gds"]
+
+    tops, found = labels(folder / "mirror_probe.gds")
+    assert tops == ["mirror_probe"]
+    assert found == {("B", 8, 25)} | {(net, 10, 25) for net in ("IN", "OUT", "S")}

@@ -66,15 +66,17 @@ def ideal_na(params, iref_na=IREF_NA):
 # ----------------------------------------------------------------------------
 def worst_error(rows, polarity):
     """Largest ratio error of the mirrors of one type at each corner, %."""
-    worst = {}
+    worst, corners = {}, None
     for params in catalog.MIRRORS:
         if params.polarity != polarity:
             continue
         row = pick(rows, f"candidate_err_{short(params)}", "%")
-        for where, value in row.values.items():
-            if where.sample is not None:
-                continue
-            worst[where.corner] = max(worst.get(where.corner, value), value)
+        found = {where.corner: value for where, value in row.values.items() if where.sample is None}
+        if corners is not None and set(found) != corners:
+            raise StudyError(f"{params.name} has corners {sorted(found)}, the others {sorted(corners)}")
+        corners = set(found)
+        for corner, value in found.items():
+            worst[corner] = max(worst.get(corner, value), value)
     if not worst:
         raise StudyError(f"no ratio error of a {polarity} mirror in the run")
     return worst
@@ -108,6 +110,15 @@ def signed_errors(rows, params, samples=SAMPLES):
     row = pick(rows, f"ends_iout_{short(params)}_mismatch", "nA")
     ideal = ideal_na(params)
     return [100 * (value / ideal - 1) for value in row.samples(samples, "tt")]
+
+
+def ends_error(rows, params, vouts, iref_na=IREF_NA):
+    """Largest ratio error of the ends bench over the output voltages, %."""
+    if not vouts:
+        raise StudyError("no output voltage given")
+    row = pick(rows, f"ends_iout_{short(params)}", "nA")
+    ideal = ideal_na(params, iref_na)
+    return max(100 * abs(row.value(Where.of("tt", vout=vout)) / ideal - 1) for vout in vouts)
 
 
 def summary(values):
