@@ -32,6 +32,11 @@ reruns the mismatch study of the input pair through `signoff sim` with
 `make coupling` extracts the pairs and prints their port-to-port
 capacitance.
 
+The unit size of the current mirrors in `doc/mirror.rst` comes from
+`make mirror-study`, which runs sixteen candidate sizes through `signoff sim`
+with `signoff/mirror_study.toml` and is not run by CI either. The same
+configuration serves the mirror bench test with a second, fixed-output bench.
+
 ## 2 Tools
 
 The project needs the tools below. The ones from the machine image are
