@@ -18,7 +18,7 @@ export PYTHONPATH   := $(CURDIR)
 CONFIGS     := signoff/primitives.toml
 
 .PHONY: all venv netlists layouts views checks check-fingers check-rings check-pins \
-        signoff test clean pair-study coupling switch-study
+        signoff test clean pair-study coupling switch-study mirror-study ci-time
 
 # ----------------------------------------------------------------------------
 # Top level
@@ -102,10 +102,11 @@ pair-study: venv
 switch-study: venv
 	$(PYTHON) -m mamris.study.switch_ron --out build/study/switch_ron --jobs 2
 
+mirror-study: venv
+	$(PYTHON) -m mamris.study.mirror_sizing --out build/study/mirror_sizing --jobs 2
+
 # ----------------------------------------------------------------------------
 # CI time on two CPUs, outside CI
 # ----------------------------------------------------------------------------
-.PHONY: ci-time
-
 ci-time: venv
 	$(PYTHON) -m mamris.study.ci_time --out build/ci_time

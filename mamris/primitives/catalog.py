@@ -2,7 +2,8 @@
 # catalog.py   Primitive cells that are built and signed off
 # ============================================================================
 
-from mamris.primitives.params import PairParams, PowerSwitchParams, RingMosParams, RingParams
+from mamris.primitives.params import (MirrorParams, PairParams, PowerSwitchParams, RingMosParams,
+                                      RingParams)
 
 # ----------------------------------------------------------------------------
 # Pairs            name             pol  width  length  A  B
@@ -44,8 +45,21 @@ POWERSW = [
 ]
 
 
+# ----------------------------------------------------------------------------
+# Mirrors          name           pol  width  length  in  out
+# ----------------------------------------------------------------------------
+MIRRORS = [
+    MirrorParams("mirror_n11", "n",  5.00, 10.00,  1,  1),
+    MirrorParams("mirror_n14", "n",  5.00, 10.00,  1,  4),
+    MirrorParams("mirror_n25", "n",  5.00, 10.00,  2,  5),
+    MirrorParams("mirror_p11", "p",  5.00, 10.00,  1,  1),
+    MirrorParams("mirror_p14", "p",  5.00, 10.00,  1,  4),
+    MirrorParams("mirror_p25", "p",  5.00, 10.00,  2,  5),
+]
+
+
 def everything():
-    return PAIRS + RINGS + RING_MOS + POWERSW
+    return PAIRS + RINGS + RING_MOS + POWERSW + MIRRORS
 
 
 def cells():

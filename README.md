@@ -41,6 +41,11 @@ its own. It writes the wall and CPU time of every step to
 `build/ci_time/report.rst` and ends in PASS only when every step passed
 and the replay stayed within CI's 60 minutes (`doc/ci_time.rst`).
 
+The unit size of the current mirrors in `doc/mirror.rst` comes from
+`make mirror-study`, which runs sixteen candidate sizes through `signoff sim`
+with `signoff/mirror_study.toml` and is not run by CI either. The same
+configuration serves the mirror bench test with a second, fixed-output bench.
+
 ## 2 Tools
 
 The project needs the tools below. The ones from the machine image are
