@@ -184,9 +184,7 @@ generator printed (``make views``) and areas those of
 
 In the row, 1 is a unit of the input side, 2 a unit of the output side and
 D a dummy. The same run passes DRC, LVS and PEX on all six cells, and the
-ring and pin checks of ``make checks`` pass on them. The run ends in
-SIGNOFF OPEN with only the switch_ron_n and switch_ron_p rows open, because
-the power switch is not built yet.
+ring and pin checks of ``make checks`` pass on them.
 
 4 Ratio error
 -------------
