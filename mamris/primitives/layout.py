@@ -308,6 +308,23 @@ def draw_rail_drop(canvas, stub, rail_y):
     return x
 
 
+def tie_dummies(canvas, fingers, inner, middle, top):
+    """End dummies joined at strap height to the ring's Metal1 at each end."""
+    first = fingers.index(inner[0])
+    last = fingers.index(inner[-1])
+    groups = {"left": fingers[:first], "right": fingers[last + 1:]}
+    for end, group in groups.items():
+        if not group:
+            continue
+        for finger in group:
+            for stub in (finger.source, finger.drain):
+                canvas.box(METAL1, stub[0], stub[3], stub[2], top + PAD_HEIGHT)
+        if end == "left":
+            span = (middle[0], group[-1].drain[2])
+        else:
+            span = (group[0].source[0], middle[1])
+        canvas.box(METAL1, span[0], top + STRAP_LOW, span[1], top + PAD_HEIGHT)
+
 # ----------------------------------------------------------------------------
 # Pair
 # ----------------------------------------------------------------------------
@@ -377,20 +394,7 @@ def draw_pair(canvas, params):
         canvas.square(VIA1, x, shield_y, VIA_SIZE)
 
     # dummies tied to the ring at both ends
-    first = fingers.index(inner[0])
-    last = fingers.index(inner[-1])
-    groups = {"left": fingers[:first], "right": fingers[last + 1:]}
-    for end, group in groups.items():
-        if not group:
-            continue
-        for finger in group:
-            for stub in (finger.source, finger.drain):
-                canvas.box(METAL1, stub[0], stub[3], stub[2], top + PAD_HEIGHT)
-        if end == "left":
-            span = (middle[0], group[-1].drain[2])
-        else:
-            span = (group[0].source[0], middle[1])
-        canvas.box(METAL1, span[0], top + STRAP_LOW, span[1], top + PAD_HEIGHT)
+    tie_dummies(canvas, fingers, inner, middle, top)
 
     # ports
     canvas.port("G", METAL1, strap)
@@ -538,24 +542,6 @@ def draw_powersw(canvas, params):
 # Sources go down to the S rail below the row and drains up over the gate
 # strap, IN to the near rail and OUT to the far one, as D1 and D2 in the pair.
 MIRROR_NETS = {"1": "IN", "2": "OUT"}
-
-
-def tie_dummies(canvas, fingers, inner, middle, top):
-    """End dummies joined at strap height to the ring's Metal1 at each end."""
-    first = fingers.index(inner[0])
-    last = fingers.index(inner[-1])
-    groups = {"left": fingers[:first], "right": fingers[last + 1:]}
-    for end, group in groups.items():
-        if not group:
-            continue
-        for finger in group:
-            for stub in (finger.source, finger.drain):
-                canvas.box(METAL1, stub[0], stub[3], stub[2], top + PAD_HEIGHT)
-        if end == "left":
-            span = (middle[0], group[-1].drain[2])
-        else:
-            span = (group[0].source[0], middle[1])
-        canvas.box(METAL1, span[0], top + STRAP_LOW, span[1], top + PAD_HEIGHT)
 
 
 def draw_mirror(canvas, params):
