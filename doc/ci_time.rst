@@ -90,10 +90,12 @@ earlier run again and rewrites the report.
 ---------
 
 The tables of this section were copied from ``build/ci_time/report.rst``
-of ``make ci-time`` at commit 0428eb4, on CPUs 6 and 7 of an 8-core AMD
+of ``make ci-time`` at commit 1e09213, on CPUs 6 and 7 of an 8-core AMD
 EPYC machine. To update them, the command is rerun and the file's tables
-are copied in place of these. The replay and the stages of ``make test``
-are listed below.
+are copied in place of these. Each table is sorted by CPU time.
+
+The ``make test`` replay and the stages of ``make test``, each run alone in
+the same clone afterwards, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -102,23 +104,23 @@ are listed below.
      - Wall (s)
      - CPU (s)
    * - ``make test``
-     - 103.0
-     - 121.6
+     - 140.1
+     - 169.2
    * - ``.venv/bin/python -m pytest -q tests``
-     - 52.7
-     - 56.8
+     - 85.5
+     - 90.6
    * - ``make venv``
-     - 21.1
-     - 19.6
+     - 20.6
+     - 19.3
    * - ``make views``
-     - 2.7
-     - 2.8
+     - 3.4
+     - 3.5
    * - ``make checks``
-     - 0.5
-     - 0.5
+     - 0.8
+     - 0.8
 
-The checks that judged something in the replay were run alone as below.
-The last column is the check's wall time (``seconds``) in the replay's
+Each check that judged something in the replay was run alone with
+``--only``. The last column is the check's wall time in the replay's
 ``report.json``.
 
 .. list-table::
@@ -129,29 +131,28 @@ The last column is the check's wall time (``seconds``) in the replay's
      - CPU (s)
      - In the replay (s)
    * - ``signoff run signoff/primitives.toml --only faults``
-     - 10.1
-     - 15.5
-     - 10.7
-   * - ``signoff run signoff/primitives.toml --only drc``
-     - 8.0
-     - 11.7
-     - 9.3
+     - 17.1
+     - 29.6
+     - 12.5
    * - ``signoff run signoff/primitives.toml --only spec``
-     - 7.6
-     - 11.3
-     - 12.8
+     - 12.7
+     - 18.3
+     - 16.4
+   * - ``signoff run signoff/primitives.toml --only drc``
+     - 8.5
+     - 13.3
+     - 12.0
    * - ``signoff run signoff/primitives.toml --only pex``
-     - 2.8
-     - 2.6
-     - 2.4
+     - 4.3
+     - 7.3
+     - 8.7
    * - ``signoff run signoff/primitives.toml --only lvs``
-     - 2.6
-     - 2.6
-     - 2.4
+     - 3.5
+     - 5.8
+     - 8.7
 
-The checks below were N/A in the replay and were not run alone. Note that
-lock is N/A only because a clone has no ``../shared/lock``, so it was not
-measured at all.
+The checks below were N/A in the replay and were not run alone, because
+a run that judges nothing ends in SIGNOFF FAIL.
 
 .. list-table::
    :header-rows: 1
@@ -167,8 +168,8 @@ measured at all.
    * - primitives goals
      - no [[goal]] has a bound
 
-The bench runs are listed below. They are a breakdown of the spec check,
-not time added to it.
+Each bench was simulated alone through ``signoff sim`` at the corners and
+sample counts that its rows ask for.
 
 .. list-table::
    :header-rows: 1
@@ -178,22 +179,26 @@ not time added to it.
      - CPU (s)
    * - ``signoff sim signoff/primitives.toml pair --corner tt --samples 40``
      - 5.8
-     - 9.8
+     - 10.0
+   * - ``signoff sim signoff/primitives.toml switch --samples 0``
+     - 5.0
+     - 5.3
+   * - ``signoff sim signoff/primitives.toml mirror --samples 0``
+     - 3.2
+     - 3.7
    * - ``signoff sim signoff/primitives.toml pair --samples 0``
-     - 1.5
+     - 1.6
      - 2.0
 
-``make test`` took 103.0 s of wall time and 121.6 s of CPU time on two
+``make test`` took 140.1 s of wall time and 169.2 s of CPU time on two
 CPUs, within the limit of 3600 s (60 minutes). The stages and checks run
-alone add up to 108.1 s of wall time and 123.5 s of CPU time. The replay
-keeps 1.2 CPUs busy on average. The checks' seconds in the replay add up to
-37.6 s, while 26.0 s of the replay's wall time is left once the stages'
-times are taken off, so signoff runs its checks side by side.
-
-The largest step is the test suite. ``pytest -q tests --durations=0``, run
-in the same clone on the same CPUs at commit 0428eb4, gave 45.2 s of its
-61.4 s to the 20 tests of ``tests/test_layout_params.py``, each of which
-starts KLayout, and 11.3 s to ``tests/test_pair_sigma.py``.
+alone add up to 156.2 s of wall time and 188.4 s of CPU time. The bench
+runs are a breakdown of the spec check, not time added to it. The largest
+step is the test suite, with 90.6 s of CPU time. At commit 0428eb4,
+``pytest -q tests --durations=0`` in the same clone and on the same CPUs
+gave 45.2 s of its 61.4 s to the 20 tests of
+``tests/test_layout_params.py``, each of which starts KLayout. That split
+was not measured again at 1e09213.
 
 3 Not measured
 --------------

@@ -118,8 +118,12 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        122 HV devices, 113 s of CPU for 8 cycles).
      - All pzrect simulations within 90 CPU-minutes, about 40 s per power
        point, load-line bench and a lean netlist.
-     - Not built yet (primitives II issue). ``make ci-time`` and
-       ``doc/ci_time.rst``.
+     - ``make ci-time`` and ``doc/ci_time.rst``. At commit 1e09213 the
+       replay of ``make test`` on two CPUs took 140.1 s of wall time and
+       169.2 s of CPU time against the 3600 s limit, with every signoff
+       check and bench timed alone. The 90 CPU-minute budget of the
+       pzrect simulations can be measured only once pzrect and its
+       benches exist, pending with ``pzrect:cell:pzrect``.
    * - R2.1
      - high
      - A D2 that turns on 20 us late leaves B clamped near -0.7 V by the n+
