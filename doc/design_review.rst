@@ -200,3 +200,35 @@ primitives. Each names the run or test that covers it.
      - ring_p_nmos and ring_n_pmos hold one small device with its bulk on
        the ring and take the lone rings' place in the sign-off.
      - LVS of both cells in ``signoff run signoff/primitives.toml``.
+
+3 Findings on primitives II
+---------------------------
+
+The findings below were made on the first landing of the mirror and power
+switch primitives. Each names the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - Q1
+     - At a 1.03 V gate drive the bare 10 um PMOS finger is worst at ss and
+       -40 C (2643.6 Ohm against 2456.7 Ohm at ss and 125 C, ``make
+       switch-study``). SW1 sized from ss_hot alone would take 13 fingers
+       and reach 203 Ohm at ss_cold.
+     - The switch study takes the worst corner at each gate drive. SW1 has
+       14 fingers and SW2 6, sized at 1.03 V.
+     - ``tests/test_switch_ron.py`` (worst pick in both orders) and
+       ``signoff sim signoff/primitives.toml switch --at vdd=1.03``:
+       188.8 Ohm for SW1 at ss_cold and 181.2 Ohm for SW2 at ss_hot
+       (``doc/powersw.rst``, Section 4).
+   * - Q2
+     - No check reads the order of the mirror units along the row. LVS
+       merges the parallel units of each side and sees only a change of
+       count.
+     - Not fixed yet.
+     - Pending as ``mamris:fingers:mirror_order``.
