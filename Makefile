@@ -18,7 +18,7 @@ export PYTHONPATH   := $(CURDIR)
 CONFIGS     := signoff/primitives.toml
 
 .PHONY: all venv netlists layouts views checks check-fingers check-rings check-pins \
-        signoff test clean pair-study coupling switch-study mirror-study ci-time
+        signoff test clean pair-study coupling switch-study mirror-study sizing ci-time
 
 # ----------------------------------------------------------------------------
 # Top level
@@ -87,7 +87,7 @@ clean:
 # ----------------------------------------------------------------------------
 # Port coupling of the extracted pairs
 # ----------------------------------------------------------------------------
-PAIR_CELLS  := pair_n43 pair_n21 pair_p43 pair_p21_long pair_n64
+PAIR_CELLS  := pair_n43 pair_n21 pair_p43 pair_p21_long pair_n64 pair_d2 pair_d1
 
 coupling: views
 	$(SIGNOFF) extract $(CONFIGS) $(PAIR_CELLS)
@@ -101,6 +101,9 @@ pair-study: venv
 
 switch-study: venv
 	$(PYTHON) -m mamris.study.switch_ron --out build/study/switch_ron --jobs 2
+
+sizing: venv
+	$(PYTHON) -m mamris.study.sizing --out build/study/sizing --jobs 2 --write
 
 mirror-study: venv
 	$(PYTHON) -m mamris.study.mirror_sizing --out build/study/mirror_sizing --jobs 2

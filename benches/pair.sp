@@ -22,7 +22,7 @@ Bloop   g    0    v = 1.6 + 1.6*tanh(2e4*(v(set) - v(s2)))
 * ----------------------------------------------------------------------------
 * Pair under test (side A on S1)
 * ----------------------------------------------------------------------------
-Xdut    s1 s2 g vdd vdd 0    pair_n64
+Xdut    s1 s2 g vdd vdd 0    pair_d2
 
 * ----------------------------------------------------------------------------
 * Operating point and figures

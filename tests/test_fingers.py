@@ -228,7 +228,9 @@ def test_committed_cases_read():
                      "pair_n21":      ("2:1", "D121D"),
                      "pair_p43":      ("4:3", "D1212121D"),
                      "pair_p21_long": ("2:1", "D121D"),
-                     "pair_n64":      ("6:4", "D1212112121D")}
+                     "pair_n64":      ("6:4", "D1212112121D"),
+                     "pair_d2":       ("8:6", "D12121211212121D"),
+                     "pair_d1":       ("6:4", "D1212112121D")}
 
 
 def test_command_line_on_synthetic(tmp_path):

@@ -42,15 +42,15 @@ def test_candidates():
     assert pair_mismatch.candidate_name(3, 2, 2.5, 6.0) == "cand_n32_2p5x6"
 
 
-def test_bench_deck_names_pair_n64():
-    assert bench_cell(DECK.read_text()) == "pair_n64"
+def test_bench_deck_names_the_sized_d2_pair():
+    assert bench_cell(DECK.read_text()) == "pair_d2"
 
 
 def test_candidate_deck_swaps_only_the_cell():
     text = DECK.read_text()
     swapped = candidate_deck(text, "cand_n43_2x2")
     assert bench_cell(swapped) == "cand_n43_2x2"
-    assert swapped.replace("cand_n43_2x2", "pair_n64") == text
+    assert swapped.replace("cand_n43_2x2", "pair_d2") == text
 
 
 @pytest.mark.parametrize("text", ["title\nR1 a 0 1k\n.end\n",

@@ -64,11 +64,14 @@ def test_one_device_a_finger(polarity, model, length):
 def test_catalog_holds_the_rectifier_sizes():
     found = {params.name: params for params in catalog.POWERSW}
     assert (found["powersw_sw2"].polarity, found["powersw_sw1"].polarity) == ("n", "p")
+    assert (found["powersw_d2"].polarity, found["powersw_d1"].polarity) == ("n", "p")
     assert found["powersw_sw2"].total_width >= 40
     assert found["powersw_sw1"].total_width >= 100
-    assert found["powersw_d2"].polarity == "n" and 60 <= found["powersw_d2"].total_width <= 80
-    assert found["powersw_d1"].polarity == "p" and 180 <= found["powersw_d1"].total_width <= 220
     assert found["powersw_small"].total_width < 10
+    for role in ("sw2", "sw1", "d2", "d1"):
+        sized = catalog.SIZES["switch"][role]
+        assert (found[f"powersw_{role}"].fingers, found[f"powersw_{role}"].width) == \
+            (sized["fingers"], sized["width"])
     for params in catalog.POWERSW:
         params.check()
         assert catalog.find(params.name) is params

@@ -2,8 +2,23 @@
 # catalog.py   Primitive cells that are built and signed off
 # ============================================================================
 
+import tomllib
+from pathlib import Path
+
 from mamris.primitives.params import (MirrorParams, PairParams, PowerSwitchParams, RingMosParams,
                                       RingParams)
+
+# Rectifier sizes, written by the sizing study
+SIZES = tomllib.loads((Path(__file__).parent / "sizes.toml").read_text())
+
+
+def sized_switch(role):
+    return PowerSwitchParams(f"powersw_{role}", **SIZES["switch"][role])
+
+
+def sized_pair(role):
+    return PairParams(f"pair_{role}", **SIZES["pair"][role])
+
 
 # ----------------------------------------------------------------------------
 # Pairs            name             pol  width  length  A  B
@@ -14,6 +29,8 @@ PAIRS = [
     PairParams("pair_p43",      "p",  2.00,  2.00,  4, 3),
     PairParams("pair_p21_long", "p", 10.00,  1.00,  2, 1),
     PairParams("pair_n64",      "n",  4.00,  4.00,  6, 4),
+    sized_pair("d2"),
+    sized_pair("d1"),
 ]
 
 # ----------------------------------------------------------------------------
@@ -34,13 +51,13 @@ RING_MOS = [
 ]
 
 # ----------------------------------------------------------------------------
-# Power switches    name            pol  finger  fingers  length
+# Power switches    name            pol  finger  fingers  length (sized ones from sizes.toml)
 # ----------------------------------------------------------------------------
 POWERSW = [
-    PowerSwitchParams("powersw_sw2",   "n",  10.00,     6,   0.45),
-    PowerSwitchParams("powersw_sw1",   "p",  10.00,    14,   0.40),
-    PowerSwitchParams("powersw_d2",    "n",  10.00,     7,   0.45),
-    PowerSwitchParams("powersw_d1",    "p",  10.00,    20,   0.40),
+    sized_switch("sw2"),
+    sized_switch("sw1"),
+    sized_switch("d2"),
+    sized_switch("d1"),
     PowerSwitchParams("powersw_small", "n",   2.00,     2,   0.45),
 ]
 
