@@ -49,7 +49,10 @@ tests.
 
 The pair cells are listed below. Sizes are those that the layout generator
 printed and areas those of ``signoff run signoff/primitives.toml -v`` at
-commit 6827a48.
+commit 6827a48, and at commit eb21445 for pair_d2 and pair_d1. These two are
+the input pairs of D2 and D1 that the sizing study chose
+(``doc/sizing.rst``), and the catalog reads their sizes from
+``mamris/primitives/sizes.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -61,6 +64,20 @@ commit 6827a48.
      - Row
      - Size (um)
      - Area (um2)
+   * - pair_d2
+     - sg13_hv_nmos
+     - 4 x 4
+     - 8:6
+     - D12121211212121D
+     - 82.08 x 10.31
+     - 846.2
+   * - pair_d1
+     - sg13_hv_pmos
+     - 2 x 2
+     - 6:4
+     - D1212112121D
+     - 39.12 x 8.57
+     - 335.3
    * - pair_n64
      - sg13_hv_nmos
      - 4 x 4
@@ -136,13 +153,10 @@ for the ring check. The table lists both kinds.
      - 5.82 x 4.82
      - not in sign-off
 
-The same run ends in SIGNOFF OPEN, so the primitives are not signed off yet.
-DRC, LVS and PEX pass on all seven cells of ``signoff/primitives.toml``,
-the four planted faults are caught, and the rows pair_offset and
-pair_offset_mismatch are met. The rows mirror_ratio, switch_ron_n and
-switch_ron_p stay open in ``signoff/pending`` because the mirror and the
-power switch are not built yet. The finger, ring and pin checks pass on all
-nine built cells.
+At commit eb21445 ``signoff run signoff/primitives.toml`` ends in SIGNOFF
+PASS. DRC, LVS and PEX pass on all twenty cells, the five planted faults
+are caught and every row is met. The finger check passes on the seven
+pairs, and the ring and pin checks on all twenty-two built cells.
 
 3 Coupling
 ----------
@@ -227,11 +241,13 @@ coefficients give for the rail geometry (``doc/coupling_hand.rst``).
 4 Preset offset
 ---------------
 
-pair_n64 is the candidate for the D2 op-amp and is the cell that the pair
+pair_d2 is the input pair of the D2 op-amp and is the cell that the pair
 bench (``benches/pair.sp``) measures. Each side sinks 20 nA, the drains sit
 at VDD and an ideal loop on the gate holds S2 at the deck parameter vset
-(0.15 V). The figures below come from the extracted netlist in the run of
-Section 2.
+(0.15 V). The figures below come from the extracted netlist in
+``signoff run signoff/primitives.toml`` at commit eb21445. Until that
+commit the bench measured pair_n64, which gave 8.37 mV (ff_cold) to
+14.11 mV and 8.39 mV to 12.43 mV over the samples at commit 6827a48.
 
 .. list-table::
    :header-rows: 1
@@ -241,38 +257,39 @@ Section 2.
      - Result
    * - pair_offset, five corners
      - at least 1 mV
-     - 8.37 mV (ff_cold) to 14.11 mV
+     - 5.89 mV (ff_cold) to 9.97 mV
    * - pair_offset_mismatch, 40 samples at tt
      - at least 1 mV
-     - 8.39 mV (sample 15) to 12.43 mV
+     - 6.47 mV (sample 14) to 9.92 mV
 
 ``tests/test_pair_offset.py`` runs the same bench on the schematic netlist
 through ``signoff sim signoff/primitives.toml pair --schematic --corner tt
---at temp=-40,27,125 --samples 0`` and compares the offset with UT ln(1.5)
-within 0.3 mV. The values below were printed by
-``pytest -s tests/test_pair_offset.py``.
+--at temp=-40,27,125 --samples 0`` and compares the offset with
+UT ln(W1/W2) within 0.3 mV. The values below were printed by
+``pytest -s tests/test_pair_offset.py`` at commit eb21445 (pair_d2, 8:6).
 
 .. list-table::
    :header-rows: 1
 
    * - Temperature
      - vos_mv
-     - UT ln(1.5)
+     - UT ln(4/3)
      - Difference
    * - -40 C
-     - 8.374 mV
-     - 8.146 mV
-     - +0.227 mV
+     - 5.895 mV
+     - 5.780 mV
+     - +0.115 mV
    * - 27 C
-     - 10.690 mV
-     - 10.487 mV
-     - +0.203 mV
+     - 7.544 mV
+     - 7.441 mV
+     - +0.103 mV
    * - 125 C
-     - 14.107 mV
-     - 13.911 mV
-     - +0.196 mV
+     - 9.970 mV
+     - 9.870 mV
+     - +0.100 mV
 
-Note that the -40 C case is only 0.07 mV inside its tolerance.
+The same test on pair_n64 at commit 6827a48 gave +0.227 mV at -40 C, only
+0.07 mV inside its tolerance.
 
 5 Mismatch
 ----------
@@ -497,5 +514,8 @@ conduction. The 2:1 and 4:2 ratios at 4 x 4 um and 6 x 6 um keep more
 margin, but their nominal offset reaches about 24 mV at 125 C. At 2 x 2 um
 the 2:1 pair has the largest sigma of the table and a margin of -6.70 mV.
 The catalog's 4:3 and 2:1 cells at 2 x 2 um do not meet the rule and are
-built only as layout sizes. The choice is provisional until the sizing study
-takes the real load mirror.
+built only as layout sizes. This choice was provisional. The sizing
+study takes the real 5 x 10 um load mirror in place of a mirror equal to
+the pair, and the VT coefficients from its own ngspice runs. It chose 8:6 at
+4 x 4 um for D2 (pair_d2), which keeps 1.22 mV at 3.5 sigma with the
+smaller offset of the 4:3 ratio (``doc/sizing.rst``, Section 4).

@@ -49,8 +49,10 @@ multiplier.
 2 Cells
 -------
 
-The switch cells are listed below. Areas are those of
-``signoff run signoff/primitives.toml -v`` at commit fcac827.
+The switch cells are listed below. The finger counts of the four rectifier
+switches come from ``mamris/primitives/sizes.toml``, which ``make sizing``
+writes (``doc/sizing.rst``). Areas are those of
+``signoff run signoff/primitives.toml -v`` at commit eb21445.
 
 .. list-table::
    :header-rows: 1
@@ -80,16 +82,16 @@ The switch cells are listed below. Areas are those of
      - D2 pass device
      - n
      - 10 x 0.45
-     - 7
-     - 70
-     - 150.2
+     - 9
+     - 90
+     - 176.4
    * - powersw_d1
      - D1 pass device
      - p
      - 10 x 0.40
-     - 20
-     - 200
-     - 313.7
+     - 15
+     - 150
+     - 251.2
    * - powersw_small
      - Small switch
      - n
@@ -157,8 +159,11 @@ low end of the load range. SW2 and SW1 are therefore sized at 1.03 V, which
 gives 6 and 14 fingers. Note that at 1.03 V the worst PMOS corner is ss at
 -40 C, not ss at 125 C, because the threshold rises in the cold while the
 overdrive shrinks. The sizing study takes the final widths from all fifteen
-process and temperature points, so these sizes are candidates. The pass
-devices are about 70 um and 200 um, as the rectifier's plan gives them.
+process and temperature points (``make sizing``), which gave the same
+6 and 14 fingers at the gate drive of 1.033 V. The same study sizes the
+pass devices, whose drop at the 45 uA peak must stay under their diode's
+preset offset at -40 C. It gave 9 fingers for D2 and 15 for D1, in place of
+the 7 and 20 fingers of the first landing (``doc/sizing.rst``, Section 3).
 
 4 On-resistance
 ---------------
@@ -168,8 +173,10 @@ gate at vdd (for PMOS, source and n-well on vdd and gate on 0) and prints
 V/I. The rows switch_ron_n (SW2) and switch_ron_p (SW1) hold each at
 200 Ohm or less at vdd 1.2 V. The pass devices and the small switch have
 rows without a limit. The figures below are those of
-``signoff run signoff/primitives.toml`` on the extracted netlists at commit
-fcac827, in Ohm.
+``signoff run signoff/primitives.toml`` on the extracted netlists, in Ohm,
+at commit fcac827 for powersw_sw2, powersw_sw1 and powersw_small and at
+commit eb21445 for the resized pass devices. The switches that did not
+change gave the same figures at eb21445.
 
 .. list-table::
    :header-rows: 1
@@ -183,32 +190,32 @@ fcac827, in Ohm.
    * - tt
      - 77.35
      - 102.99
-     - 66.31
-     - 72.09
+     - 51.59
+     - 96.11
      - 1169.7
    * - ss_cold
      - 74.78
      - 118.19
-     - 64.09
-     - 82.64
+     - 49.85
+     - 110.28
      - 987.2
    * - ss_hot
      - 122.49
      - 130.09
-     - 104.93
-     - 91.00
+     - 81.57
+     - 121.39
      - 2074.9
    * - ff_cold
      - 51.30
      - 80.36
-     - 44.00
-     - 56.30
+     - 34.26
+     - 75.01
      - 709.4
    * - ff_hot
      - 89.92
      - 95.55
-     - 77.08
-     - 66.92
+     - 59.96
+     - 89.18
      - 1453.0
 
 Both rows are met at every corner, with the worst at ss and 125 C
@@ -225,7 +232,7 @@ figures are 181.2 Ohm for SW2 at ss_hot and 188.8 Ohm for SW1 at ss_cold.
 ``tests/test_switch_ron.py`` compares the switch bench on the schematic with
 a second ngspice run of one bare 10 um kit finger at Vds 10 mV
 (``benches/switch_bare.sp``), scaled by the finger count. The figures below
-are those that the test printed at commit fcac827, in Ohm, at vdd 1.2 V. The
+are those that the test printed at commit eb21445, in Ohm, at vdd 1.2 V. The
 test allows 3 %, so a factor of 2 or an exchange of the NMOS and PMOS
 switches fails it.
 
@@ -254,12 +261,12 @@ switches fails it.
      - 129.97
    * - powersw_d2
      - ss_hot
-     - 103.69
-     - 104.39
+     - 80.55
+     - 81.19
    * - powersw_d1
      - ss_hot
-     - 90.35
-     - 90.98
+     - 120.65
+     - 121.30
 
 The bench reads about 0.6 % low because 45 uA gives a drain voltage of 5 to
 8 mV instead of 10 mV.
@@ -280,8 +287,9 @@ in the layout).
 
 The following was not run for the switches:
 
-- The sf and fs corners and 27 C at ss and ff. The sizing study takes the
-  switch widths from all fifteen points.
+- The sf and fs corners and 27 C at ss and ff on the switch cells. The
+  sizing study takes the finger counts from a bare finger at all fifteen
+  points.
 - Gate charge, switching time and shoot-through, which belong to the
   drivers and the dead-time stage of pzctrl.
 - The n-well collector ring on VSS around SW2 and D2. It is drawn in the
