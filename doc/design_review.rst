@@ -94,7 +94,13 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
      - Pair: ``tests/test_pair_offset.py`` (UT ln(W1/W2) within 0.3 mV at
        -40, 27 and 125 C through ``signoff sim``), the mismatch draw test
        of ``tests/test_pair_mismatch.py`` and rows pair_offset,
-       pair_offset_mismatch. Sizing and adiode rows not built yet.
+       pair_offset_mismatch. Formula: ``mamris/study/sizing.py`` takes the
+       pair and its real 1:1 load mirror with VT coefficients from its own
+       ngspice runs and keeps 1 mV at 3.5 sigma at -40 C. It chose 8:6 at
+       4 x 4 um for D2 (margin 1.22 mV) and 6:4 at 2 x 2 um for D1 (margin
+       1.12 mV), ``doc/sizing.rst`` Section 4, tested against a hand value
+       of the sigma and margin in ``tests/test_sizing.py``. The adiode rows
+       are not built yet.
    * - DR8
      - medium
      - On-resistance at a 1.2 V gate is worst at ss and 125 C (design
@@ -109,8 +115,11 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        gave 730.7 Ohm at ss_hot and 445.2 Ohm at ss_cold (``make
        switch-study``), as the finding states. ``tests/test_switch_ron.py``
        tests the worst pick of ``mamris/study/switch_ron.py`` with hot and
-       cold values in both orders. The fifteen-point pick of the sizing
-       study is not built yet (``doc/powersw.rst``, Section 3).
+       cold values in both orders. ``make sizing`` takes the worst of the
+       fifteen points at the lowest VRECT of the load range (1.033 V from
+       the eff_80k floor) and keeps SW2 at 6 and SW1 at 14 fingers, and
+       ``tests/test_sizing.py`` tests its pick with hot and cold values in
+       both orders (``doc/sizing.rst``, Sections 2 and 3).
    * - DR9
      - high
      - One pzrect run needs about 55 power points plus held runs and fault
