@@ -41,6 +41,13 @@ its own. It writes the wall and CPU time of every step to
 `build/ci_time/report.rst` and ends in PASS only when every step passed
 and the replay stayed within CI's 60 minutes (`doc/ci_time.rst`).
 
+`make sizing` evaluates eqs. (1) to (8) of the first document for the
+source, runs the kit figures it needs through `signoff sim` with
+`signoff/sizing_study.toml`, and rewrites `mamris/primitives/sizes.toml`,
+the generated file of rectifier sizes that the catalog reads
+(`doc/sizing.rst`). Its tests run in CI and fail when the committed file
+differs from the study's output.
+
 The unit size of the current mirrors in `doc/mirror.rst` comes from
 `make mirror-study`, which runs sixteen candidate sizes through `signoff sim`
 with `signoff/mirror_study.toml` and is not run by CI either. The same
