@@ -18,7 +18,8 @@ export PYTHONPATH   := $(CURDIR)
 CONFIGS     := signoff/primitives.toml
 
 .PHONY: all venv netlists layouts views checks check-fingers check-rings check-pins \
-        signoff test clean pair-study coupling switch-study mirror-study ci-time
+        signoff test clean pair-study coupling switch-study mirror-study ci-time \
+        switch-model sizing-plot
 
 # ----------------------------------------------------------------------------
 # Top level
@@ -104,6 +105,13 @@ switch-study: venv
 
 mirror-study: venv
 	$(PYTHON) -m mamris.study.mirror_sizing --out build/study/mirror_sizing --jobs 2
+
+switch-model: venv
+	$(PYTHON) -m mamris.study.switch_model --out build/study/switch_model --jobs 2
+
+sizing-plot: switch-model
+	$(PYTHON) -m mamris.study.plot_switch_model --sweep build/study/switch_model/sweep.csv \
+	    --out doc/sizing_eq6.png
 
 # ----------------------------------------------------------------------------
 # CI time on two CPUs, outside CI
