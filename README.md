@@ -46,6 +46,14 @@ The unit size of the current mirrors in `doc/mirror.rst` comes from
 with `signoff/mirror_study.toml` and is not run by CI either. The same
 configuration serves the mirror bench test with a second, fixed-output bench.
 
+`make switch-model` runs the switch-level model of the rectifier
+(`mamris/study/swrect.spice`) through `signoff sim` with
+`signoff/swmodel_study.toml`, which is no sign-off configuration, from
+15 kOhm to 200 kOhm and compares its power with eq. (6)
+(`doc/switch_model.rst`). `make sizing-plot` redraws the committed figure
+`doc/sizing_eq6.png` from that sweep with matplotlib. Neither target is run
+by CI, but `tests/test_switch_model.py` runs the same sweep.
+
 ## 2 Tools
 
 The project needs the tools below. The ones from the machine image are
