@@ -57,7 +57,7 @@ configuration serves the mirror bench test with a second, fixed-output bench.
 (`mamris/study/swrect.spice`) through `signoff sim` with
 `signoff/swmodel_study.toml`, which is no sign-off configuration, from
 15 kOhm to 200 kOhm and compares its power with eq. (6)
-(`doc/switch_model.rst`). `make sizing-plot` redraws the committed figure
+(`doc/sizing.rst`, Section 7). `make sizing-plot` redraws the committed figure
 `doc/sizing_eq6.png` from that sweep with matplotlib. Neither target is run
 by CI, but `tests/test_switch_model.py` runs the same sweep.
 
@@ -73,7 +73,7 @@ checked by `.ci/run` and are not installed by it.
 | ngspice 45 | machine image | Benches, run through `signoff sim` by the tests and studies |
 | Magic, Netgen | machine image | Extraction and LVS inside `signoff` |
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) | Models, PCells, rule decks |
-| Python venv | `.venv`, from `requirements.txt` | hdl21 7.0.0, ihp-hdl21 7.0.0, klayout 0.30.8 (Python module), pytest |
+| Python venv | `.venv`, from `requirements.txt` | hdl21 7.0.0, ihp-hdl21 7.0.0, klayout 0.30.8 (Python module), pytest, matplotlib 3.10.9 (figures of the studies) |
 
 Every package that the plan names is served at the pinned version, so no
 stand-in package is used.
