@@ -90,7 +90,7 @@ earlier run again and rewrites the report.
 ---------
 
 The tables of this section were copied from ``build/ci_time/report.rst``
-of ``make ci-time`` at commit 1e09213, on CPUs 6 and 7 of an 8-core AMD
+of ``make ci-time`` at commit 4809628, on CPUs 6 and 7 of an 8-core AMD
 EPYC machine. To update them, the command is rerun and the file's tables
 are copied in place of these. Each table is sorted by CPU time.
 
@@ -104,17 +104,17 @@ the same clone afterwards, are listed below.
      - Wall (s)
      - CPU (s)
    * - ``make test``
-     - 140.1
-     - 169.2
+     - 160.7
+     - 200.9
    * - ``.venv/bin/python -m pytest -q tests``
-     - 85.5
-     - 90.6
+     - 107.3
+     - 122.1
    * - ``make venv``
-     - 20.6
-     - 19.3
+     - 27.1
+     - 25.9
    * - ``make views``
-     - 3.4
-     - 3.5
+     - 4.0
+     - 4.1
    * - ``make checks``
      - 0.8
      - 0.8
@@ -131,25 +131,25 @@ Each check that judged something in the replay was run alone with
      - CPU (s)
      - In the replay (s)
    * - ``signoff run signoff/primitives.toml --only faults``
-     - 17.1
-     - 29.6
-     - 12.5
-   * - ``signoff run signoff/primitives.toml --only spec``
-     - 12.7
      - 18.3
-     - 16.4
+     - 31.2
+     - 14.0
+   * - ``signoff run signoff/primitives.toml --only spec``
+     - 13.9
+     - 19.5
+     - 17.5
    * - ``signoff run signoff/primitives.toml --only drc``
-     - 8.5
-     - 13.3
-     - 12.0
+     - 8.7
+     - 13.7
+     - 11.5
    * - ``signoff run signoff/primitives.toml --only pex``
-     - 4.3
-     - 7.3
-     - 8.7
+     - 5.2
+     - 8.8
+     - 9.2
    * - ``signoff run signoff/primitives.toml --only lvs``
-     - 3.5
-     - 5.8
-     - 8.7
+     - 3.8
+     - 6.5
+     - 9.3
 
 The checks below were N/A in the replay and were not run alone, because
 a run that judges nothing ends in SIGNOFF FAIL.
@@ -178,27 +178,27 @@ sample counts that its rows ask for.
      - Wall (s)
      - CPU (s)
    * - ``signoff sim signoff/primitives.toml pair --corner tt --samples 40``
-     - 5.8
-     - 10.0
+     - 6.6
+     - 10.9
    * - ``signoff sim signoff/primitives.toml switch --samples 0``
      - 5.0
-     - 5.3
+     - 5.4
    * - ``signoff sim signoff/primitives.toml mirror --samples 0``
-     - 3.2
-     - 3.7
+     - 3.5
+     - 4.0
    * - ``signoff sim signoff/primitives.toml pair --samples 0``
-     - 1.6
-     - 2.0
+     - 1.7
+     - 2.1
 
-``make test`` took 140.1 s of wall time and 169.2 s of CPU time on two
+``make test`` took 160.7 s of wall time and 200.9 s of CPU time on two
 CPUs, within the limit of 3600 s (60 minutes). The stages and checks run
-alone add up to 156.2 s of wall time and 188.4 s of CPU time. The bench
+alone add up to 189.0 s of wall time and 232.5 s of CPU time. The bench
 runs are a breakdown of the spec check, not time added to it. The largest
-step is the test suite, with 90.6 s of CPU time. At commit 0428eb4,
+step is the test suite, with 122.1 s of CPU time. At commit 0428eb4,
 ``pytest -q tests --durations=0`` in the same clone and on the same CPUs
 gave 45.2 s of its 61.4 s to the 20 tests of
 ``tests/test_layout_params.py``, each of which starts KLayout. That split
-was not measured again at 1e09213.
+was not measured again since.
 
 3 Not measured
 --------------
