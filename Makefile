@@ -18,7 +18,7 @@ export PYTHONPATH   := $(CURDIR)
 CONFIGS     := signoff/primitives.toml
 
 .PHONY: all venv netlists layouts views checks check-fingers check-rings check-pins \
-        signoff test clean pair-study coupling switch-study mirror-study sizing ci-time \
+        signoff test clean pair-study coupling mirror-study sizing ci-time \
         switch-model sizing-plot
 
 # ----------------------------------------------------------------------------
@@ -99,9 +99,6 @@ coupling: views
 # ----------------------------------------------------------------------------
 pair-study: venv
 	$(PYTHON) -m mamris.study.pair_mismatch --out build/study/pair_mismatch --jobs 2
-
-switch-study: venv
-	$(PYTHON) -m mamris.study.switch_ron --out build/study/switch_ron --jobs 2
 
 sizing: venv
 	$(PYTHON) -m mamris.study.sizing --out build/study/sizing --jobs 2 --write

@@ -111,15 +111,13 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
      - Rows switch_ron_n and switch_ron_p at every primitive corner, run
        in ``signoff run signoff/primitives.toml`` at commit fcac827 on the
        extracted switches: met, worst at ss_hot with 122.5 Ohm for SW2
-       (6 x 10 um) and 130.1 Ohm for SW1 (14 x 10 um). The bare finger
-       gave 730.7 Ohm at ss_hot and 445.2 Ohm at ss_cold (``make
-       switch-study``), as the finding states. ``tests/test_switch_ron.py``
-       tests the worst pick of ``mamris/study/switch_ron.py`` with hot and
-       cold values in both orders. ``make sizing`` takes the worst of the
-       fifteen points at the lowest VRECT of the load range (1.033 V from
-       the eff_80k floor) and keeps SW2 at 6 and SW1 at 14 fingers, and
-       ``tests/test_sizing.py`` tests its pick with hot and cold values in
-       both orders (``doc/sizing.rst``, Sections 2 and 3).
+       (6 x 10 um) and 130.1 Ohm for SW1 (14 x 10 um). The bare NMOS
+       finger gave 730.7 Ohm at ss_hot and 445.2 Ohm at ss_cold at 1.2 V
+       (``make sizing``), as the finding states. ``make sizing`` takes the
+       worst of the fifteen points at the lowest VRECT of the load range
+       (1.033 V from the eff_80k floor) and keeps SW2 at 6 and SW1 at 14
+       fingers, and ``tests/test_sizing.py`` tests its pick with hot and
+       cold values in both orders (``doc/sizing.rst``, Sections 2 and 3).
    * - DR9
      - high
      - One pzrect run needs about 55 power points plus held runs and fault
@@ -225,13 +223,13 @@ switch primitives. Each names the run or test that covers it.
      - Fix
      - Covered by
    * - Q1
-     - At a 1.03 V gate drive the bare 10 um PMOS finger is worst at ss and
-       -40 C (2643.6 Ohm against 2456.7 Ohm at ss and 125 C, ``make
-       switch-study``). SW1 sized from ss_hot alone would take 13 fingers
-       and reach 203 Ohm at ss_cold.
-     - The switch study takes the worst corner at each gate drive. SW1 has
-       14 fingers and SW2 6, sized at 1.03 V.
-     - ``tests/test_switch_ron.py`` (worst pick in both orders) and
+     - At a 1.033 V gate drive the bare 10 um PMOS finger is worst at ss
+       and -40 C (2615.8 Ohm against 2441.0 Ohm at ss and 125 C, ``make
+       sizing``). SW1 sized from ss_hot alone would take 13 fingers and
+       reach 201.2 Ohm at ss_cold.
+     - The sizing study takes the worst of all fifteen points at each gate
+       drive. SW1 has 14 fingers and SW2 6, sized at 1.033 V.
+     - ``tests/test_sizing.py`` (worst pick in both orders) and
        ``signoff sim signoff/primitives.toml switch --at vdd=1.03``:
        188.8 Ohm for SW1 at ss_cold and 181.2 Ohm for SW2 at ss_hot
        (``doc/powersw.rst``, Section 4).

@@ -108,62 +108,50 @@ netlists.
 --------
 
 SW1 and SW2 carry the transducer current for half a cycle each, and their
-gate drive is VRECT. The on-resistance of one bare 10 um finger at Vds 10 mV
-is given below for the worst of the five primitive corners at three gate
-drives, with the number of fingers that brings the switch under 200 Ohm.
-The figures come from ``make switch-study`` (``mamris/study/switch_ron.py``
-through ``signoff sim`` with ``signoff/switch_study.toml``) at commit
-fcac827.
+gate drive is VRECT. The finger counts of all four rectifier switches come
+from the sizing study (``make sizing``, ``doc/sizing.rst`` Sections 2 and
+3), which takes the worst on-resistance of one bare 10 um finger over the
+fifteen process and temperature points of cornerMOShv. The worst finger at
+the switch rows' 1.2 V drive and at the lowest VRECT of the load range
+(1.033 V) is given below, from ``make sizing`` at the commit that made the
+study run on both drives.
 
 .. list-table::
    :header-rows: 1
 
    * - Type
      - Gate drive (V)
-     - Worst corner
+     - Worst point
      - One finger (Ohm)
      - Fingers for 200 Ohm
    * - n
-     - 1.03
-     - ss_hot
-     - 1082.6
-     - 6
-   * - n
-     - 1.20
-     - ss_hot
+     - 1.200
+     - ss, 125 C
      - 730.7
      - 4
    * - n
-     - 1.40
-     - ss_hot
-     - 533.8
-     - 3
+     - 1.033
+     - ss, 125 C
+     - 1073.4
+     - 6
    * - p
-     - 1.03
-     - ss_cold
-     - 2643.6
-     - 14
-   * - p
-     - 1.20
-     - ss_hot
+     - 1.200
+     - ss, 125 C
      - 1819.6
      - 10
    * - p
-     - 1.40
-     - ss_hot
-     - 1432.7
-     - 8
+     - 1.033
+     - ss, -40 C
+     - 2615.8
+     - 14
 
-The switch rows hold at 1.2 V, but VRECT can fall to about 1.03 V at the
-low end of the load range. SW2 and SW1 are therefore sized at 1.03 V, which
-gives 6 and 14 fingers. Note that at 1.03 V the worst PMOS corner is ss at
--40 C, not ss at 125 C, because the threshold rises in the cold while the
-overdrive shrinks. The sizing study takes the final widths from all fifteen
-process and temperature points (``make sizing``), which gave the same
-6 and 14 fingers at the gate drive of 1.033 V. The same study sizes the
-pass devices, whose drop at the 45 uA peak must stay under their diode's
-preset offset at -40 C. It gave 9 fingers for D2 and 15 for D1, in place of
-the 7 and 20 fingers of the first landing (``doc/sizing.rst``, Section 3).
+The switch rows hold at 1.2 V, but VRECT can fall to 1.033 V at the low end
+of the load range. SW2 and SW1 are therefore sized at 1.033 V with 6 and 14
+fingers. Note that at 1.033 V the worst PMOS point is ss at -40 C, not ss
+at 125 C (design review Q1). The pass devices must carry the 45 uA peak with
+no more drop than their diode's preset offset at -40 C. The study gave
+9 fingers for D2 and 15 for D1, in place of the 7 and 20 fingers of the
+first landing.
 
 4 On-resistance
 ---------------
@@ -231,8 +219,11 @@ figures are 181.2 Ohm for SW2 at ss_hot and 188.8 Ohm for SW1 at ss_cold.
 
 ``tests/test_switch_ron.py`` compares the switch bench on the schematic with
 a second ngspice run of one bare 10 um kit finger at Vds 10 mV
-(``benches/switch_bare.sp``), scaled by the finger count. The figures below
-are those that the test printed at commit eb21445, in Ohm, at vdd 1.2 V. The
+(``benches/switch_bare.sp`` through ``signoff sim`` with
+``signoff/sizing_study.toml``), scaled by the finger count. The figures
+below were printed by the test at commit eb21445, when the bare finger ran
+through a configuration of its own, and again unchanged after the sizing
+study took it over. They are in Ohm, at vdd 1.2 V. The
 test allows 3 %, so a factor of 2 or an exchange of the NMOS and PMOS
 switches fails it.
 

@@ -307,3 +307,26 @@ def test_switches_meet_their_row_at_the_lowest_drive(result):
     for role, (corner, ohm, count) in result.switches.items():
         assert ohm / count <= result.switch_limit
         assert ohm / (count - 1) > result.switch_limit or count == 1
+
+
+# ----------------------------------------------------------------------------
+# Gate drive of the switch rows
+# ----------------------------------------------------------------------------
+def test_row_drive_from_the_locked_rows():
+    assert sizing.row_drive() == 1.2
+
+
+@pytest.mark.parametrize("drives, message", [
+    (("1.2", "1.2"),  "must be a positive number"),
+    ((1.2, 1.0),      "different drives"),
+    ((1.2, None),     "must be a positive number"),
+])
+def test_row_drive_refuses_bad_rows(tmp_path, drives, message):
+    rows = []
+    for name, drive in zip(("switch_ron_n", "switch_ron_p"), drives):
+        at = "" if drive is None else f"at = {{vdd = {drive if not isinstance(drive, str) else repr(drive)}}}\n"
+        rows.append(f'[[spec]]\nname = "{name}"\n{at}max = 200\n')
+    path = tmp_path / "limits.toml"
+    path.write_text("\n".join(rows).replace("'", '"'))
+    with pytest.raises(SizingError, match=message):
+        sizing.row_drive(path)

@@ -8,14 +8,16 @@ import pytest
 
 from benches.signoff_sim import ROOT, Where, pick, simulate
 from mamris.primitives import catalog
-from mamris.study import switch_ron
-from mamris.study.switch_ron import StudyError, fingers_needed, worst
+from mamris.study import sizing
 
 CONFIG    = ROOT / "signoff" / "primitives.toml"
 NETLISTS  = ROOT / "build" / "netlists"
 CORNERS   = ["tt", "ss_hot"]
 DRIVE     = 1.2
 TOLERANCE = 0.03
+
+# Primitive corner and the same process and temperature in the sizing study
+STUDY_CORNER = {"tt": "tt_room", "ss_hot": "ss_hot"}
 
 # Bench row, cell and type of each compared switch
 SWITCHES = [
@@ -24,54 +26,6 @@ SWITCHES = [
     ("switch_ron_d2", "powersw_d2",  "n"),
     ("switch_ron_d1", "powersw_d1",  "p"),
 ]
-
-
-# ----------------------------------------------------------------------------
-# Worst point and finger count
-# ----------------------------------------------------------------------------
-@pytest.mark.parametrize("order", [("ss_hot", "ss_cold"), ("ss_cold", "ss_hot")])
-def test_worst_takes_the_larger_in_either_order(order):
-    given = {"ss_hot": 731.0, "ss_cold": 445.0}
-    values = {("n", corner, 1.2): given[corner] for corner in order}
-    assert worst(values, "n", 1.2) == ("ss_hot", 731.0)
-
-
-@pytest.mark.parametrize("order", [("ss_hot", "ss_cold"), ("ss_cold", "ss_hot")])
-def test_worst_reads_one_type_and_one_drive(order):
-    values = {("p", "ss_cold", 1.03): 2644.0, ("p", "ss_hot", 1.03): 2457.0,
-              ("n", "ss_hot", 1.03): 5000.0, ("p", "ss_hot", 1.2): 9000.0}
-    values = {key: values[key] for key in sorted(values, key=lambda key: order.index(key[1]))}
-    assert worst(values, "p", 1.03) == ("ss_cold", 2644.0)
-
-
-@pytest.mark.parametrize("values, message", [
-    ({},                                   "no n finger value"),
-    ({("n", "tt", 1.2): float("nan")},     "not a positive resistance"),
-    ({("n", "tt", 1.2): -5.0},             "not a positive resistance"),
-    ({("n", "tt", 1.2): "459"},            "not a positive resistance"),
-    ({("p", "tt", 1.2): 1441.0},           "no n finger value"),
-])
-def test_worst_refuses_missing_or_garbled(values, message):
-    with pytest.raises(StudyError, match=message):
-        worst(values, "n", 1.2)
-
-
-@pytest.mark.parametrize("finger_ohm, count", [
-    (200.0,  1),
-    (200.01, 2),
-    (400.0,  2),
-    (400.1,  3),
-    (730.7,  4),
-    (1082.6, 6),
-])
-def test_fingers_needed_just_past_the_limit(finger_ohm, count):
-    assert fingers_needed(finger_ohm) == count
-
-
-@pytest.mark.parametrize("finger_ohm", [0.0, -1.0, float("inf"), float("nan")])
-def test_fingers_needed_refuses_bad_values(finger_ohm):
-    with pytest.raises(StudyError):
-        fingers_needed(finger_ohm)
 
 
 # ----------------------------------------------------------------------------
@@ -90,8 +44,8 @@ def bench_rows(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def finger_values():
-    folder = switch_ron.FOLDER / "test"
-    return switch_ron.finger_ron(folder, corners=CORNERS, drives=[DRIVE])
+    return sizing.finger_figures(sizing.FOLDER / "test_switch", drives=[DRIVE],
+                                 corners=[STUDY_CORNER[corner] for corner in CORNERS])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -101,8 +55,8 @@ def test_switch_matches_bare_finger(bench_rows, finger_values, corner, row_name,
     cell = catalog.find(cell_name)
     row = pick(bench_rows[corner], row_name, "Ohm", "schematic")
     measured = row.value(Where.of(corner, vdd=DRIVE))
-    finger = finger_values[(polarity, corner, DRIVE)]
-    expected = finger * switch_ron.FINGER_UM / cell.total_width
+    finger = finger_values[(polarity, STUDY_CORNER[corner], DRIVE)]
+    expected = finger * sizing.FINGER_UM / cell.total_width
     print(f"{cell_name:<13} {corner:<7} bench {measured:8.2f} Ohm  finger/n {expected:8.2f} Ohm")
     assert cell.polarity == polarity
     assert math.isclose(measured, expected, rel_tol=TOLERANCE), (

@@ -226,15 +226,22 @@ def coefficients(rows, samples=SAMPLES):
     return found
 
 
+def finger_figures(folder=FOLDER, drives=(), corners=None, jobs=2):
+    """Finger on-resistance, Ohm, at every point (or one corner) and drive."""
+    write_cells(folder)
+    runs = Path(folder) / "runs" / ("bare" if corners is None else "bare_" + "_".join(corners))
+    on = simulate(CONFIG, "bare", runs, corner=None if corners is None else ",".join(corners),
+                  schematic=True, samples=0, at={"vdd": list(drives)}, defines=defines(folder),
+                  jobs=jobs)
+    return finger_ron(on, drives, CORNERS if corners is None else corners)
+
+
 def kit_figures(folder=FOLDER, drives=(), jobs=2):
     """Finger on-resistance at every point and drive, and the VT coefficients."""
-    write_cells(folder)
-    runs = Path(folder) / "runs"
-    on = simulate(CONFIG, "bare", runs / "bare", schematic=True, samples=0,
-                  at={"vdd": list(drives)}, defines=defines(folder), jobs=jobs)
-    spread = simulate(CONFIG, "mismatch", runs / "mismatch", corner="tt_room", schematic=True,
-                      samples=SAMPLES, defines=defines(folder), jobs=jobs)
-    return finger_ron(on, drives), coefficients(spread)
+    ron = finger_figures(folder, drives, jobs=jobs)
+    spread = simulate(CONFIG, "mismatch", Path(folder) / "runs" / "mismatch", corner="tt_room",
+                      schematic=True, samples=SAMPLES, defines=defines(folder), jobs=jobs)
+    return ron, coefficients(spread)
 
 
 # ----------------------------------------------------------------------------
@@ -442,6 +449,10 @@ def report(result, source=SOURCE):
                      f"{1e9 * q_loss(vrect, source):>7.2f} {1e9 * q_rect(vrect, source):>7.2f}")
     lines += [f"  Qavail {1e9 * q_avail(source):.2f} nC per cycle",
               f"gate drive {result.drive_v:.3f} V (lowest VRECT of the load range)",
+              "worst finger  " + "  ".join(
+                  f"{kind} {drive:.3f} V {corner} {ohm:.1f} Ohm"
+                  for kind in "np" for drive in sorted({level for (_, _, level) in result.ron})
+                  for corner, ohm in [worst(result.ron, kind, drive)]),
               f"VT coefficients  n {result.coefficients['n']:.3f} mV um  "
               f"p {result.coefficients['p']:.3f} mV um"]
     for name, (corner, ohm, count) in result.switches.items():
@@ -470,9 +481,18 @@ def load_units():
     return units
 
 
+def row_drive(path=PRIMITIVES):
+    """Gate drive of the switch rows, V."""
+    drives = {positive(f"{name} at vdd", (spec_row(path, name).get("at") or {}).get("vdd"))
+              for name in ("switch_ron_n", "switch_ron_p")}
+    if len(drives) != 1:
+        raise SizingError(f"switch_ron_n and switch_ron_p are held at different drives {sorted(drives)}")
+    return drives.pop()
+
+
 def run(folder=FOLDER, jobs=2, source=SOURCE):
     drive = round(lowest_vrect(PZRECT, source), 3)
-    ron, coefficient = kit_figures(folder, drives=(drive,), jobs=jobs)
+    ron, coefficient = kit_figures(folder, drives=(drive, row_drive()), jobs=jobs)
     limit = row_bound(PRIMITIVES, "switch_ron_n", "max")
     if not math.isclose(limit, row_bound(PRIMITIVES, "switch_ron_p", "max")):
         raise SizingError("switch_ron_n and switch_ron_p have different limits")

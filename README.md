@@ -30,9 +30,7 @@ ERROR. Two studies of `doc/pair.rst` are not run by CI: `make pair-study`
 reruns the mismatch study of the input pair through `signoff sim` with
 `signoff/pair_study.toml`, which is no sign-off configuration, and
 `make coupling` extracts the pairs and prints their port-to-port
-capacitance. `make switch-study` prints the on-resistance of one bare
-switch finger at the worst corner for three gate drives, through
-`signoff sim` with `signoff/switch_study.toml` (`doc/powersw.rst`).
+capacitance.
 
 `make ci-time` is not run by CI either. It clones the committed HEAD into
 `build/ci_time`, replays `make test` there on two CPUs with an empty HOME,
