@@ -113,8 +113,7 @@ from the sizing study (``make sizing``, ``doc/sizing.rst`` Sections 2 and
 3), which takes the worst on-resistance of one bare 10 um finger over the
 fifteen process and temperature points of cornerMOShv. The worst finger at
 the switch rows' 1.2 V drive and at the lowest VRECT of the load range
-(1.033 V) is given below, from ``make sizing`` at the commit that made the
-study run on both drives.
+(1.033 V) is given below, from ``make sizing`` at commit 560225c.
 
 .. list-table::
    :header-rows: 1
