@@ -134,7 +134,9 @@ temperature points of cornerMOShv (tt, ss, ff, sf and fs at -40, 27 and
 The worst NMOS point is ss at 125 C and the worst PMOS point is ss at
 -40 C. At this low drive the PMOS threshold rise in the cold outweighs the
 mobility loss in the heat, so a sizing at ss and 125 C alone would leave
-SW1 short (design review Q1).
+SW1 short (design review Q1). The study also runs the 1.2 V drive of the
+switch rows (from commit 560225c), where both worst points are ss at 125 C
+with 730.7 Ohm for NMOS and 1819.6 Ohm for PMOS.
 
 The threshold mismatch coefficients come from ``benches/kit_mismatch.sp``.
 It holds twelve diode-connected 4 x 4 um devices of each type at 100 nA, and
