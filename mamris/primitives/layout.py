@@ -325,21 +325,51 @@ def tie_dummies(canvas, fingers, inner, middle, top):
             span = (group[0].source[0], middle[1])
         canvas.box(METAL1, span[0], top + STRAP_LOW, span[1], top + PAD_HEIGHT)
 
+
+def start_row(canvas, params):
+    """Row of single-gate fingers with gate pads and one strap over the active ones."""
+    device = device_cell(canvas.layout, params)
+    fingers = draw_row(canvas, params, device)
+    top = device["activ"][3]
+    inner = [f for f in fingers if f.side != "D"]
+    for finger in fingers:
+        draw_gate_pad(canvas, finger, top)
+    strap = (inner[0].gate[0], top + STRAP_LOW, inner[-1].gate[2], top + PAD_HEIGHT)
+    canvas.box(METAL1, *strap)
+    return fingers, inner, top, strap
+
+
+def draw_drain_hops(canvas, inner, top, strap, net_of, near, far):
+    """Drains up over the strap on Metal2, the far rail through a Metal1
+    drop that crosses the near one.  Returns the rail heights and the drop
+    x of each net."""
+    low = top - LANDING / 2
+    hop_y = strap[3] + HOP_LANDING
+    rail_y = {near: hop_y + RAIL_PITCH, far: hop_y + 2 * RAIL_PITCH}
+    xs = {near: [], far: []}
+    for finger in inner:
+        net = net_of(finger)
+        x = grid((finger.drain[0] + finger.drain[2]) / 2)
+        west, east = x - LANDING / 2, x + LANDING / 2
+        canvas.square(METAL1, x, low, LANDING)
+        canvas.square(VIA1, x, low, VIA_SIZE)
+        if net == near:
+            canvas.box(METAL2, west, low - LANDING / 2, east, rail_y[near])
+        else:
+            canvas.box(METAL2, west, low - LANDING / 2, east, hop_y + LANDING / 2)
+            canvas.square(VIA1, x, hop_y, VIA_SIZE)
+            canvas.box(METAL1, west, hop_y - LANDING / 2, east, rail_y[far] + LANDING / 2)
+            canvas.square(VIA1, x, rail_y[far], VIA_SIZE)
+        xs[net].append(x)
+    return rail_y, xs
+
+
 # ----------------------------------------------------------------------------
 # Pair
 # ----------------------------------------------------------------------------
 def draw_pair(canvas, params):
     params.check()
-    device = device_cell(canvas.layout, params)
-    fingers = draw_row(canvas, params, device)
-    top = device["activ"][3]
-    inner = [f for f in fingers if f.side != "D"]
-
-    # gate pads on every finger
-    for finger in fingers:
-        draw_gate_pad(canvas, finger, top)
-    strap = (inner[0].gate[0], top + STRAP_LOW, inner[-1].gate[2], top + PAD_HEIGHT)
-    canvas.box(METAL1, *strap)
+    fingers, inner, top, strap = start_row(canvas, params)
 
     # sources down past the shield to the Metal2 rails below the row
     shield_y = -RAIL_FIRST
@@ -347,27 +377,11 @@ def draw_pair(canvas, params):
     source_x = [draw_rail_drop(canvas, finger.source, rail_y[NETS[finger.side][0]])
                 for finger in inner]
 
-    # drains up over the gate strap on Metal2, the far rail through a Metal1
-    # drop that crosses the near one
-    near, far = DRAIN_RAILS
-    low = top - LANDING / 2
-    hop_y = strap[3] + HOP_LANDING
-    rail_y[near] = hop_y + RAIL_PITCH
-    rail_y[far] = hop_y + 2 * RAIL_PITCH
-    drain_x = []
-    for finger in inner:
-        x = grid((finger.drain[0] + finger.drain[2]) / 2)
-        west, east = x - LANDING / 2, x + LANDING / 2
-        canvas.square(METAL1, x, low, LANDING)
-        canvas.square(VIA1, x, low, VIA_SIZE)
-        if NETS[finger.side][1] == near:
-            canvas.box(METAL2, west, low - LANDING / 2, east, rail_y[near])
-        else:
-            canvas.box(METAL2, west, low - LANDING / 2, east, hop_y + LANDING / 2)
-            canvas.square(VIA1, x, hop_y, VIA_SIZE)
-            canvas.box(METAL1, west, hop_y - LANDING / 2, east, rail_y[far] + LANDING / 2)
-            canvas.square(VIA1, x, rail_y[far], VIA_SIZE)
-        drain_x.append(x)
+    # drains up over the gate strap
+    drain_y, drain_xs = draw_drain_hops(canvas, inner, top, strap,
+                                        lambda finger: NETS[finger.side][1], *DRAIN_RAILS)
+    rail_y.update(drain_y)
+    drain_x = [x for net in DRAIN_RAILS for x in drain_xs[net]]
 
     rails = {}
     for nets, xs in ((SOURCE_RAILS, source_x), (DRAIN_RAILS, drain_x)):
@@ -546,41 +560,18 @@ MIRROR_NETS = {"1": "IN", "2": "OUT"}
 
 def draw_mirror(canvas, params):
     params.check()
-    device = device_cell(canvas.layout, params)
-    fingers = draw_row(canvas, params, device)
-    top = device["activ"][3]
-    inner = [f for f in fingers if f.side != "D"]
-
-    # gate pads on every unit, one strap over the active ones
-    for finger in fingers:
-        draw_gate_pad(canvas, finger, top)
-    strap = (inner[0].gate[0], top + STRAP_LOW, inner[-1].gate[2], top + PAD_HEIGHT)
-    canvas.box(METAL1, *strap)
+    fingers, inner, top, strap = start_row(canvas, params)
 
     # sources down to the S rail
     rail_y = {"S": -RAIL_FIRST}
     xs = {"S": [draw_rail_drop(canvas, finger.source, rail_y["S"]) for finger in inner],
           "IN": [], "OUT": []}
 
-    # drains up over the strap, OUT through a Metal1 drop that crosses IN
-    low = top - LANDING / 2
-    hop_y = strap[3] + HOP_LANDING
-    rail_y["IN"] = hop_y + RAIL_PITCH
-    rail_y["OUT"] = hop_y + 2 * RAIL_PITCH
-    for finger in inner:
-        net = MIRROR_NETS[finger.side]
-        x = grid((finger.drain[0] + finger.drain[2]) / 2)
-        west, east = x - LANDING / 2, x + LANDING / 2
-        canvas.square(METAL1, x, low, LANDING)
-        canvas.square(VIA1, x, low, VIA_SIZE)
-        if net == "IN":
-            canvas.box(METAL2, west, low - LANDING / 2, east, rail_y["IN"])
-        else:
-            canvas.box(METAL2, west, low - LANDING / 2, east, hop_y + LANDING / 2)
-            canvas.square(VIA1, x, hop_y, VIA_SIZE)
-            canvas.box(METAL1, west, hop_y - LANDING / 2, east, rail_y["OUT"] + LANDING / 2)
-            canvas.square(VIA1, x, rail_y["OUT"], VIA_SIZE)
-        xs[net].append(x)
+    # drains up over the strap, IN on the near rail and OUT on the far one
+    drain_y, drain_xs = draw_drain_hops(canvas, inner, top, strap,
+                                        lambda finger: MIRROR_NETS[finger.side], "IN", "OUT")
+    rail_y.update(drain_y)
+    xs.update(drain_xs)
 
     # strap up to the IN rail over the gates at both ends of the strap
     for finger in {id(f): f for f in (inner[0], inner[-1])}.values():
