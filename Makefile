@@ -15,7 +15,7 @@ export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONPATH   := $(CURDIR)
 
-CONFIGS     := signoff/primitives.toml
+CONFIGS     := signoff/primitives.toml signoff/pzrect.toml
 
 .PHONY: all venv netlists layouts views checks check-fingers check-rings check-pins \
         signoff test clean pair-study coupling mirror-study sizing ci-time \
@@ -46,6 +46,7 @@ $(VENV)/stamp: requirements.txt
 # ----------------------------------------------------------------------------
 netlists: venv
 	$(PYTHON) -m mamris.primitives.schematic --out build/netlists
+	$(PYTHON) -m mamris.blocks.adiode --out build/netlists
 
 # The kit's PCell library writes each preprocessed module to the temporary
 # folder under a fixed name and deletes it after the import, so two KLayout

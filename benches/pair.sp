@@ -9,8 +9,13 @@ MAMRIS pair bench: preset offset of the D2 input pair
 * S2 set point, a parameter so that --at can step it
 .param vset=0.15
 
+* drain set points, parameters so that --at can step them
+.param vdrain1={vdd} vdrain2={vdd}
+
 Vdd     vdd  0    {vdd}
 Vset    set  0    {vset}
+Vd1     d1   0    {vdrain1}
+Vd2     d2   0    {vdrain2}
 Isink1  s1   0    20n
 Isink2  s2   0    20n
 
@@ -22,7 +27,7 @@ Bloop   g    0    v = 1.6 + 1.6*tanh(2e4*(v(set) - v(s2)))
 * ----------------------------------------------------------------------------
 * Pair under test (side A on S1)
 * ----------------------------------------------------------------------------
-Xdut    s1 s2 g vdd vdd 0    pair_d2
+Xdut    s1 s2 g d1 d2 0    pair_d2
 
 * ----------------------------------------------------------------------------
 * Operating point and figures

@@ -330,3 +330,43 @@ def test_row_drive_refuses_bad_rows(tmp_path, drives, message):
     path.write_text("\n".join(rows).replace("'", '"'))
     with pytest.raises(SizingError, match=message):
         sizing.row_drive(path)
+
+
+# ----------------------------------------------------------------------------
+# D2 at the reset edge
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [("ss_hot", "ss_cold"), ("ss_cold", "ss_hot")])
+def test_edge_takes_the_slowest_point_in_either_order(order):
+    given = {("ss_hot", 1.2): 17.25, ("ss_cold", 1.2): 11.0, ("ss_hot", 1.4): 15.7,
+             ("ss_cold", 1.4): 10.0}
+    takeover = {("n", corner, drive): given[(corner, drive)]
+                for corner in order for drive in (1.2, 1.4)}
+    assert sizing.edge_fingers(takeover, [1.2, 1.4], 1.0) == ("ss_hot", 1.2, 17.25, 22)
+    assert sizing.edge_fingers(takeover, [1.4, 1.2], 1.0) == ("ss_hot", 1.2, 17.25, 22)
+
+
+@pytest.mark.parametrize("us, count", [(8.0, 10), (8.01, 11)])
+def test_edge_fingers_just_past_the_target(us, count):
+    takeover = {("n", "tt_room", 1.2): us}
+    assert sizing.edge_fingers(takeover, [1.2], 1.0)[-1] == count
+
+
+@pytest.mark.parametrize("takeover, drives, message", [
+    ({},                                    [1.2], "no n finger value"),
+    ({("n", "tt_room", 1.2): float("nan")}, [1.2], "must be a positive number"),
+    ({("n", "tt_room", 1.2): 8.0},          [],    "no reset-edge drive"),
+])
+def test_edge_refuses_missing_or_garbled(takeover, drives, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.edge_fingers(takeover, drives, 1.0)
+
+
+def test_d2_takes_the_larger_of_conduction_and_edge():
+    ron = {(kind, "tt_room", 1.033): 1000.0 for kind in "np"}
+    units = {"n": (5.0, 10.0), "p": (5.0, 10.0)}
+    plain = sizing.size(ron, {"n": 7.0, "p": 4.5}, 1.033, 200.0, 1.0, units)
+    edged = sizing.size(ron, {"n": 7.0, "p": 4.5}, 1.033, 200.0, 1.0, units,
+                        takeover={("n", "tt_room", 1.2): 40.0}, edge_drives=[1.2],
+                        edge_limit_us=1.0)
+    assert plain.passes["d2"][-1] < 50 == edged.passes["d2"][-1]
+    assert edged.passes["d1"] == plain.passes["d1"]

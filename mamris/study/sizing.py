@@ -159,6 +159,7 @@ SAMPLES     = 40
 CORNERS     = [f"{process}_{temp}" for process in ("tt", "ss", "ff", "sf", "fs")
                for temp in ("cold", "room", "hot")]
 RON_ROW     = {"n": "finger_ron_n", "p": "finger_ron_p"}
+TAKEOVER_ROW = "finger_takeover"
 SPREAD_ROW  = {"n": ("mismatch_ss_n", "mismatch_count_n"), "p": ("mismatch_ss_p", "mismatch_count_p")}
 
 CONFIG      = ROOT / "signoff" / "sizing_study.toml"
@@ -236,6 +237,21 @@ def finger_figures(folder=FOLDER, drives=(), corners=None, jobs=2):
     return finger_ron(on, drives, CORNERS if corners is None else corners)
 
 
+def finger_takeover(rows, drives, corners=CORNERS):
+    """Time one NMOS finger takes to clear CP after a reset edge, us."""
+    row = pick(rows, TAKEOVER_ROW, "us", "schematic")
+    return {("n", corner, drive): positive(f"{TAKEOVER_ROW} at {corner}, {drive:g} V",
+                                           row.value(Where.of(corner, vdd=drive)))
+            for corner in corners for drive in drives}
+
+
+def takeover_figures(folder=FOLDER, drives=(), jobs=2):
+    write_cells(folder)
+    rows = simulate(CONFIG, "takeover", Path(folder) / "runs" / "takeover", schematic=True,
+                    samples=0, at={"vdd": list(drives)}, defines=defines(folder), jobs=jobs)
+    return finger_takeover(rows, drives)
+
+
 def kit_figures(folder=FOLDER, drives=(), jobs=2):
     """Finger on-resistance at every point and drive, and the VT coefficients."""
     ron = finger_figures(folder, drives, jobs=jobs)
@@ -270,6 +286,25 @@ def fingers_for(finger_ohm, target_ohm):
     """Whole fingers that bring one finger's resistance to the target or under."""
     count = positive("finger resistance", finger_ohm) / positive("target", target_ohm)
     return max(1, math.ceil(count - 1e-9))
+
+
+# ----------------------------------------------------------------------------
+# D2 at the negative reset edge (second review, case 1)
+# ----------------------------------------------------------------------------
+# After the edge D2 alone pulls B back from -VRECT with its gate at VDD.  The
+# fingers are sized for a share of the 1 us limit, leaving the rest for the
+# op-amp's delay, the wiring and the reset switch.
+EDGE_SHARE = 0.8
+
+
+def edge_fingers(takeover, drives, limit_us):
+    """Worst one-finger takeover over the points and drives, and the fingers it needs."""
+    found = [(worst(takeover, "n", drive)[1], worst(takeover, "n", drive)[0], drive)
+             for drive in drives]
+    if not found:
+        raise SizingError("no reset-edge drive given")
+    us, corner, drive = max(found)
+    return corner, drive, us, fingers_for(us, EDGE_SHARE * positive("edge limit", limit_us))
 
 
 # ----------------------------------------------------------------------------
@@ -373,12 +408,15 @@ class Sizing:
     switches:     dict
     passes:       dict
     currents:     dict
+    edge:         tuple = ()
 
 
-def size(ron, coefficients, drive, switch_limit_ohm, floor_mv, load_units, source=SOURCE):
+def size(ron, coefficients, drive, switch_limit_ohm, floor_mv, load_units, source=SOURCE,
+         takeover=None, edge_drives=(), edge_limit_us=None):
     """Device sizes from the kit figures.
 
-    load_units maps a load type to the W and L of its mirror unit, um.
+    load_units maps a load type to the W and L of its mirror unit, um.  With
+    takeover figures D2 also gets the fingers that the reset edge needs.
     """
     for kind in "np":
         positive(f"{kind} VT coefficient", coefficients.get(kind))
@@ -401,8 +439,14 @@ def size(ron, coefficients, drive, switch_limit_ohm, floor_mv, load_units, sourc
         target = pairs[name].cold_mv * 1e-3 / source.ip
         passes[name] = (corner, ohm, target, fingers_for(ohm, target))
 
+    edge = ()
+    if takeover is not None:
+        edge = edge_fingers(takeover, edge_drives, edge_limit_us)
+        corner, ohm, target, count = passes["d2"]
+        passes["d2"] = (corner, ohm, target, max(count, edge[-1]))
+
     return Sizing(drive, switch_limit_ohm, ron, coefficients, pairs, switches, passes,
-                  branch_currents())
+                  branch_currents(), edge)
 
 
 # ----------------------------------------------------------------------------
@@ -461,6 +505,12 @@ def report(result, source=SOURCE):
     for name, (corner, ohm, target, count) in result.passes.items():
         lines.append(f"{name:<4} worst {corner:<8} {ohm:8.1f} Ohm/finger  target "
                      f"{target:6.1f} Ohm  fingers {count:3d}  {ohm / count:6.1f} Ohm")
+    if result.edge:
+        corner, drive, us, count = result.edge
+        conduction = fingers_for(result.passes["d2"][1], result.passes["d2"][2])
+        lines.append(f"d2   reset edge worst {corner} at {drive:g} V  {us:.2f} us/finger  target "
+                     f"{EDGE_SHARE:g} x limit  fingers {count:3d}  {us / count:.3f} us  "
+                     f"(conduction alone {conduction})")
     for name, choice in result.pairs.items():
         lines.append(f"pair {name} {choice.fingers_1}:{choice.fingers_2} at {choice.finger_um:g} x "
                      f"{choice.finger_um:g} um  offset {choice.cold_mv:.2f} / {choice.room_mv:.2f} / "
@@ -497,7 +547,12 @@ def run(folder=FOLDER, jobs=2, source=SOURCE):
     if not math.isclose(limit, row_bound(PRIMITIVES, "switch_ron_p", "max")):
         raise SizingError("switch_ron_n and switch_ron_p have different limits")
     floor = row_bound(PZRECT, "offset_lo_mismatch", "min")
-    return size(ron, coefficient, drive, limit, floor, load_units(), source)
+    edge_row = spec_row(PZRECT, "d2_late_held")
+    edge_drives = [positive("d2_late_held at vdd", value)
+                   for value in (edge_row.get("at") or {}).get("vdd") or []]
+    takeover = takeover_figures(folder, edge_drives, jobs=jobs)
+    return size(ron, coefficient, drive, limit, floor, load_units(), source,
+                takeover, edge_drives, row_bound(PZRECT, "d2_late_held", "max"))
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,97 @@
+# ============================================================================
+# adiode.py   Hdl21 generators of the active diodes
+# ============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+import hdl21 as h
+from hdl21.prefix import µ
+from ihp_hdl21 import IhpMosHvParams
+from ihp_hdl21 import primitives as kit
+
+from mamris.primitives import catalog
+from mamris.primitives.params import ParameterError
+from mamris.primitives.schematic import (mirror_module, pair_module, powersw_module,
+                                         spice_text)
+
+# ----------------------------------------------------------------------------
+# Sizes outside the primitives, um
+# ----------------------------------------------------------------------------
+# Output stage of D2: a common-source PMOS that drives the pass gate.  It is
+# long to keep its leakage well under the sink current at ff and 125 C.
+STAGE_P = IhpMosHvParams(w=4 * µ, l=1 * µ)
+
+# Mirror cells taken from the catalog
+LOAD_MIRROR = {"n": "mirror_p11", "p": "mirror_n11"}
+SINK_MIRROR = {"n": "mirror_n11", "p": "mirror_p11"}
+
+
+# ----------------------------------------------------------------------------
+# D2: ground-side active diode
+# ----------------------------------------------------------------------------
+def adiode_lo_module(name="adiode_lo"):
+    """NMOS pass device from VSS to B under a ground-compatible source-input op-amp.
+
+    The pair's wide side sits on VSS and is diode-connected, the narrow side
+    takes B at its source.  Equal PMOS currents load both sides, so the
+    output X falls once VSS - VB passes UT ln(W1/W2), and the common-source
+    PMOS then pulls the pass gate G2 up.
+    """
+    pair = pair_module(catalog.find("pair_d2"))
+    load = mirror_module(catalog.find(LOAD_MIRROR["n"]))
+    sink = mirror_module(catalog.find(SINK_MIRROR["n"]))
+    switch = powersw_module(catalog.find("powersw_d2"))
+    stage = kit.HV_PMOS(STAGE_P)
+
+    module = h.Module(name=name)
+    for port in ("B", "VSS", "VDD", "IBIAS", "G2"):
+        module.add(h.Port(name=port))
+    for net in ("G", "X", "NB"):
+        module.add(h.Signal(name=net))
+    net = module.get
+
+    # input pair, wide side diode-connected on VSS
+    module.add(pair(S1=net("VSS"), S2=net("B"), G=net("G"), D1=net("G"), D2=net("X"),
+                    B=net("VSS")), name="pair")
+
+    # equal PMOS loads and the bias of the sink, all from IBIAS
+    for cell, output in (("load1", "G"), ("load2", "X"), ("bias", "NB")):
+        module.add(load(IN=net("IBIAS"), OUT=net(output), S=net("VDD"), B=net("VDD")), name=cell)
+    module.add(sink(IN=net("NB"), OUT=net("G2"), S=net("VSS"), B=net("VSS")), name="sink")
+
+    # output stage and pass device
+    module.add(stage(d=net("G2"), g=net("X"), s=net("VDD"), b=net("VDD")), name="stage")
+    module.add(switch(D=net("B"), G=net("G2"), S=net("VSS"), B=net("VSS")), name="pass")
+    return module
+
+
+BLOCKS = {"adiode_lo": adiode_lo_module}
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the active diode netlists")
+    parser.add_argument("--out", default="build/netlists")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.cells or list(BLOCKS):
+        try:
+            text = spice_text(BLOCKS[name]())
+        except (ParameterError, KeyError) as error:
+            print(f"adiode: {error}", file=sys.stderr)
+            return 1
+        (out / f"{name}.spice").write_text(text.replace("mamris/primitives/schematic.py",
+                                                        "mamris/blocks/adiode.py"))
+        print(f"adiode: wrote {out / (name + '.spice')}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
