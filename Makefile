@@ -44,9 +44,11 @@ $(VENV)/stamp: requirements.txt
 # ----------------------------------------------------------------------------
 # Netlists and layouts
 # ----------------------------------------------------------------------------
+# Blocks without a layout yet are written apart, because the layout checks
+# take every netlist in build/netlists as a drawn cell.
 netlists: venv
 	$(PYTHON) -m mamris.primitives.schematic --out build/netlists
-	$(PYTHON) -m mamris.blocks.adiode --out build/netlists
+	$(PYTHON) -m mamris.blocks.adiode --out build/blocks
 
 # The kit's PCell library writes each preprocessed module to the temporary
 # folder under a fixed name and deletes it after the import, so two KLayout

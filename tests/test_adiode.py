@@ -20,7 +20,7 @@ from mamris.study import sizing
 PZRECT     = ROOT / "signoff" / "pzrect.toml"
 STUDY      = ROOT / "signoff" / "adiode_study.toml"
 PRIMITIVES = ROOT / "signoff" / "primitives.toml"
-NETLIST    = ROOT / "build" / "netlists" / "adiode_lo.spice"
+NETLIST    = ROOT / "build" / "blocks" / "adiode_lo.spice"
 DRAIN_MV_PER_V = 0.70       # shift of the bare pair per volt of drain difference
 
 

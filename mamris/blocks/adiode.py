@@ -75,7 +75,7 @@ BLOCKS = {"adiode_lo": adiode_lo_module}
 # ----------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the active diode netlists")
-    parser.add_argument("--out", default="build/netlists")
+    parser.add_argument("--out", default="build/blocks")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
 
