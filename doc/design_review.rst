@@ -35,6 +35,9 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        current-starved inverter.
      - Not built yet (pzctrl, pzrect). Row resets at every load and corner
        and an adiode plus pzctrl bench, pending as ``pzrect:spec:resets``.
+       The regulation bench of D2 gives its gate range for the detector:
+       0.58 V to 0.83 V at 45 uA and 0.32 V to 0.65 V at 1 uA over the five
+       corners (``doc/adiode.rst``, Section 4).
    * - DR2
      - high
      - The held bench delivers about 13.6 uA into VRECT (design review
@@ -99,8 +102,10 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        ngspice runs and keeps 1 mV at 3.5 sigma at -40 C. It chose 8:6 at
        4 x 4 um for D2 (margin 1.22 mV) and 6:4 at 2 x 2 um for D1 (margin
        1.12 mV), ``doc/sizing.rst`` Section 4, tested against a hand value
-       of the sigma and margin in ``tests/test_sizing.py``. The adiode rows
-       are not built yet.
+       of the sigma and margin in ``tests/test_sizing.py``. Whole amplifier
+       of D2 on the schematic: offset_lo_mismatch 3.85 mV to 8.60 mV over
+       40 samples, sigma 0.92 mV (``doc/adiode.rst``, Section 3). D1 is not
+       built yet.
    * - DR8
      - medium
      - On-resistance at a 1.2 V gate is worst at ss and 125 C (design
@@ -141,8 +146,14 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
      - Locked rows d2_late (power bench, 80 to 120 kOhm) and d2_late_held
        (held bench, 1.2 V and 1.4 V): the time B stays below -0.3 V after
        each reset edge, at most 1 us at every corner.
-     - Not built yet (power and held benches), pending as
-       ``pzrect:spec:d2_late`` and ``pzrect:spec:d2_late_held``.
+     - Edge bench of adiode_lo (``benches/edge.sp``, ideal step of A
+       through CP): 0.775 us worst at ss_hot and VRECT 1.2 V on the
+       schematic, with a D2 pass device of 22 fingers that the sizing study
+       now takes from a one-finger takeover run (0.784 us predicted). With
+       the 9 fingers of the conduction rule it was 1.88 us
+       (``doc/adiode.rst``, Section 5). The locked rows are not built yet
+       (power and held benches), pending as ``pzrect:spec:d2_late`` and
+       ``pzrect:spec:d2_late_held``.
    * - R2.2
      - medium
      - The net of the n-well collector ring around D2 and SW2 is not stated.

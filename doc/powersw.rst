@@ -52,7 +52,8 @@ multiplier.
 The switch cells are listed below. The finger counts of the four rectifier
 switches come from ``mamris/primitives/sizes.toml``, which ``make sizing``
 writes (``doc/sizing.rst``). Areas are those of
-``signoff run signoff/primitives.toml -v`` at commit eb21445.
+``signoff run signoff/primitives.toml -v`` at commit eb21445, and at
+commit 2050278 for powersw_d2.
 
 .. list-table::
    :header-rows: 1
@@ -82,9 +83,9 @@ writes (``doc/sizing.rst``). Areas are those of
      - D2 pass device
      - n
      - 10 x 0.45
-     - 9
-     - 90
-     - 176.4
+     - 22
+     - 220
+     - 346.4
    * - powersw_d1
      - D1 pass device
      - p
@@ -148,9 +149,10 @@ The switch rows hold at 1.2 V, but VRECT can fall to 1.033 V at the low end
 of the load range. SW2 and SW1 are therefore sized at 1.033 V with 6 and 14
 fingers. Note that at 1.033 V the worst PMOS point is ss at -40 C, not ss
 at 125 C (design review Q1). The pass devices must carry the 45 uA peak with
-no more drop than their diode's preset offset at -40 C. The study gave
-9 fingers for D2 and 15 for D1, in place of the 7 and 20 fingers of the
-first landing.
+no more drop than their diode's preset offset at -40 C, which gave 9 fingers
+for D2 and 15 for D1. D2 must also pull B back from -VRECT within the 1 us
+of the d2_late rows after a reset edge, which needs 22 fingers
+(``doc/sizing.rst``, Section 3). The first landing had 7 and 20 fingers.
 
 4 On-resistance
 ---------------
@@ -161,9 +163,10 @@ V/I. The rows switch_ron_n (SW2) and switch_ron_p (SW1) hold each at
 200 Ohm or less at vdd 1.2 V. The pass devices and the small switch have
 rows without a limit. The figures below are those of
 ``signoff run signoff/primitives.toml`` on the extracted netlists, in Ohm,
-at commit fcac827 for powersw_sw2, powersw_sw1 and powersw_small and at
-commit eb21445 for the resized pass devices. The switches that did not
-change gave the same figures at eb21445.
+at commit fcac827 for powersw_sw2, powersw_sw1 and powersw_small, at
+commit eb21445 for powersw_d1 and at commit 2050278 for powersw_d2 with
+22 fingers. The switches that did not change gave the same figures at the
+later commits.
 
 .. list-table::
    :header-rows: 1
@@ -177,31 +180,31 @@ change gave the same figures at eb21445.
    * - tt
      - 77.35
      - 102.99
-     - 51.59
+     - 21.31
      - 96.11
      - 1169.7
    * - ss_cold
      - 74.78
      - 118.19
-     - 49.85
+     - 20.59
      - 110.28
      - 987.2
    * - ss_hot
      - 122.49
      - 130.09
-     - 81.57
+     - 33.52
      - 121.39
      - 2074.9
    * - ff_cold
      - 51.30
      - 80.36
-     - 34.26
+     - 14.24
      - 75.01
      - 709.4
    * - ff_hot
      - 89.92
      - 95.55
-     - 59.96
+     - 24.73
      - 89.18
      - 1453.0
 
@@ -222,7 +225,8 @@ a second ngspice run of one bare 10 um kit finger at Vds 10 mV
 ``signoff/sizing_study.toml``), scaled by the finger count. The figures
 below were printed by the test at commit eb21445, when the bare finger ran
 through a configuration of its own, and again unchanged after the sizing
-study took it over. They are in Ohm, at vdd 1.2 V. The
+study took it over, and at commit 2050278 for powersw_d2 with 22 fingers.
+They are in Ohm, at vdd 1.2 V. The
 test allows 3 %, so a factor of 2 or an exchange of the NMOS and PMOS
 switches fails it.
 
@@ -251,8 +255,8 @@ switches fails it.
      - 129.97
    * - powersw_d2
      - ss_hot
-     - 80.55
-     - 81.19
+     - 32.86
+     - 33.22
    * - powersw_d1
      - ss_hot
      - 120.65

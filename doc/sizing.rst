@@ -170,7 +170,8 @@ drop than its own diode's preset offset at -40 C, because above that drop
 the op-amp leaves regulation at the peak and the diode drops more than its
 offset. Its target is therefore UT ln(W1/W2) at -40 C of the chosen pair
 (Section 4) over 45 uA. The results below come from the same ``make sizing``
-run.
+run, and the D2 row from the run at commit d363a38, which added the
+reset-edge rule below.
 
 .. list-table::
    :header-rows: 1
@@ -201,8 +202,8 @@ run.
      - ss, 125 C
      - 1073.4
      - 128.4
-     - 9
-     - 119.3
+     - 22 (9 for conduction)
+     - 48.8
    * - D1 pass (powersw_d1)
      - p
      - ss, -40 C
@@ -211,10 +212,21 @@ run.
      - 15
      - 174.4
 
-The switches keep 6 and 14 fingers from their first landing. D2 grows from
-7 to 9 fingers and D1 shrinks from 20 to 15 fingers, because D1's pair has
-the larger offset. The rows are met on the extracted cells
-(``doc/powersw.rst``, Section 4).
+The switches keep 6 and 14 fingers from their first landing. D1 shrinks from
+20 to 15 fingers, because D1's pair has the larger offset.
+
+D2 has a second rule. After the negative reset edge, B sits near -VRECT and
+D2 alone pulls it back, with its gate at VDD (second review, case 1). The
+time one 10 um finger takes to carry B from -VRECT to -0.3 V is CP times
+the integral of dV over its current, from a DC sweep of the bare finger
+(``benches/takeover.sp``) at the fifteen points and at the two drives of
+the locked row d2_late_held (1.2 V and 1.4 V). The worst point is ss at
+125 C and 1.2 V, with 17.25 us for one finger. The fingers are sized for
+0.8 us, which leaves a fifth of the 1 us limit for the op-amp's delay, the
+wiring and the reset switch. That gives 22 fingers (0.784 us), which
+replace the 9 of the conduction rule. The edge bench of D2 gave 0.775 us at
+the same point (``doc/adiode.rst``, Section 5). The rows are met on the
+extracted cells (``doc/powersw.rst``, Section 4).
 
 4 Input pairs
 -------------

@@ -39,6 +39,12 @@ its own. It writes the wall and CPU time of every step to
 `build/ci_time/report.rst` and ends in PASS only when every step passed
 and the replay stayed within CI's 60 minutes (`doc/ci_time.rst`).
 
+`signoff/pzrect.toml` signs off the rectifier's blocks as they are built.
+Blocks without a layout yet (adiode_lo so far) are written to
+`build/blocks/`, and their rows hold the schematic (`doc/adiode.rst`). The
+tests of the active diodes run their benches through `signoff sim` with
+`signoff/adiode_study.toml`, which is no sign-off configuration.
+
 `make sizing` evaluates eqs. (1) to (8) of the first document for the
 source, runs the kit figures it needs through `signoff sim` with
 `signoff/sizing_study.toml`, and rewrites `mamris/primitives/sizes.toml`,
@@ -86,16 +92,18 @@ The repository follows the flow from parameters to sign-off.
 
 | Path | Contents |
 |---|---|
-| `mamris/primitives/` | Parameter classes, catalog of built cells, Hdl21 and KLayout generators |
+| `mamris/primitives/` | Parameter classes, catalog of built cells, Hdl21 and KLayout generators, generated `sizes.toml` |
+| `mamris/blocks/` | Hdl21 generators of the rectifier's blocks, composed of the primitives |
 | `mamris/checks/` | Finger check, ring check and pin check, which read only the GDS for what is drawn |
 | `benches/` | ngspice decks and their post scripts |
 | `signoff/` | Configurations, copies of the locked limits, the pending list |
-| `mamris/study/` | Characterisation scripts run outside CI |
+| `mamris/study/` | Sizing study, switch-level model and characterisation scripts |
 | `doc/` | Design review table, datasheets and short reports |
 | `tests/` | pytest tests, own inputs in `tests/cases/`, fault patches in `tests/faults/` |
 
 Build products go to `build/` and are not committed: `build/netlists/CELL.spice`,
-`build/gds/CELL.gds` and the sign-off reports under `build/signoff/`.
+`build/gds/CELL.gds`, `build/blocks/CELL.spice` for blocks without a layout
+yet, and the sign-off reports under `build/signoff/`.
 
 ## 4 Locked specification
 
