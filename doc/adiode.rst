@@ -217,7 +217,9 @@ sized from the range of G2 below, and the supply current includes the
      - 34.7
 
 At VDD 1.4 V and 27 C, D2 draws 34.1 nA idle and 46.7 nA while it conducts
-45 uA, against its budget of 80 nA. In regulation at 45 uA, B sits
+45 uA, against its budget of 80 nA. While it conducts 45 uA it draws
+46.7 nA at every corner (46.69 nA to 46.75 nA, row iq_lo_on_corners at
+commit 2050278 and the next). In regulation at 45 uA, B sits
 7.11 mV below VSS at tt, the same as the turn-off voltage, so the pass
 device does not limit the drop at the peak current.
 
