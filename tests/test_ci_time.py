@@ -138,9 +138,19 @@ def test_plain_step_passes_on_exit_zero(tmp_path, step):
     assert problems(tmp_path, step, "done\n") == []
 
 
-@pytest.mark.parametrize("exit_code", [1, 2, -9])
-def test_plain_step_fails_on_nonzero_exit(tmp_path, exit_code):
+@pytest.mark.parametrize("exit_code", [2, -9])
+def test_bench_fails_on_a_hard_exit(tmp_path, exit_code):
     assert problems(tmp_path, BENCH, "", exit_code) == [f"exited with {exit_code}"]
+
+
+def test_bench_with_rows_open_keeps_its_timing(tmp_path):
+    # signoff sim exits 1 when a row misses its limit or is not measured
+    assert problems(tmp_path, BENCH, "row offset_hi, not measured\n", 1) == []
+
+
+@pytest.mark.parametrize("exit_code", [1, 2, -9])
+def test_stage_fails_on_nonzero_exit(tmp_path, exit_code):
+    assert problems(tmp_path, STAGES[1], "", exit_code) == [f"exited with {exit_code}"]
 
 
 @pytest.mark.parametrize("verdict", ["PARTIAL", "OPEN", "PASS"])

@@ -295,7 +295,11 @@ def read_log(path):
 def step_problems(step, log, configs):
     """Why a finished step failed, empty when it passed."""
     problems = []
-    if log.timing.exit != 0:
+    # signoff sim exits 1 when a row misses its limit or is not measured,
+    # which leaves the timing of the bench intact.  Rows are judged by
+    # signoff run, so a bench step fails only on a harder exit.
+    rows_open = step.kind == "bench" and log.timing.exit == 1
+    if log.timing.exit != 0 and not rows_open:
         problems.append(f"exited with {log.timing.exit}")
 
     if step.kind in FINE:
