@@ -12,7 +12,8 @@ TURN_OFF_A = 100e-9
 
 # Record file, turn-off figure, sign from the swept VB to the pin voltage
 # across the diode, and figures of the other vectors at the turn-off point
-RECORDS = [("adiode_lo.dat", "vos_lo_mv", -1.0, ("vd1_lo_v", "vd2_lo_v"))]
+RECORDS = [("adiode_lo.dat", "vos_lo_mv", -1.0, ("vd1_lo_v", "vd2_lo_v")),
+           ("adiode_hi.dat", "vos_hi_mv", -1.0, ("vd1_hi_v", "vd2_hi_v"))]
 
 
 class RecordError(ValueError):
@@ -53,15 +54,19 @@ def read_record(path, vectors):
 
 
 def turn_off(rows, level=TURN_OFF_A):
-    """Values of every column where the current (column 1) first falls
-    through level, interpolated between the two points around it."""
+    """Swept voltage where the current (column 1) first falls through level,
+    interpolated between the two points around it, then the current and the
+    other vectors at the last point that still conducts.
+
+    The other vectors are not interpolated, because the point after the
+    turn-off can be a transient state of the op-amp's output swing."""
     if rows[0][1] < level:
         raise RecordError(f"the diode carries {rows[0][1]:.3g} A at the start of the sweep, "
                           f"under {level:.3g} A, so it never conducts")
     for before, after in zip(rows, rows[1:]):
         if before[1] >= level > after[1]:
             share = (before[1] - level) / (before[1] - after[1])
-            return [first + share * (second - first) for first, second in zip(before, after)]
+            return [before[0] + share * (after[0] - before[0])] + before[1:]
     raise RecordError(f"the current never falls under {level:.3g} A, so the diode never turns off")
 
 

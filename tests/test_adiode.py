@@ -20,7 +20,7 @@ from mamris.study import sizing
 PZRECT     = ROOT / "signoff" / "pzrect.toml"
 STUDY      = ROOT / "signoff" / "adiode_study.toml"
 PRIMITIVES = ROOT / "signoff" / "primitives.toml"
-NETLIST    = ROOT / "build" / "blocks" / "adiode_lo.spice"
+BLOCKS     = ROOT / "build" / "blocks"
 DRAIN_MV_PER_V = 0.70       # shift of the bare pair per volt of drain difference
 
 
@@ -61,10 +61,11 @@ def test_plus_and_minus_two_give_opposite_signs(tmp_path):
 
 
 def test_interpolation_against_a_hand_value():
-    rows = [[-0.002, 300e-9, 0.3, 0.9], [-0.001, 50e-9, 0.5, 1.1]]
+    rows = [[-0.003, 1e-6, 0.2, 0.8], [-0.002, 300e-9, 0.3, 0.9], [-0.001, 50e-9, 0.5, 1.1]]
     point = turn_off(rows)
-    # 100 nA lies 0.8 of the way from 300 nA to 50 nA
-    assert point == pytest.approx([-0.0012, 100e-9, 0.46, 1.06])
+    # 100 nA lies 0.8 of the way from 300 nA to 50 nA; the drains are those
+    # of the last point that conducts
+    assert point == pytest.approx([-0.0012, 300e-9, 0.3, 0.9])
 
 
 def test_no_turn_off_fails(tmp_path):
@@ -113,9 +114,18 @@ def test_post_script_exits_non_zero_without_a_record(tmp_path):
     assert "vos_lo_mv =" not in result.stdout
 
 
-def test_post_script_prints_every_figure(tmp_path):
+def test_post_script_prints_every_figure(tmp_path, capsys):
     record(tmp_path / "adiode_lo.dat", -6.0)
+    record(tmp_path / "adiode_hi.dat", -8.0)
     assert adiode_post.main(tmp_path) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert names == ["vos_lo_mv", "vd1_lo_v", "vd2_lo_v", "vos_hi_mv", "vd1_hi_v", "vd2_hi_v"]
+
+
+def test_post_script_fails_on_one_missing_record(tmp_path, capsys):
+    record(tmp_path / "adiode_lo.dat", -6.0)
+    assert adiode_post.main(tmp_path) == 1
+    assert "adiode_hi.dat is missing" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------
@@ -149,11 +159,39 @@ def test_d2_pair_wide_side_on_vss():
     assert pair.fingers_1 > pair.fingers_2
 
 
-def test_written_netlist_is_current():
-    assert NETLIST.is_file(), f"{NETLIST} is missing; make views writes it"
-    body = spice_text(adiode.adiode_lo_module()).replace("mamris/primitives/schematic.py",
-                                                         "mamris/blocks/adiode.py")
-    assert NETLIST.read_text() == body
+@pytest.mark.parametrize("name", ["adiode_lo", "adiode_hi"])
+def test_written_netlist_is_current(name):
+    path = BLOCKS / f"{name}.spice"
+    assert path.is_file(), f"{path} is missing; make views writes it"
+    body = spice_text(adiode.BLOCKS[name]()).replace("mamris/primitives/schematic.py",
+                                                      "mamris/blocks/adiode.py")
+    assert path.read_text() == body
+
+
+def test_d1_is_built_from_the_primitives():
+    text = spice_text(adiode.adiode_hi_module())
+    body = subckt(text, "adiode_hi")
+    assert re.search(r"^\+ B VRECT VDD VSS IBIAS G1\s*$", body, re.MULTILINE)
+    used = re.findall(r"^x\S+\n\+ [^\n]*\n\+ (\S+)", body, re.MULTILINE)
+    assert sorted(used) == sorted(["pair_d1", "mirror_n11", "mirror_n11", "mirror_n11",
+                                   "mirror_p11", "sg13_hv_nmos", "powersw_d1", "sg13_hv_pmos",
+                                   "sg13_hv_pmos", "sg13_hv_pmos", "cap_cmim"])
+    own = r"(pair_d1|mirror_p11|mirror_n11|powersw_d1)"
+    assert not re.search(rf"^\+ {own}\n\+ [^\n]*\bm=", body, re.MULTILINE)
+
+
+def instance_nets(body, name, cell):
+    return re.search(rf"^x{name}\n\+ (.*?)\s*\n\+ {cell}", body, re.MULTILINE).group(1).split()
+
+
+def test_d1_pair_wide_side_on_vrect_and_pass_well_switched():
+    body = subckt(spice_text(adiode.adiode_hi_module()), "adiode_hi")
+    # S1 S2 G D1 D2 B: the pair's own well stays on VDD
+    assert instance_nets(body, "pair", "pair_d1") == ["VRECT", "B", "G", "G", "X", "VDD"]
+    # D G S B of the pass device: its well is the switched NW
+    assert instance_nets(body, "pass", "powersw_d1") == ["VRECT", "G1", "B", "NW"]
+    pair = catalog.find("pair_d1")
+    assert pair.fingers_1 > pair.fingers_2
 
 
 # ----------------------------------------------------------------------------
@@ -192,6 +230,20 @@ def test_turn_off_against_the_bare_pair(turn_off_rows):
     ratio = thermal_mv(27) * math.log(pair.fingers_1 / pair.fingers_2)
     expected = ratio - DRAIN_MV_PER_V * (drain_2 - drain_1)
     print(f"vos_lo_mv {found:.3f}  UT ln {ratio:.3f}  drains {drain_1:.3f} / {drain_2:.3f} V  "
+          f"expected {expected:.3f} mV")
+    assert found == pytest.approx(expected, abs=1.0)
+
+
+def test_turn_off_hi_against_the_bare_pair(turn_off_rows):
+    found = pick(turn_off_rows, "turn_off_hi", "mV", "schematic").value(Where.of("tt"))
+    drain_1 = pick(turn_off_rows, "drain_1_hi", "V", "schematic").value(Where.of("tt"))
+    drain_2 = pick(turn_off_rows, "drain_2_hi", "V", "schematic").value(Where.of("tt"))
+    pair = catalog.find("pair_d1")
+    ratio = thermal_mv(27) * math.log(pair.fingers_1 / pair.fingers_2)
+    # PMOS sides: the narrow side's source-drain voltage exceeds the wide
+    # side's by VD1 - VD2, with both sources near VRECT
+    expected = ratio - DRAIN_MV_PER_V * (drain_1 - drain_2)
+    print(f"vos_hi_mv {found:.3f}  UT ln {ratio:.3f}  drains {drain_1:.3f} / {drain_2:.3f} V  "
           f"expected {expected:.3f} mV")
     assert found == pytest.approx(expected, abs=1.0)
 
