@@ -115,9 +115,10 @@ The adiode bench (``benches/adiode.sp``) sweeps B in DC from -20 mV to
 ``benches/adiode_post.py`` reads the sweep and reports vos_lo_mv, the value
 of VSS - VB where the current at the B pin falls through 100 nA,
 interpolated between the two points around it. That current includes the
-input branch of about 6.7 nA. A positive figure means that D2 turns off
-before the current reverses. The figures below were printed by
-``signoff run signoff/pzrect.toml`` on the schematic at commit 2050278.
+input branch of about 6.7 nA. The drain voltages are those of the last
+point of the sweep that still conducts. A positive figure means that D2
+turns off before the current reverses. The figures below were printed by
+``signoff run signoff/pzrect.toml`` on the schematic at commit 72df3e9.
 
 .. list-table::
    :header-rows: 1
@@ -129,23 +130,23 @@ before the current reverses. The figures below were printed by
    * - tt
      - 7.10
      - 0.380
-     - 0.925
+     - 0.856
    * - ss_cold
      - 5.65
      - 0.527
-     - 0.777
+     - 0.706
    * - ss_hot
      - 9.25
      - 0.243
-     - 1.097
+     - 1.038
    * - ff_cold
      - 5.50
      - 0.436
-     - 0.893
+     - 0.823
    * - ff_hot
      - 8.90
      - 0.157
-     - 1.201
+     - 1.151
 
 The row offset_lo (at least 1 mV at every corner) is met on the schematic
 with 5.50 mV at ff_cold. Over 40 mismatch samples at tt, offset_lo_mismatch
@@ -159,7 +160,7 @@ the bare pair's UT ln(W1/W2) plus the shift that the drain imbalance puts on
 the pair. The bare pair bench (``benches/pair.sp`` with its drains stepped)
 moves by -0.680 mV per volt of VD2 - VD1, and the plan states 0.70 mV per
 volt. At tt and 27 C the values below were printed by
-``pytest -s tests/test_adiode.py`` at commit 2050278. The test allows 1 mV.
+``pytest -s tests/test_adiode.py`` at commit 72df3e9. The test allows 1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -169,9 +170,9 @@ volt. At tt and 27 C the values below were printed by
    * - UT ln(8/6) at 27 C
      - 7.441 mV
    * - VD2 - VD1 at turn-off
-     - 0.925 - 0.380 = 0.545 V
-   * - Second figure, 7.441 - 0.70 x 0.545
-     - 7.059 mV
+     - 0.856 - 0.380 = 0.476 V
+   * - Second figure, 7.441 - 0.70 x 0.476
+     - 7.108 mV
    * - vos_lo_mv
      - 7.100 mV
 
@@ -218,8 +219,7 @@ sized from the range of G2 below, and the supply current includes the
 
 At VDD 1.4 V and 27 C, D2 draws 34.1 nA idle and 46.7 nA while it conducts
 45 uA, against its budget of 80 nA. While it conducts 45 uA it draws
-46.7 nA at every corner (46.69 nA to 46.75 nA, row iq_lo_on_corners at
-commit 2050278 and the next). In regulation at 45 uA, B sits
+46.7 nA at every corner (46.69 nA to 46.75 nA, row iq_lo_on_corners). In regulation at 45 uA, B sits
 7.11 mV below VSS at tt, the same as the turn-off voltage, so the pass
 device does not limit the drop at the peak current.
 
@@ -242,20 +242,20 @@ run as Section 3, in us.
      - VRECT 1.2 V
      - VRECT 1.4 V
    * - tt
-     - 0.554
-     - 0.512
+     - 0.552
+     - 0.522
    * - ss_cold
-     - 0.539
-     - 0.494
+     - 0.535
+     - 0.495
    * - ss_hot
-     - 0.775
+     - 0.767
      - 0.707
    * - ff_cold
-     - 0.408
-     - 0.394
+     - 0.409
+     - 0.393
    * - ff_hot
-     - 0.624
-     - 0.585
+     - 0.623
+     - 0.584
 
 G2 reaches 0.7 V within 16 ns of the start of the 10 ns edge at tt and
 ss_hot, at both drives. That was read once at commit 2050278 from a
@@ -265,24 +265,266 @@ of CP. With the 9 fingers of the conduction rule
 it was 1.88 us at ss_hot and 1.2 V, which led to the reset-edge rule of the
 sizing study (``doc/sizing.rst``, Section 3). ``tests/test_adiode.py``
 compares the bench at ss_hot and 1.2 V with the one-finger takeover of the
-sizing study over 22 fingers, 0.775 us against 0.784 us, within 10 %.
+sizing study over 22 fingers, 0.767 us against 0.784 us, within 10 %. The
+bench held D2 alone up to commit 2050278 and gave 0.775 us there. With D1's
+edge in the same deck, the time steps differ slightly.
 
 Note that the bench steps A ideally. In the rectifier SW2 moves A at its own
 current, so B falls less far and D2 has less to do. The locked rows on the
 power and held benches measure that case once pzrect exists.
 
-6 Not covered
--------------
+6 D1 (adiode_hi)
+----------------
 
-The items below were not run for D2.
+D1 is the supply-side active diode. It conducts from B to VRECT through an
+sg13_hv_pmos pass device whenever B rises more than its preset offset above
+VRECT, and it turns off before the current reverses. Its op-amp is the
+mirror image of D2's, compatible with VDD (first document, Fig. 8a). B rises
+to about 2 VRECT at every positive reset, so the pass device's n-well is
+switched to the higher of B and VRECT. The netlist is
+``build/blocks/adiode_hi.spice``.
+
+The ports of adiode_hi are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - B
+     - inout
+     - Transducer terminal, source of the pass device and of the narrow
+       input side
+   * - VRECT
+     - inout
+     - Output, drain of the pass device and source of the wide input side
+   * - VDD
+     - supply
+     - Op-amp supply and well of the input pair, tied to VRECT above the
+       block
+   * - VSS
+     - ground
+     - Sources of the NMOS loads and of the output stage, substrate
+   * - IBIAS
+     - bias
+     - Drain of the NMOS reference diode. The bias block must push 20 nA
+       into this pin. The benches feed it from VDD.
+   * - G1
+     - output
+     - Pass gate, sensed by the conduction detector of pzctrl
+
+No control input is needed, for the reason given for D2.
+
+7 Circuit of D1
+---------------
+
+The input pair pair_d1 (6:4 fingers of 2 x 2 um, sg13_hv_pmos) has its
+wide side on VRECT and diode-connected, and its narrow side with its source
+on B and its drain on X. Three mirror_n11 cells share the IBIAS diode and
+load both sides with equal currents of about 6.7 nA, and the third output
+feeds a mirror_p11 that pulls G1 up to VDD. When VB - VRECT passes
+UT ln(6/4) (10.49 mV at 27 C), X rises and a common-source NMOS (4 x 1 um)
+pulls G1 down. The pass device is powersw_d1 (15 fingers of 10 x 0.40 um).
+
+The input pair's own n-well is tied to VDD, which is fixed, because the
+offset is UT ln(W1/W2) only while both sides see the same well potential. A
+switched well would float near the turn-off point, where it matters. Note
+that the narrow side's p+ source on B is then forward-biased against its
+well while B sits above VDD at a reset. That junction is 4 fingers of
+2 um and lasts only until D1 has cleared CP, but its charge reaches the
+substrate and no simulation here counts it.
+
+8 Well of D1
+------------
+
+The n-well of the pass device (net NW) is held at the higher of B and VRECT
+by the elements below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Device
+     - Size
+     - Function
+   * - well_b
+     - sg13_hv_pmos, gate G1
+     - 4 x 0.4 um
+     - Joins NW to B while D1 conducts
+   * - well_r
+     - sg13_hv_pmos, gate B
+     - 4 x 0.4 um
+     - Joins NW to VRECT once B is a threshold below VRECT
+   * - well_keep
+     - sg13_hv_pmos, gate VSS
+     - 0.3 x 10 um
+     - Holds NW on VRECT near the turn-off point, where both switches are
+       off
+   * - well_cap
+     - cap_cmim
+     - 26 x 26 um
+     - Carries NW along with B at a fast edge
+
+The keeper was added because, without it, the well floated down at ff and
+-40 C until the pass device's p+ junctions carried its leakage, and D1 did
+not conduct at 20 mV across it. The capacitor was added because the well is
+coupled to B and VRECT alike through the pass device's own junctions. At a
+10 ns edge it followed only half of B's step before well_b turned on. The
+edge bench gave a lag of 445 mV at tt and 1.2 V with the gate of well_b on
+VRECT, and 345 mV to 451 mV over the corners with it on G1.
+With the capacitor the lag stays under 70 mV (Section 11).
+
+9 Turn-off voltage of D1
+------------------------
+
+The adiode bench sweeps VRECT - VB from -20 mV to +10 mV in 0.05 mV steps
+with VRECT held at vdd, and the post script reports vos_hi_mv, the value of
+VB - VRECT where the current at the B pin falls through 100 nA. The figures
+below come from ``signoff run signoff/pzrect.toml`` at commit 72df3e9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vos_hi_mv
+   * - tt
+     - 10.35
+   * - ss_cold
+     - 8.20
+   * - ss_hot
+     - 13.55
+   * - ff_cold
+     - 8.05
+   * - ff_hot
+     - 13.40
+
+The row offset_hi is met on the schematic with 8.05 mV at ff_cold. Over 40
+mismatch samples at tt, offset_hi_mismatch gives 7.55 mV to 13.30 mV, a
+mean of 10.26 mV and a sigma of 1.45 mV, so the row is met as well. The
+sizing study took 2.01 mV of sigma. The NMOS load mirror gives most of it.
+
+``tests/test_adiode.py`` compares vos_hi_mv at tt and 27 C with the bare
+pair's UT ln(6/4) = 10.487 mV less 0.70 mV per volt of source-to-drain
+imbalance. The narrow side's drain sits at 0.491 V and the wide side's at
+0.916 V, which gives 10.190 mV against 10.350 mV, within the test's 1 mV.
+The coefficient was measured on the NMOS bare pair only, so it is used here
+as an estimate for the PMOS pair. The planted fault offset_hi_inverted
+swaps the two sides of D1's pair in the generator, and signoff reports it
+caught by row offset_hi.
+
+10 Regulation and supply current of D1
+--------------------------------------
+
+The regulation bench pushes 45 uA and 1 uA into B from a node 1 V above
+VRECT, so that D1 must carry them into VRECT, and holds one more instance
+idle with B 50 mV below VRECT. The idle supply current counts the VDD and
+VRECT pins and the 20 nA of IBIAS, which the bench feeds from VDD. While D1
+conducts, the VRECT pin carries the pass current, so only the VDD pin is
+given. The figures come from the same run as Section 9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - G1 at 45 uA (V)
+     - G1 at 1 uA (V)
+     - Supply, idle (nA)
+     - VDD at 45 uA (nA)
+   * - tt
+     - 0.549
+     - 0.901
+     - 33.4
+     - 33.4
+   * - ss_cold
+     - 0.389
+     - 0.747
+     - 33.4
+     - 33.4
+   * - ss_hot
+     - 0.592
+     - 0.990
+     - 34.5
+     - 33.4
+   * - ff_cold
+     - 0.547
+     - 0.882
+     - 33.4
+     - 33.4
+   * - ff_hot
+     - 0.741
+     - 1.121
+     - 43.6
+     - 33.4
+
+At VDD 1.4 V and 27 C, D1 draws 33.4 nA idle, against its budget of 80 nA.
+While it conducts, the wide input side adds about 6.7 nA from VRECT to the
+VDD figure. The idle figure rises to 43.6 nA at ff and 125 C, mostly
+through the leakage of the well elements.
+
+11 Positive reset edge
+----------------------
+
+The edge bench holds a second CP with VBA = VRECT and B at VRECT, as at the
+end of a D1 delivery. A then rises from VSS to VRECT in 10 ns and B follows
+to about 2 VRECT (2.36 V and 2.75 V). The bench reports d1_on_us, the time
+from the edge until D1 carries 10 uA into VRECT, and well_lag_mv, the
+largest value after the edge of max(VB, VRECT) less the well NW. Own rows
+hold them to 1 us and 300 mV. The figures come from the same run as
+Section 9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - To 10 uA, 1.2 V (ns)
+     - To 10 uA, 1.4 V (ns)
+     - Well lag, 1.2 V (mV)
+     - Well lag, 1.4 V (mV)
+   * - tt
+     - 5.9
+     - 5.4
+     - 59.5
+     - 59.9
+   * - ss_cold
+     - 5.6
+     - 5.0
+     - 54.4
+     - 54.2
+   * - ss_hot
+     - 6.6
+     - under 0.1
+     - 61.0
+     - 62.3
+   * - ff_cold
+     - 5.4
+     - 4.9
+     - 58.8
+     - 59.0
+   * - ff_hot
+     - 5.9
+     - 5.2
+     - 65.0
+     - 66.0
+
+D1 conducts as soon as B passes VRECT by a threshold, because its gate then
+sits at VDD below its source, and the op-amp pulls G1 to VSS a few ns
+later. At ss_hot and 1.4 V, 10 uA is reached within the first time step
+after the edge.
+
+12 Not covered
+--------------
+
+The items below were not run for D1 and D2.
 
 - The layout. The rows hold the schematic and stand in ``signoff/pending``.
 - Loop stability in regulation, with the transducer and CP as the load.
-  The op-amp has two high-impedance nodes (X and G2) in front of the
-  integrating CP, so its phase margin must be shown by a transient with the
-  source running, which the power and held benches of pzrect will do.
+  Each op-amp has two high-impedance nodes (X and the pass gate) in front
+  of the integrating CP, so its phase margin must be shown by a transient
+  with the source running, which the power and held benches of pzrect will
+  do.
+- The substrate charge of the forward-biased junctions at the reset edges,
+  which the models return to the bulk terminals (Sections 7 and 8).
 - Mismatch at corners other than tt, and on the extracted netlist.
 - The turn-off delay at the end of a delivery and the reverse charge it
   lets through, which the reverse row of pzrect measures.
-- A D1 section. adiode_hi comes with the next issue, and the adiode bench
-  is laid out to take it.

@@ -35,9 +35,10 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        current-starved inverter.
      - Not built yet (pzctrl, pzrect). Row resets at every load and corner
        and an adiode plus pzctrl bench, pending as ``pzrect:spec:resets``.
-       The regulation bench of D2 gives its gate range for the detector:
-       0.58 V to 0.83 V at 45 uA and 0.32 V to 0.65 V at 1 uA over the five
-       corners (``doc/adiode.rst``, Section 4).
+       The regulation bench gives the gate ranges for the detectors over
+       the five corners: G2 0.58 V to 0.83 V at 45 uA and 0.32 V to 0.65 V
+       at 1 uA, G1 0.39 V to 0.74 V at 45 uA and 0.75 V to 1.12 V at 1 uA
+       (``doc/adiode.rst``, Sections 4 and 10).
    * - DR2
      - high
      - The held bench delivers about 13.6 uA into VRECT (design review
@@ -104,8 +105,8 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        1.12 mV), ``doc/sizing.rst`` Section 4, tested against a hand value
        of the sigma and margin in ``tests/test_sizing.py``. Whole amplifier
        of D2 on the schematic: offset_lo_mismatch 3.85 mV to 8.60 mV over
-       40 samples, sigma 0.92 mV (``doc/adiode.rst``, Section 3). D1 is not
-       built yet.
+       40 samples, sigma 0.92 mV, and of D1: offset_hi_mismatch 7.55 mV to
+       13.30 mV, sigma 1.45 mV (``doc/adiode.rst``, Sections 3 and 9).
    * - DR8
      - medium
      - On-resistance at a 1.2 V gate is worst at ss and 125 C (design

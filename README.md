@@ -40,7 +40,7 @@ its own. It writes the wall and CPU time of every step to
 and the replay stayed within CI's 60 minutes (`doc/ci_time.rst`).
 
 `signoff/pzrect.toml` signs off the rectifier's blocks as they are built.
-Blocks without a layout yet (adiode_lo so far) are written to
+Blocks without a layout yet (adiode_lo and adiode_hi so far) are written to
 `build/blocks/`, and their rows hold the schematic (`doc/adiode.rst`). The
 tests of the active diodes run their benches through `signoff sim` with
 `signoff/adiode_study.toml`, which is no sign-off configuration.
