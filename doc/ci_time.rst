@@ -95,12 +95,10 @@ earlier run again and rewrites the report.
 ---------
 
 The tables of this section were copied from ``build/ci_time/report.rst``
-of ``make ci-time`` at commit 25de9da, on CPUs 6 and 7 of an 8-core AMD
-EPYC machine. That run stopped on the two adiode bench runs, which exited 1
-because D1 is not built. The logs were judged again with ``--report-only``
-after the bench rule of Section 1 was changed, which gave PASS. To update
-the tables, the command is rerun and the file's tables are copied in place
-of these. Each table is sorted by CPU time.
+of ``make ci-time`` at commit ad244c1, on CPUs 6 and 7 of an 8-core AMD
+EPYC machine, which ended in PASS. To update them, the command is rerun and
+the file's tables are copied in place of these. Each table is sorted by CPU
+time.
 
 The ``make test`` replay and the stages of ``make test``, each run alone in
 the same clone afterwards, are listed below.
@@ -112,17 +110,17 @@ the same clone afterwards, are listed below.
      - Wall (s)
      - CPU (s)
    * - ``make test``
-     - 254.1
-     - 363.6
+     - 382.1
+     - 600.9
    * - ``.venv/bin/python -m pytest -q tests``
-     - 131.9
-     - 152.1
+     - 132.9
+     - 153.3
    * - ``make venv``
-     - 26.8
-     - 25.4
+     - 28.2
+     - 27.0
    * - ``make views``
-     - 4.4
-     - 4.5
+     - 5.3
+     - 5.4
    * - ``make checks``
      - 0.7
      - 0.7
@@ -139,33 +137,33 @@ Each check that judged something in the replay was run alone with
      - CPU (s)
      - In the replay (s)
    * - ``signoff run signoff/pzrect.toml --only faults``
-     - 72.4
-     - 132.6
-     - 7.5
+     - 294.9
+     - 310.7
+     - 21.3
    * - ``signoff run signoff/pzrect.toml --only spec``
-     - 65.5
-     - 123.8
-     - 61.5
+     - 144.6
+     - 284.5
+     - 156.1
    * - ``signoff run signoff/primitives.toml --only faults``
-     - 21.9
-     - 37.8
-     - 19.2
+     - 24.8
+     - 42.7
+     - 18.1
    * - ``signoff run signoff/primitives.toml --only spec``
-     - 14.2
-     - 20.0
-     - 18.8
+     - 17.6
+     - 25.8
+     - 18.4
    * - ``signoff run signoff/primitives.toml --only drc``
-     - 8.3
-     - 13.0
-     - 12.8
+     - 8.9
+     - 14.1
+     - 12.7
    * - ``signoff run signoff/primitives.toml --only pex``
-     - 4.8
-     - 8.0
-     - 9.6
+     - 5.5
+     - 9.5
+     - 9.5
    * - ``signoff run signoff/primitives.toml --only lvs``
-     - 3.9
-     - 6.5
-     - 9.6
+     - 4.5
+     - 7.5
+     - 9.4
 
 The checks below were N/A in the replay and were not run alone, because
 a run that judges nothing ends in SIGNOFF FAIL.
@@ -208,35 +206,37 @@ sample counts that its rows ask for.
      - Wall (s)
      - CPU (s)
    * - ``signoff sim signoff/pzrect.toml edge --samples 0``
-     - 38.2
-     - 75.4
+     - 78.1
+     - 152.4
    * - ``signoff sim signoff/pzrect.toml adiode --corner tt --samples 40``
-     - 19.0
-     - 33.9
-   * - ``signoff sim signoff/primitives.toml pair --corner tt --samples 40``
-     - 7.4
-     - 12.3
-   * - ``signoff sim signoff/primitives.toml switch --samples 0``
-     - 6.3
-     - 7.0
+     - 45.5
+     - 86.5
    * - ``signoff sim signoff/pzrect.toml adiode --samples 0``
-     - 3.9
-     - 6.4
-   * - ``signoff sim signoff/primitives.toml mirror --samples 0``
-     - 4.4
-     - 4.9
+     - 7.1
+     - 12.5
+   * - ``signoff sim signoff/primitives.toml pair --corner tt --samples 40``
+     - 6.7
+     - 11.1
    * - ``signoff sim signoff/pzrect.toml regulation --samples 0``
-     - 2.6
-     - 4.4
+     - 5.9
+     - 10.2
+   * - ``signoff sim signoff/primitives.toml switch --samples 0``
+     - 4.7
+     - 5.1
+   * - ``signoff sim signoff/primitives.toml mirror --samples 0``
+     - 3.2
+     - 3.8
    * - ``signoff sim signoff/primitives.toml pair --samples 0``
-     - 2.3
-     - 3.0
+     - 1.8
+     - 2.2
 
-``make test`` took 254.1 s of wall time and 363.6 s of CPU time on two
+``make test`` took 382.1 s of wall time and 600.9 s of CPU time on two
 CPUs, within the limit of 3600 s (60 minutes). The stages and checks run
-alone add up to 354.7 s of wall time and 524.4 s of CPU time. The bench
-runs are a breakdown of the spec checks, not time added to them. The largest
-step is the test suite, with 152.1 s of CPU time. At commit 0428eb4,
+alone add up to 668.0 s of wall time and 881.2 s of CPU time. The bench
+runs are a breakdown of the spec checks, not time added to them. The
+largest single step is the pzrect fault run with 310.7 s of CPU time,
+because each of its two planted faults rebuilds the netlists and reruns the
+adiode bench over its corners and samples. At commit 0428eb4,
 ``pytest -q tests --durations=0`` in the same clone and on the same CPUs
 gave 45.2 s of its 61.4 s to the 20 tests of
 ``tests/test_layout_params.py``, each of which starts KLayout. That split
@@ -270,9 +270,9 @@ network and will differ on the CI runner.
 4 Rectifier runs
 ----------------
 
-``signoff/pzrect.toml`` so far holds D2 (adiode_lo) at schematic level with
-its adiode, regulation and edge benches and one fault, which the tables of
-Section 2 include. The rectifier itself, its power, held and quiescent
+``signoff/pzrect.toml`` so far holds D1 and D2 (adiode_hi, adiode_lo) at
+schematic level with their adiode, regulation and edge benches and two
+faults, which the tables of Section 2 include. The rectifier itself, its power, held and quiescent
 benches and their faults are not built yet. DR9 of
 ``doc/design_review.rst`` books all pzrect simulations within
 90 CPU-minutes. Their ``[[bench]]`` tables and rows

@@ -131,9 +131,9 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        122 HV devices, 113 s of CPU for 8 cycles).
      - All pzrect simulations within 90 CPU-minutes, about 40 s per power
        point, load-line bench and a lean netlist.
-     - ``make ci-time`` and ``doc/ci_time.rst``. At commit 25de9da the
-       replay of ``make test`` on two CPUs took 254.1 s of wall time and
-       363.6 s of CPU time against the 3600 s limit, with every signoff
+     - ``make ci-time`` and ``doc/ci_time.rst``. At commit ad244c1 the
+       replay of ``make test`` on two CPUs took 382.1 s of wall time and
+       600.9 s of CPU time against the 3600 s limit, with every signoff
        check and bench timed alone. The 90 CPU-minute budget of the
        pzrect simulations can be measured only once pzrect and its
        benches exist, pending with ``pzrect:cell:pzrect``.
