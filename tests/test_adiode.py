@@ -163,8 +163,7 @@ def test_d2_pair_wide_side_on_vss():
 def test_written_netlist_is_current(name):
     path = BLOCKS / f"{name}.spice"
     assert path.is_file(), f"{path} is missing; make views writes it"
-    body = spice_text(adiode.BLOCKS[name]()).replace("mamris/primitives/schematic.py",
-                                                      "mamris/blocks/adiode.py")
+    body = spice_text(adiode.BLOCKS[name](), adiode.GENERATOR)
     assert path.read_text() == body
 
 
@@ -222,28 +221,20 @@ def test_bare_pair_drain_slope(drain_slope):
     assert drain_slope == pytest.approx(-DRAIN_MV_PER_V, rel=0.2)
 
 
-def test_turn_off_against_the_bare_pair(turn_off_rows):
-    found = pick(turn_off_rows, "turn_off_lo", "mV", "schematic").value(Where.of("tt"))
-    drain_1 = pick(turn_off_rows, "drain_1_lo", "V", "schematic").value(Where.of("tt"))
-    drain_2 = pick(turn_off_rows, "drain_2_lo", "V", "schematic").value(Where.of("tt"))
-    pair = catalog.find("pair_d2")
-    ratio = thermal_mv(27) * math.log(pair.fingers_1 / pair.fingers_2)
-    expected = ratio - DRAIN_MV_PER_V * (drain_2 - drain_1)
-    print(f"vos_lo_mv {found:.3f}  UT ln {ratio:.3f}  drains {drain_1:.3f} / {drain_2:.3f} V  "
-          f"expected {expected:.3f} mV")
-    assert found == pytest.approx(expected, abs=1.0)
+# Sign of the drain imbalance: the narrow side's drain-to-source voltage
+# exceeds the wide side's by VD2 - VD1 in D2's NMOS pair and by VD1 - VD2 in
+# D1's PMOS pair, whose sources both sit near VRECT.
+@pytest.mark.parametrize("side, cell, sign", [("lo", "pair_d2", 1.0), ("hi", "pair_d1", -1.0)])
+def test_turn_off_against_the_bare_pair(turn_off_rows, side, cell, sign):
+    def figure(name, unit):
+        return pick(turn_off_rows, f"{name}_{side}", unit, "schematic").value(Where.of("tt"))
 
-
-def test_turn_off_hi_against_the_bare_pair(turn_off_rows):
-    found = pick(turn_off_rows, "turn_off_hi", "mV", "schematic").value(Where.of("tt"))
-    drain_1 = pick(turn_off_rows, "drain_1_hi", "V", "schematic").value(Where.of("tt"))
-    drain_2 = pick(turn_off_rows, "drain_2_hi", "V", "schematic").value(Where.of("tt"))
-    pair = catalog.find("pair_d1")
+    found = figure("turn_off", "mV")
+    drain_1, drain_2 = figure("drain_1", "V"), figure("drain_2", "V")
+    pair = catalog.find(cell)
     ratio = thermal_mv(27) * math.log(pair.fingers_1 / pair.fingers_2)
-    # PMOS sides: the narrow side's source-drain voltage exceeds the wide
-    # side's by VD1 - VD2, with both sources near VRECT
-    expected = ratio - DRAIN_MV_PER_V * (drain_1 - drain_2)
-    print(f"vos_hi_mv {found:.3f}  UT ln {ratio:.3f}  drains {drain_1:.3f} / {drain_2:.3f} V  "
+    expected = ratio - DRAIN_MV_PER_V * sign * (drain_2 - drain_1)
+    print(f"vos_{side}_mv {found:.3f}  UT ln {ratio:.3f}  drains {drain_1:.3f} / {drain_2:.3f} V  "
           f"expected {expected:.3f} mV")
     assert found == pytest.approx(expected, abs=1.0)
 

@@ -134,7 +134,8 @@ def adiode_hi_module(name="adiode_hi"):
     return module
 
 
-BLOCKS = {"adiode_lo": adiode_lo_module, "adiode_hi": adiode_hi_module}
+BLOCKS    = {"adiode_lo": adiode_lo_module, "adiode_hi": adiode_hi_module}
+GENERATOR = "mamris/blocks/adiode.py"
 
 
 # ----------------------------------------------------------------------------
@@ -150,12 +151,11 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     for name in args.cells or list(BLOCKS):
         try:
-            text = spice_text(BLOCKS[name]())
+            text = spice_text(BLOCKS[name](), GENERATOR)
         except (ParameterError, KeyError) as error:
             print(f"adiode: {error}", file=sys.stderr)
             return 1
-        (out / f"{name}.spice").write_text(text.replace("mamris/primitives/schematic.py",
-                                                        "mamris/blocks/adiode.py"))
+        (out / f"{name}.spice").write_text(text)
         print(f"adiode: wrote {out / (name + '.spice')}")
     return 0
 

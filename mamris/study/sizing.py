@@ -299,10 +299,9 @@ EDGE_SHARE = 0.8
 
 def edge_fingers(takeover, drives, limit_us):
     """Worst one-finger takeover over the points and drives, and the fingers it needs."""
-    found = [(worst(takeover, "n", drive)[1], worst(takeover, "n", drive)[0], drive)
-             for drive in drives]
-    if not found:
+    if not drives:
         raise SizingError("no reset-edge drive given")
+    found = [(*reversed(worst(takeover, "n", drive)), drive) for drive in drives]
     us, corner, drive = max(found)
     return corner, drive, us, fingers_for(us, EDGE_SHARE * positive("edge limit", limit_us))
 
