@@ -33,7 +33,7 @@ Vdd_hi    vdd_hi  0       {vdd}
 Vr_hi     r_hi    0       {vdd}
 Ib_hi     vdd_hi  ib_hi   {ibias}
 Vu_hi     r_hi    b_hi    0
-Xhi       b_hi r_hi vdd_hi 0 ib_hi g1_hi adiode_hi
+Xhi       b_hi r_hi vdd_hi 0 ib_hi g1_hi nw_hi adiode_hi
 
 * ----------------------------------------------------------------------------
 * Analyses and figures

@@ -47,7 +47,7 @@ Cp_e      b_e     a_e     {cp}
 Va_e      a_e     0       PWL(0 0 {tedge} 0 {tedge + 10n} {vdd})
 Bclamp_e  b_e     r_e     I = v(b_e, r_e)*0.5m*(1 - tanh((time - {trelease})/50n))
 Ib_e      vdd     ib_e    {ibias}
-Xhi       b_e r_e vdd 0 ib_e g1 adiode_hi
+Xhi       b_e r_e vdd 0 ib_e g1 nw_e adiode_hi
 
 * ----------------------------------------------------------------------------
 * Time below -0.3 V, as a voltage on a 1 F integrator (1 V per second)
@@ -75,7 +75,7 @@ let on       = after*(i(vr_e) gt 10e-6)
 let first    = time*on + 1*(1 - on)
 let d1_on_us = 1e6*(vecmin(first) - tedge_s)
 let top      = v(b_e)*(v(b_e) gt v(r_e)) + v(r_e)*(v(b_e) le v(r_e))
-let well_lag_mv = 1000*vecmax(after*(top - v(xhi.nw)))
+let well_lag_mv = 1000*vecmax(after*(top - v(nw_e)))
 let b_e_max_v   = vecmax(v(b_e))
 print d1_on_us well_lag_mv b_e_max_v
 .endc

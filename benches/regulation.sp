@@ -40,19 +40,19 @@ Vdd_h45   vdd_h45 0       {vdd}
 Vr_h45    r_h45   0       {vdd}
 Ib_h45    vdd_h45 ib_h45  {ibias}
 Iload_h45 pos     b_h45   45u
-Xhi45     b_h45 r_h45 vdd_h45 0 ib_h45 g1_45 adiode_hi
+Xhi45     b_h45 r_h45 vdd_h45 0 ib_h45 g1_45 nw_45 adiode_hi
 
 Vdd_h1    vdd_h1  0       {vdd}
 Vr_h1     r_h1    0       {vdd}
 Ib_h1     vdd_h1  ib_h1   {ibias}
 Iload_h1  pos     b_h1    1u
-Xhi1      b_h1 r_h1 vdd_h1 0 ib_h1 g1_1 adiode_hi
+Xhi1      b_h1 r_h1 vdd_h1 0 ib_h1 g1_1 nw_1 adiode_hi
 
 Vdd_hidle vdd_hidle 0     {vdd}
 Vr_hidle  r_hidle 0       {vdd}
 Ib_hidle  vdd_hidle ib_hidle {ibias}
 Vb_hidle  b_hidle 0       {vdd - 50m}
-Xhidle    b_hidle r_hidle vdd_hidle 0 ib_hidle g1_idle adiode_hi
+Xhidle    b_hidle r_hidle vdd_hidle 0 ib_hidle g1_idle nw_idle adiode_hi
 
 * ----------------------------------------------------------------------------
 * Operating point and figures

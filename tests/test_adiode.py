@@ -170,7 +170,7 @@ def test_written_netlist_is_current(name):
 def test_d1_is_built_from_the_primitives():
     text = spice_text(adiode.adiode_hi_module())
     body = subckt(text, "adiode_hi")
-    assert re.search(r"^\+ B VRECT VDD VSS IBIAS G1\s*$", body, re.MULTILINE)
+    assert re.search(r"^\+ B VRECT VDD VSS IBIAS G1 NW\s*$", body, re.MULTILINE)
     used = re.findall(r"^x\S+\n\+ [^\n]*\n\+ (\S+)", body, re.MULTILINE)
     assert sorted(used) == sorted(["pair_d1", "mirror_n11", "mirror_n11", "mirror_n11",
                                    "mirror_p11", "sg13_hv_nmos", "powersw_d1", "sg13_hv_pmos",

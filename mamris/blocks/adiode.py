@@ -96,6 +96,7 @@ def adiode_hi_module(name="adiode_hi"):
     pulls the pass gate G1 down.  The pass device's n-well NW follows the
     higher of B and VRECT through two cross-coupled PMOS, and the pair's
     own well stays on VDD so that its offset is set by the ratio alone.
+    NW is a port because the conduction detector of pzctrl shares it.
     """
     pair = pair_module(catalog.find("pair_d1"))
     load = mirror_module(catalog.find(LOAD_MIRROR["p"]))
@@ -107,9 +108,9 @@ def adiode_hi_module(name="adiode_hi"):
     coupling = kit.CAP_CMIM(WELL_COUPLING)
 
     module = h.Module(name=name)
-    for port in ("B", "VRECT", "VDD", "VSS", "IBIAS", "G1"):
+    for port in ("B", "VRECT", "VDD", "VSS", "IBIAS", "G1", "NW"):
         module.add(h.Port(name=port))
-    for net in ("G", "X", "PB", "NW"):
+    for net in ("G", "X", "PB"):
         module.add(h.Signal(name=net))
     net = module.get
 
