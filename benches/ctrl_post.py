@@ -1,0 +1,218 @@
+# ============================================================================
+# ctrl_post.py   Dead time and clock figures of the control record
+# ============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+RECORD    = "ctrl.dat"
+VECTORS   = ("clk", "pclk", "nclk", "vdd")
+SETTLED   = 0.99
+PERIOD_S  = 5e-3
+GUARD_S   = 10e-6
+
+# Off levels of the switch gates, as fractions of VDD.  SW2 (NMOS) is off
+# with NCLK below its level, SW1 (PMOS) with PCLK above its level.
+NCLK_OFF  = 0.1
+PCLK_OFF  = 0.9
+CLK_LEVEL = 0.5
+
+
+class RecordError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
+def read_record(path, vectors=len(VECTORS)):
+    """Columns of time and each vector from a wrdata file.
+
+    wrdata writes the time before every vector, so a row holds 2 x vectors
+    columns and every time column must agree.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 * vectors:
+            raise RecordError(f"{path}:{number}: expected {2 * vectors} columns, got {len(fields)}")
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: '{line.strip()}' is not all numbers") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise RecordError(f"{path}:{number}: '{line.strip()}' is not finite")
+        times = numbers[0::2]
+        if any(time != times[0] for time in times):
+            raise RecordError(f"{path}:{number}: the time columns differ")
+        rows.append([times[0]] + numbers[1::2])
+
+    if len(rows) < 2:
+        raise RecordError(f"{path}: {len(rows)} points, at least 2 are needed")
+    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise RecordError(f"{path}: the time does not rise at every point")
+    return [list(column) for column in zip(*rows)]
+
+
+class Record:
+    """The settled part of a control record, with VDD at its last value."""
+
+    def __init__(self, columns):
+        self.time, self.clk, self.pclk, self.nclk, vdd = columns
+        self.vdd = vdd[-1]
+        if self.vdd <= 0:
+            raise RecordError(f"VDD ends at {self.vdd:.4g} V, so it never comes up")
+        start = next(index for index, value in enumerate(vdd) if value >= SETTLED * self.vdd)
+        self.settled = self.time[start]
+        self.start = start
+
+    def after_settling(self, values):
+        return self.time[self.start:], values[self.start:]
+
+
+def crossings(times, values, level, rising):
+    """Interpolated times where values pass level upwards (or downwards).
+
+    A value exactly on the level counts to the upper side.
+    """
+    found = []
+    for index in range(len(times) - 1):
+        before, after = values[index], values[index + 1]
+        if (before < level <= after) if rising else (before >= level > after):
+            share = (level - before) / (after - before)
+            found.append(times[index] + share * (times[index + 1] - times[index]))
+    return found
+
+
+def value_at(times, values, time):
+    for index in range(len(times) - 1):
+        if times[index] <= time <= times[index + 1]:
+            share = (time - times[index]) / (times[index + 1] - times[index])
+            return values[index] + share * (values[index + 1] - values[index])
+    raise RecordError(f"{time:.6g} s lies outside the record")
+
+
+# ----------------------------------------------------------------------------
+# Dead time
+# ----------------------------------------------------------------------------
+def switch_edges(record):
+    """Break and make edge times of each switch gate after settling."""
+    times, nclk = record.after_settling(record.nclk)
+    _, pclk = record.after_settling(record.pclk)
+    nclk_level = NCLK_OFF * record.vdd
+    pclk_level = PCLK_OFF * record.vdd
+    return {
+        "nclk": {"break": crossings(times, nclk, nclk_level, rising=False),
+                 "make":  crossings(times, nclk, nclk_level, rising=True)},
+        "pclk": {"break": crossings(times, pclk, pclk_level, rising=True),
+                 "make":  crossings(times, pclk, pclk_level, rising=False)},
+    }
+
+
+def deadtime_ns(record):
+    """Smallest gap from the other gate's nearest break edge to a make edge."""
+    edges = switch_edges(record)
+    gaps = []
+    for gate, other in (("nclk", "pclk"), ("pclk", "nclk")):
+        for make in edges[gate]["make"]:
+            breaks = edges[other]["break"]
+            if not breaks:
+                raise RecordError(f"{gate} makes at {make:.9g} s, but {other} never breaks")
+            nearest = min(breaks, key=lambda time: abs(make - time))
+            gaps.append(make - nearest)
+    if not gaps:
+        raise RecordError("neither switch gate leaves its off level after settling")
+    return 1e9 * min(gaps)
+
+
+# ----------------------------------------------------------------------------
+# Clock
+# ----------------------------------------------------------------------------
+def clk_crossings(record):
+    times, clk = record.after_settling(record.clk)
+    level = CLK_LEVEL * record.vdd
+    return sorted(crossings(times, clk, level, rising=True)
+                  + crossings(times, clk, level, rising=False))
+
+
+def clk_edges(record):
+    """CLK crossings of mid-rail within the last transducer period."""
+    end = record.time[-1]
+    if end - record.settled < PERIOD_S:
+        raise RecordError(f"the record holds {1e3 * (end - record.settled):.3f} ms after settling, "
+                          f"under one period of {1e3 * PERIOD_S:g} ms")
+    return sum(1 for time in clk_crossings(record) if time > end - PERIOD_S)
+
+
+def clk_droop_mv(record):
+    """Largest distance of CLK from its rail between its edges, in mV.
+
+    Each stretch ends GUARD_S before the next crossing as well as starting
+    GUARD_S after one, because the samples on the edge itself lie half a
+    supply away from either rail.
+    """
+    times, clk = record.after_settling(record.clk)
+    edges = clk_crossings(record)
+    starts = [times[0]] + [time + GUARD_S for time in edges]
+    ends = [time - GUARD_S for time in edges] + [times[-1]]
+
+    droop = None
+    for start, end in zip(starts, ends):
+        if end < start:
+            continue
+        inside = [value for time, value in zip(times, clk) if start < time < end]
+        inside += [value_at(times, clk, start), value_at(times, clk, end)]
+        first = value_at(times, clk, start)
+        rail = record.vdd if abs(first - record.vdd) < abs(first) else 0.0
+        worst = max(abs(value - rail) for value in inside)
+        droop = worst if droop is None else max(droop, worst)
+    if droop is None:
+        raise RecordError("CLK never holds a rail for longer than the guard around its edges")
+    return 1e3 * droop
+
+
+def clk_span_ms(record):
+    """Shortest interval between consecutive CLK crossings, in ms."""
+    edges = clk_crossings(record)
+    if len(edges) < 2:
+        raise RecordError(f"CLK crosses mid-rail {len(edges)} times after settling, "
+                          f"at least 2 are needed")
+    return 1e3 * min(later - earlier for earlier, later in zip(edges, edges[1:]))
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+FIGURES = [("deadtime_ns",  deadtime_ns,  "{:.4f}"),
+           ("clk_edges",    clk_edges,    "{:d}"),
+           ("clk_droop_mv", clk_droop_mv, "{:.4f}"),
+           ("clk_span_ms",  clk_span_ms,  "{:.6f}")]
+
+
+def main(folder):
+    try:
+        record = Record(read_record(Path(folder) / RECORD))
+    except RecordError as error:
+        print(f"ctrl_post: {error}", file=sys.stderr)
+        return 1
+
+    status = 0
+    for name, figure, form in FIGURES:
+        try:
+            print(f"{name} = " + form.format(figure(record)))
+        except RecordError as error:
+            print(f"ctrl_post: {name}: {error}", file=sys.stderr)
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))

@@ -1,0 +1,341 @@
+# ============================================================================
+# test_ctrl_post.py   Dead time and clock figures of the control record
+# ============================================================================
+
+import subprocess
+import sys
+
+import pytest
+
+from benches import ctrl_post
+from benches.ctrl_post import (PERIOD_S, Record, RecordError, clk_droop_mv, clk_edges,
+                               clk_span_ms, deadtime_ns, read_record)
+from benches.signoff_sim import ROOT, Where, pick, simulate
+
+VDD    = 1.2
+RAMP_S = 100e-6
+EDGE_S = 10e-9
+STUDY  = ROOT / "signoff" / "deadtime_study.toml"
+
+
+# ----------------------------------------------------------------------------
+# Synthetic records in the wrdata form
+# ----------------------------------------------------------------------------
+# Gate and clock waves are given as (time, fraction of VDD) corners and
+# follow the supply, which ramps from 0 V over 100 us.
+def level(corners, time):
+    """Value of a piecewise linear wave at time."""
+    if time <= corners[0][0]:
+        return corners[0][1]
+    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return corners[-1][1]
+
+
+def supply(vdd=VDD):
+    return [(0.0, 0.0), (RAMP_S, vdd)]
+
+
+def write(path, clk, pclk, nclk, vdd=None, stop=1e-3, step=1e-6):
+    """CLK, PCLK, NCLK and VDD sampled on a grid and at every corner."""
+    vdd = vdd or supply()
+    times = {index * step for index in range(int(round(stop / step)) + 1)}
+    for wave in (clk, pclk, nclk, vdd):
+        times.update(time for time, _ in wave if 0 <= time <= stop)
+    times = {round(time, 14) for time in times}
+
+    lines = []
+    for time in sorted(times):
+        rail = level(vdd, time)
+        values = [rail * level(wave, time) for wave in (clk, pclk, nclk)] + [rail]
+        lines.append(" ".join(f"{time:.12e} {value:.10e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def toggles(edges, high_first):
+    """A unit wave with 10 ns edges starting at each time."""
+    high = high_first
+    corners = [(0.0, 1.0 if high else 0.0)]
+    for time in edges:
+        corners += [(time, 1.0 if high else 0.0), (time + EDGE_S, 0.0 if high else 1.0)]
+        high = not high
+    return corners
+
+
+def edge_start(fraction, cross, falling):
+    """Start of a 10 ns edge that passes fraction x VDD at time cross."""
+    return cross - ((1 - fraction) if falling else fraction) * EDGE_S
+
+
+def gates(clk_times, gaps):
+    """CLK, PCLK and NCLK for CLK edges at clk_times (rising first), each
+    make edge placed gap after the other gate's break edge."""
+    pclk, nclk = [], []
+    for index, (clk, gap) in enumerate(zip(clk_times, gaps)):
+        if index % 2 == 0:
+            nclk.append(edge_start(0.1, clk, falling=True))
+            pclk.append(edge_start(0.9, clk + gap, falling=True))
+        else:
+            pclk.append(edge_start(0.9, clk, falling=False))
+            nclk.append(edge_start(0.1, clk + gap, falling=False))
+    return toggles(clk_times, False), toggles(pclk, True), toggles(nclk, True)
+
+
+def record_of(path):
+    return Record(read_record(path))
+
+
+# ----------------------------------------------------------------------------
+# Dead time
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("gap_ns", [20.0, -20.0])
+@pytest.mark.parametrize("direction", ["clk_rising", "clk_falling"])
+def test_known_gap(tmp_path, gap_ns, direction):
+    # the falling case has a rising edge first, with a wide 40 ns gap
+    if direction == "clk_rising":
+        waves = gates([300e-6], [gap_ns * 1e-9])
+    else:
+        waves = gates([300e-6, 600e-6], [40e-9, gap_ns * 1e-9])
+    path = write(tmp_path / "ctrl.dat", *waves)
+    assert deadtime_ns(record_of(path)) == pytest.approx(gap_ns, abs=1.0)
+
+
+@pytest.mark.parametrize("gaps_ns", [(15.0, 25.0), (25.0, 15.0)])
+def test_smallest_of_two_gaps(tmp_path, gaps_ns):
+    waves = gates([300e-6, 600e-6], [gap * 1e-9 for gap in gaps_ns])
+    path = write(tmp_path / "ctrl.dat", *waves)
+    assert deadtime_ns(record_of(path)) == pytest.approx(15.0, abs=1.0)
+
+
+def test_overlap_before_settling_is_left_out(tmp_path):
+    # 50 ns of overlap at 50 us, in the VDD ramp
+    waves = gates([50e-6, 300e-6, 600e-6], [-50e-9, 20e-9, 30e-9])
+    path = write(tmp_path / "ctrl.dat", *waves)
+    assert deadtime_ns(record_of(path)) == pytest.approx(20.0, abs=1.0)
+
+
+def stalled_nclk(tmp_path, bottom):
+    """NCLK falls only to bottom x VDD, and PCLK makes 30 ns after NCLK starts."""
+    start = 300e-6
+    clk = toggles([start], False)
+    nclk = [(0.0, 1.0), (start, 1.0), (start + EDGE_S, bottom)]
+    pclk = toggles([edge_start(0.9, start + 30e-9, falling=True)], True)
+    return write(tmp_path / "ctrl.dat", clk, pclk, nclk)
+
+
+def test_nclk_just_short_of_its_off_level_gives_no_edge(tmp_path):
+    with pytest.raises(RecordError, match="nclk never breaks"):
+        deadtime_ns(record_of(stalled_nclk(tmp_path, 0.1 + 1e-3)))
+
+
+def test_nclk_just_past_its_off_level_gives_an_edge(tmp_path):
+    # NCLK passes 0.1 VDD at the end of its edge, 20 ns before PCLK makes
+    found = deadtime_ns(record_of(stalled_nclk(tmp_path, 0.1 - 1e-3)))
+    assert found == pytest.approx(20.0, abs=1.0)
+
+
+def stalled_pclk(tmp_path, top):
+    """After a clean rising CLK edge, PCLK rises only to top x VDD on the
+    falling one, and NCLK makes 20 ns after PCLK would have broken."""
+    clk = toggles([300e-6, 600e-6], False)
+    nclk = toggles([edge_start(0.1, 300e-6, True), edge_start(0.1, 600e-6 + 20e-9, False)], True)
+    pclk = [(0.0, 1.0), (300e-6 + 20e-9, 1.0), (300e-6 + 30e-9, 0.0),
+            (600e-6 - EDGE_S, 0.0), (600e-6, top)]
+    return write(tmp_path / "ctrl.dat", clk, pclk, nclk)
+
+
+def test_pclk_just_short_of_its_off_level_gives_no_edge(tmp_path):
+    with pytest.raises(RecordError, match="pclk never breaks"):
+        deadtime_ns(record_of(stalled_pclk(tmp_path, 0.9 - 1e-3)))
+
+
+def test_pclk_just_past_its_off_level_gives_an_edge(tmp_path):
+    found = deadtime_ns(record_of(stalled_pclk(tmp_path, 0.9 + 1e-3)))
+    assert found == pytest.approx(20.0, abs=1.0)
+
+
+def test_no_edge_fails(tmp_path):
+    path = write(tmp_path / "ctrl.dat", toggles([], False), toggles([], True), toggles([], True))
+    with pytest.raises(RecordError, match="neither switch gate"):
+        deadtime_ns(record_of(path))
+
+
+def test_supply_that_never_comes_up_fails(tmp_path):
+    path = write(tmp_path / "ctrl.dat", *gates([300e-6], [20e-9]), vdd=supply(0.0))
+    with pytest.raises(RecordError, match="never comes up"):
+        record_of(path)
+
+
+# ----------------------------------------------------------------------------
+# Reading the record
+# ----------------------------------------------------------------------------
+GOOD = "0 0 0 1.2 0 1.2 0 1.2\n1e-6 0 1e-6 1.2 1e-6 1.2 1e-6 1.2\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0 0 0 1.2 0 1.2 0\n1e-6 0 1e-6 1.2 1e-6 1.2 1e-6 1.2\n",           "expected 8 columns"),
+    ("0 0 0 1.2 0 1.2 0 1.2 0\n1e-6 0 1e-6 1.2 1e-6 1.2 1e-6 1.2\n",     "expected 8 columns"),
+    ("0 0 0 1.2 0 x 0 1.2\n1e-6 0 1e-6 1.2 1e-6 1.2 1e-6 1.2\n",         "not all numbers"),
+    ("0 0 0 nan 0 1.2 0 1.2\n1e-6 0 1e-6 1.2 1e-6 1.2 1e-6 1.2\n",       "not finite"),
+    ("0 0 0 inf 0 1.2 0 1.2\n1e-6 0 1e-6 1.2 1e-6 1.2 1e-6 1.2\n",       "not finite"),
+    ("0 0 1e-9 1.2 0 1.2 0 1.2\n1e-6 0 1e-6 1.2 1e-6 1.2 1e-6 1.2\n",    "time columns differ"),
+    ("1e-6 0 1e-6 1.2 1e-6 1.2 1e-6 1.2\n1e-6 0 1e-6 1.2 1e-6 1.2 1e-6 1.2\n", "does not rise"),
+    ("1e-6 0 1e-6 1.2 1e-6 1.2 1e-6 1.2\n0 0 0 1.2 0 1.2 0 1.2\n",       "does not rise"),
+    ("0 0 0 1.2 0 1.2 0 1.2\n",                                          "1 points"),
+    ("",                                                                 "0 points"),
+])
+def test_garbled_record_fails(tmp_path, text, message):
+    path = tmp_path / "ctrl.dat"
+    path.write_text(text)
+    with pytest.raises(RecordError, match=message):
+        read_record(path)
+
+
+def test_good_record_reads(tmp_path):
+    path = tmp_path / "ctrl.dat"
+    path.write_text(GOOD)
+    assert read_record(path) == [[0.0, 1e-6], [0.0, 0.0], [1.2, 1.2], [1.2, 1.2], [1.2, 1.2]]
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(RecordError, match="is missing"):
+        read_record(tmp_path / "ctrl.dat")
+
+
+def test_post_script_exits_non_zero_without_a_record(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "ctrl_post.py")],
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "is missing" in result.stderr
+    assert result.stdout == ""
+
+
+def test_post_script_exits_non_zero_on_a_garbled_record(tmp_path):
+    (tmp_path / "ctrl.dat").write_text(GOOD + "2e-6 0 2e-6 1.2 2e-6 1.2 2e-6\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "ctrl_post.py")],
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "expected 8 columns" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Clock figures
+# ----------------------------------------------------------------------------
+def clock(tmp_path, clk_times, stop, sags=()):
+    """Gates with 20 ns gaps, and CLK sagging by (start, end, volts) triangles
+    away from the rail it holds."""
+    clk, pclk, nclk = gates(clk_times, [20e-9] * len(clk_times))
+    for start, end, depth in sags:
+        middle = (start + end) / 2
+        rail = 1.0 if level(clk, middle) > 0.5 else 0.0
+        bottom = rail - depth / VDD if rail else depth / VDD
+        clk = sorted(clk + [(start, rail), (middle, bottom), (end, rail)])
+    return record_of(write(tmp_path / "ctrl.dat", clk, pclk, nclk, stop=stop, step=5e-6))
+
+
+def test_post_script_prints_every_figure(tmp_path, capsys):
+    clock(tmp_path, [2e-3, 4.5e-3], 6e-3)
+    assert ctrl_post.main(tmp_path) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == \
+        ["deadtime_ns", "clk_edges", "clk_droop_mv", "clk_span_ms"]
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(20.0, abs=1.0)
+
+
+def test_post_script_fails_on_one_figure(tmp_path, capsys):
+    # one CLK edge: the span cannot be taken, the other figures print
+    clock(tmp_path, [2e-3], 6e-3)
+    assert ctrl_post.main(tmp_path) == 1
+    captured = capsys.readouterr()
+    assert "clk_span_ms" in captured.err
+    assert "clk_span_ms" not in captured.out
+    assert "deadtime_ns = " in captured.out
+
+
+@pytest.mark.parametrize("clk_times, count", [([2e-3, 4.5e-3], 2), ([1.5e-3, 3e-3, 4.5e-3], 3)])
+def test_clk_edges_in_the_last_period(tmp_path, clk_times, count):
+    # a further edge at 0.3 ms lies before the window
+    record = clock(tmp_path, [0.3e-3] + clk_times, 1.3e-3 + PERIOD_S)
+    assert clk_edges(record) == count
+
+
+@pytest.mark.parametrize("extra_s, fails", [(-10e-6, True), (10e-6, False)])
+def test_clk_edges_needs_one_period_after_settling(tmp_path, extra_s, fails):
+    # VDD settles on the first grid point past 99 %, at 100 us
+    record = clock(tmp_path, [1e-3, 3e-3], RAMP_S + PERIOD_S + extra_s)
+    if fails:
+        with pytest.raises(RecordError, match="under one period"):
+            clk_edges(record)
+    else:
+        assert clk_edges(record) == 2
+
+
+def test_clk_droop_of_a_known_sag(tmp_path):
+    record = clock(tmp_path, [1e-3, 2e-3], 3e-3, sags=[(1.4e-3, 1.6e-3, 0.05)])
+    assert clk_droop_mv(record) == pytest.approx(50.0, abs=0.5)
+
+
+@pytest.mark.parametrize("depths", [(0.03, 0.08), (0.08, 0.03)])
+def test_clk_droop_picks_the_larger_sag(tmp_path, depths):
+    # the first sag is on the low rail, the second on the high rail
+    sags = [(0.4e-3, 0.6e-3, depths[0]), (1.4e-3, 1.6e-3, depths[1])]
+    record = clock(tmp_path, [1e-3, 2e-3], 3e-3, sags=sags)
+    assert clk_droop_mv(record) == pytest.approx(80.0, abs=0.5)
+
+
+def test_clk_droop_leaves_out_the_edges(tmp_path):
+    record = clock(tmp_path, [1e-3, 2e-3], 3e-3)
+    assert clk_droop_mv(record) == pytest.approx(0.0, abs=0.01)
+
+
+# Sags of 40 mV, 2 us wide, whose deepest point lies 11 us (counted) or
+# 9 us (left out) from a CLK edge, before it or after it
+@pytest.mark.parametrize("middle_s, droop_mv", [
+    (2e-3 - 11e-6, 40.0), (2e-3 - 9e-6, 0.0), (1e-3 + 11e-6, 40.0), (1e-3 + 9e-6, 0.0),
+])
+def test_clk_droop_guard_around_the_edges(tmp_path, middle_s, droop_mv):
+    sags = [(middle_s - 1e-6, middle_s + 1e-6, 0.04)]
+    record = clock(tmp_path, [1e-3, 2e-3], 3e-3, sags=sags)
+    assert clk_droop_mv(record) == pytest.approx(droop_mv, abs=0.5)
+
+
+@pytest.mark.parametrize("clk_times", [[1e-3, 1.7e-3, 3.5e-3], [1e-3, 2.8e-3, 3.5e-3]])
+def test_clk_span_picks_the_shorter_interval(tmp_path, clk_times):
+    record = clock(tmp_path, clk_times, 4e-3)
+    assert clk_span_ms(record) == pytest.approx(0.7, abs=1e-4)
+
+
+def test_clk_span_needs_two_crossings(tmp_path):
+    record = clock(tmp_path, [1e-3], 3e-3)
+    with pytest.raises(RecordError, match="1 times"):
+        clk_span_ms(record)
+
+
+# ----------------------------------------------------------------------------
+# Dead time against PULSE gates on the real switches (tt, 27 C)
+# ----------------------------------------------------------------------------
+GAPS_S = [20e-9, -20e-9]
+
+
+@pytest.fixture(scope="module")
+def pulse_rows(tmp_path_factory):
+    return simulate(STUDY, "deadtime_pulse", tmp_path_factory.mktemp("deadtime"), corner="tt",
+                    schematic=True, samples=0, at={"gap": GAPS_S}, jobs=2)
+
+
+@pytest.mark.parametrize("gap_s", GAPS_S)
+def test_deadtime_against_pulse_gates(pulse_rows, gap_s):
+    found = pick(pulse_rows, "pulse_deadtime", "ns", "schematic").value(Where.of("tt", gap=gap_s))
+    print(f"PULSE gap {1e9 * gap_s:+.0f} ns: deadtime_ns {found:+.3f}")
+    assert found == pytest.approx(1e9 * gap_s, abs=1.0)
+
+
+def test_clock_figures_of_the_pulse_deck(pulse_rows):
+    where = Where.of("tt", gap=GAPS_S[0])
+    assert pick(pulse_rows, "pulse_clk_edges", "count", "schematic").value(where) == 2
+    assert pick(pulse_rows, "pulse_clk_span", "ms", "schematic").value(where) == \
+        pytest.approx(2.5, abs=1e-3)
