@@ -19,7 +19,7 @@ CONFIGS     := signoff/primitives.toml signoff/pzrect.toml
 
 .PHONY: all venv netlists layouts views checks check-fingers check-rings check-pins \
         signoff test clean pair-study coupling mirror-study sizing ci-time \
-        switch-model sizing-plot
+        switch-model sizing-plot gate-records
 
 # ----------------------------------------------------------------------------
 # Top level
@@ -111,6 +111,9 @@ mirror-study: venv
 
 switch-model: venv
 	$(PYTHON) -m mamris.study.switch_model --out build/study/switch_model --jobs 2
+
+gate-records: netlists
+	$(PYTHON) -m mamris.study.gate_records --out build/study/gate_records --jobs 2
 
 sizing-plot: switch-model
 	$(PYTHON) -m mamris.study.plot_switch_model --sweep build/study/switch_model/sweep.csv \
