@@ -50,6 +50,7 @@ netlists: venv
 	$(PYTHON) -m mamris.primitives.schematic --out build/netlists
 	$(PYTHON) -m mamris.blocks.adiode --out build/blocks
 	$(PYTHON) -m mamris.blocks.bias --out build/blocks
+	$(PYTHON) -m mamris.blocks.pzctrl --out build/blocks
 
 # The kit's PCell library writes each preprocessed module to the temporary
 # folder under a fixed name and deletes it after the import, so two KLayout

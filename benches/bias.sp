@@ -34,6 +34,11 @@ Xbias     vdd_b   0    ilo  ihi  ictrl  bias
 * ----------------------------------------------------------------------------
 * Loads, each ammeter positive in the output's direction
 * ----------------------------------------------------------------------------
+* bias.spice carries its own copy of mirror_p11, so ngspice ignores the
+* second one with a warning.
+.include $ROOT/build/netlists/mirror_p11.spice
+.include $ROOT/build/netlists/mirror_n11.spice
+
 * D2's IBIAS on ILO
 Vm_lo     lo_in   ilo     0
 Xlo1      lo_in   0       vdd  vdd  mirror_p11

@@ -54,7 +54,7 @@ Va        a       0       PWL(
 * ----------------------------------------------------------------------------
 * Active diodes
 * ----------------------------------------------------------------------------
-Xhi       b vdd vdd 0 ib_hi g1 adiode_hi
+Xhi       b vdd vdd 0 ib_hi g1 nw adiode_hi
 Xlo       b 0 vdd ib_lo g2 adiode_lo
 
 * ----------------------------------------------------------------------------

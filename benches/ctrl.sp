@@ -1,0 +1,68 @@
+MAMRIS ctrl bench: detectors, clock and dead time of pzctrl
+* ============================================================================
+* ctrl.sp   pzctrl driven by recorded G1, G2 and B waveforms
+* ============================================================================
+
+* The records are one transducer cycle of the active diodes at tt, for VDD
+* 1.2 V and 1.4 V, repeated from trec on (tests/cases/gate_records.inc,
+* made by mamris/study/gate_records.py).  The run covers two cycles after
+* the supply ramp: the first brings CLK into step, the second is measured.
+
+* ----------------------------------------------------------------------------
+* Timing, supply ramped from 0 V over 100 us, bias
+* ----------------------------------------------------------------------------
+.param ibias=10n
+.param tramp=100u trec=200u period=5m
+.param tstop={trec + 2*period}
+.csparam tstop_s={tstop}
+.csparam period_s={period}
+
+* The bias current and the records scale with the supply during the ramp,
+* as they would in the rectifier.
+Vdd       vdd     0       PWL(0 0 {tramp} {vdd})
+Bib       vdd     ib      I = {ibias}*v(vdd)/{vdd}
+
+* ----------------------------------------------------------------------------
+* Recorded gates and B (nodes rec_g1, rec_g2, rec_b)
+* ----------------------------------------------------------------------------
+.include $ROOT/tests/cases/gate_records.inc
+
+* D1's switched well follows the higher of B and VRECT.  The ammeter takes
+* the detector's current from B into the supply figure.
+Bg1       g1      0       V = v(rec_g1)*v(vdd)/{vdd}
+Bg2       g2      0       V = v(rec_g2)*v(vdd)/{vdd}
+Bb        b_in    0       V = v(rec_b)*v(vdd)/{vdd}
+Bnw       nw      0       V = max(v(b_in), v(vdd))
+Vbm       b_in    b       0
+
+* ----------------------------------------------------------------------------
+* Control under test, gates loaded by the reset switches
+* ----------------------------------------------------------------------------
+Xctrl     b nw g1 g2 vdd 0 ib clk pclk nclk pzctrl
+
+.include $ROOT/build/netlists/powersw_sw1.spice
+.include $ROOT/build/netlists/powersw_sw2.spice
+Xsw1      vdd     pclk    vdd     vdd     powersw_sw1
+Xsw2      0       nclk    0       0       powersw_sw2
+
+* ----------------------------------------------------------------------------
+* Transient and figures
+* ----------------------------------------------------------------------------
+* First-order gear, and 10 fF on every node in place of the wiring.  With
+* second-order gear, trap or 1 fF, ngspice stopped with a time step too
+* small at the power-up and at the detector edges at some corners.
+.options method=gear maxord=1 reltol=1e-4 abstol=1e-12 cshunt=1e-14
+
+.control
+set num_threads=1
+set numdgt=15
+tran 1n $&tstop_s 0 200n
+let from = tstop_s - period_s
+meas tran idd avg i(vdd) from=$&from to=$&tstop_s
+meas tran ib  avg i(vbm) from=$&from to=$&tstop_s
+let iq_ctrl_na = 1e9*(ib - idd)
+print iq_ctrl_na
+wrdata ctrl.dat v(clk) v(pclk) v(nclk) v(vdd)
+.endc
+
+.end

@@ -40,10 +40,18 @@ its own. It writes the wall and CPU time of every step to
 and the replay stayed within CI's 60 minutes (`doc/ci_time.rst`).
 
 `signoff/pzrect.toml` signs off the rectifier's blocks as they are built.
-Blocks without a layout yet (adiode_lo and adiode_hi so far) are written to
-`build/blocks/`, and their rows hold the schematic (`doc/adiode.rst`). The
-tests of the active diodes run their benches through `signoff sim` with
-`signoff/adiode_study.toml`, which is no sign-off configuration.
+Blocks without a layout yet (adiode_lo, adiode_hi, pzctrl and bias so far)
+are written to `build/blocks/`, and their rows hold the schematic
+(`doc/adiode.rst`, `doc/pzctrl.rst`). The tests of these blocks run their
+benches through `signoff sim` with `signoff/adiode_study.toml`,
+`signoff/bias_study.toml`, `signoff/ctrl_study.toml`,
+`signoff/deadtime_study.toml` and `signoff/gate_record_study.toml`, none of
+which is a sign-off configuration.
+
+The ctrl bench drives pzctrl with G1, G2 and B as the active diodes gave
+them over one transducer cycle. `make gate-records` reruns that record
+through `signoff sim` and rewrites `tests/cases/gate_records.inc`, a
+generated file that CI reads but does not remake.
 
 `make sizing` evaluates eqs. (1) to (8) of the first document for the
 source, runs the kit figures it needs through `signoff sim` with
