@@ -313,6 +313,10 @@ The ports of adiode_hi are listed below.
    * - G1
      - output
      - Pass gate, sensed by the conduction detector of pzctrl
+   * - NW
+     - output
+     - Switched n-well of the pass device, which the conduction detector
+       of pzctrl shares
 
 No control input is needed, for the reason given for D2.
 

@@ -33,12 +33,15 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
      - pzctrl is clocked from a conduction detector on each diode, a pass
        device copy at about 1/1000 width with a few-nA sink, followed by a
        current-starved inverter.
-     - Not built yet (pzctrl, pzrect). Row resets at every load and corner
-       and an adiode plus pzctrl bench, pending as ``pzrect:spec:resets``.
-       The regulation bench gives the gate ranges for the detectors over
-       the five corners: G2 0.58 V to 0.83 V at 45 uA and 0.32 V to 0.65 V
-       at 1 uA, G1 0.39 V to 0.74 V at 45 uA and 0.75 V to 1.12 V at 1 uA
-       (``doc/adiode.rst``, Sections 4 and 10).
+     - Detectors built (``doc/pzctrl.rst``, Section 2): one 0.3 um finger
+       of each pass device on G1 or G2, loaded by 2.5 nA, then a starved
+       inverter with a 15 us filter. The ctrl bench, fed with G1, G2 and B
+       recorded from the active diodes, gives exactly 2 CLK edges per
+       cycle at every corner and at 1.2 V and 1.4 V (own row
+       ctrl_edges). Row resets on pzrect stays pending as
+       ``pzrect:spec:resets``. The records show both diodes in a
+       relaxation cycle while they deliver, so CLK leads the current
+       reversal by 0.05 ms to 0.18 ms (R3.1).
    * - DR2
      - high
      - The held bench delivers about 13.6 uA into VRECT (design review
@@ -72,8 +75,12 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        iq_run nor eff_100k can fail.
      - Locked row deadtime, at least 10 ns at the PCLK and NCLK probes. The
        iq and efficiency catch stays a listed miss.
-     - Not built yet (pzctrl). Fault deadtime_bypassed, pending as
-       ``pzrect:fault:deadtime_bypassed``.
+     - pzctrl built. On the recorded gates its gap is 31.1 ns to 81.7 ns
+       (own row ctrl_deadtime), and ``benches/ctrl_post.py`` gives +20.0
+       and -20.0 ns for PULSE gates with a known gap and overlap on the
+       switch gates. Row deadtime on the held bench and fault
+       deadtime_bypassed stay pending as ``pzrect:spec:deadtime`` and
+       ``mamris:fault:deadtime_bypassed`` until the held bench exists.
    * - DR6
      - medium
      - The ring check and the finger test compared the layout with a record
@@ -251,3 +258,34 @@ switch primitives. Each names the run or test that covers it.
        count.
      - Not fixed yet.
      - Pending as ``mamris:fingers:mirror_order``.
+
+4 Findings on rectifier III
+---------------------------
+
+The finding below was made when the control was first driven with
+recorded gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3.1
+     - D1 and D2 do not hold their gates while they deliver. With the full
+       source and CP as the load, both run in a relaxation cycle (G1 from
+       VSS to about 0.85 V every 43 us, G2 from VDD to about 0.49 V every
+       72 us, gate_record bench at tt 1.4 V). In a first version of pzctrl
+       without the filter, the ctrl bench saw the end of a delivery
+       0.44 ms to 0.68 ms early (tt and ss 125 C at 1.2 V), and a spurious
+       D2 conduction at the positive reset edge at ff and 125 C (4 CLK
+       edges per cycle).
+     - pzctrl filters each detector for about 15 us. The loop of the
+       active diodes is not fixed yet.
+     - Pending as ``mamris:stability:adiode_delivery``, with four strict
+       xfails in ``tests/test_gate_records.py``. With the filter, CLK
+       still leads the current reversal by 0.05 ms to 0.18 ms
+       (``doc/pzctrl.rst``, Section 5).
+
