@@ -19,6 +19,10 @@ NCLK_OFF  = 0.1
 PCLK_OFF  = 0.9
 CLK_LEVEL = 0.5
 
+# Transition of a switch gate
+EDGE_LOW  = 0.1
+EDGE_HIGH = 0.9
+
 
 class RecordError(ValueError):
     pass
@@ -133,6 +137,24 @@ def deadtime_ns(record):
     return 1e9 * min(gaps)
 
 
+def gate_edge_ns(record):
+    """Longest 10 % to 90 % transition of PCLK or NCLK after settling."""
+    low, high = EDGE_LOW * record.vdd, EDGE_HIGH * record.vdd
+    spans = []
+    for values in (record.pclk, record.nclk):
+        times, wave = record.after_settling(values)
+        for rising in (True, False):
+            starts = crossings(times, wave, low if rising else high, rising)
+            ends = crossings(times, wave, high if rising else low, rising)
+            for start in starts:
+                later = [end for end in ends if end >= start]
+                if later:
+                    spans.append(later[0] - start)
+    if not spans:
+        raise RecordError("no switch gate passes from 10 % to 90 % of VDD after settling")
+    return 1e9 * max(spans)
+
+
 # ----------------------------------------------------------------------------
 # Clock
 # ----------------------------------------------------------------------------
@@ -192,6 +214,7 @@ def clk_span_ms(record):
 # Figures
 # ----------------------------------------------------------------------------
 FIGURES = [("deadtime_ns",  deadtime_ns,  "{:.4f}"),
+           ("gate_edge_ns", gate_edge_ns, "{:.4f}"),
            ("clk_edges",    clk_edges,    "{:d}"),
            ("clk_droop_mv", clk_droop_mv, "{:.4f}"),
            ("clk_span_ms",  clk_span_ms,  "{:.6f}")]

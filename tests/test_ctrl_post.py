@@ -9,7 +9,7 @@ import pytest
 
 from benches import ctrl_post
 from benches.ctrl_post import (PERIOD_S, Record, RecordError, clk_droop_mv, clk_edges,
-                               clk_span_ms, deadtime_ns, read_record)
+                               clk_span_ms, deadtime_ns, gate_edge_ns, read_record)
 from benches.signoff_sim import ROOT, Where, pick, simulate
 
 VDD    = 1.2
@@ -339,3 +339,39 @@ def test_clock_figures_of_the_pulse_deck(pulse_rows):
     assert pick(pulse_rows, "pulse_clk_edges", "count", "schematic").value(where) == 2
     assert pick(pulse_rows, "pulse_clk_span", "ms", "schematic").value(where) == \
         pytest.approx(2.5, abs=1e-3)
+
+
+def test_gate_edge_of_the_pulse_deck(pulse_rows):
+    # the PULSE edges are 10 ns, so 10 % to 90 % takes 8 ns
+    for gap_s in GAPS_S:
+        found = pick(pulse_rows, "pulse_gate_edge", "ns", "schematic").value(Where.of("tt", gap=gap_s))
+        assert found == pytest.approx(8.0, abs=1.0)
+
+
+# ----------------------------------------------------------------------------
+# Gate transitions
+# ----------------------------------------------------------------------------
+def slewed(tmp_path, pclk_ns, nclk_ns):
+    """One CLK rise: NCLK falls over nclk_ns, then PCLK falls over pclk_ns."""
+    start = 300e-6
+    clk = toggles([start], False)
+    nclk = [(0.0, 1.0), (start, 1.0), (start + nclk_ns * 1e-9, 0.0)]
+    later = start + 200e-9
+    pclk = [(0.0, 1.0), (later, 1.0), (later + pclk_ns * 1e-9, 0.0)]
+    return record_of(write(tmp_path / "ctrl.dat", clk, pclk, nclk))
+
+
+@pytest.mark.parametrize("slopes", [(50.0, 20.0), (20.0, 50.0)])
+def test_gate_edge_is_the_slower_gate(tmp_path, slopes):
+    # 10 % to 90 % of a linear full-swing edge is 0.8 of it
+    assert gate_edge_ns(slewed(tmp_path, *slopes)) == pytest.approx(40.0, abs=0.5)
+
+
+def test_gate_edge_needs_a_full_transition(tmp_path):
+    start = 300e-6
+    clk = toggles([start], False)
+    stalled = [(0.0, 1.0), (start, 1.0), (start + 20e-9, 0.1 + 1e-3)]
+    record = record_of(write(tmp_path / "ctrl.dat", clk, [(0.0, 1.0)], stalled))
+    with pytest.raises(RecordError, match="10 % to 90 %"):
+        gate_edge_ns(record)
+
