@@ -156,6 +156,8 @@ off levels are 0.1 VDD for NCLK and 0.9 VDD for PCLK.
        each edge
    * - clk_span_ms
      - Shortest time between CLK edges
+   * - gate_edge_ns
+     - Longest 10 % to 90 % transition of PCLK or NCLK
    * - iq_ctrl_na
      - Mean current into VDD, IBIAS and the detector's B over the last cycle
 
@@ -180,6 +182,7 @@ gives the same figures on the same netlist.
      - CLK edges
      - CLK droop (mV)
      - Span (ms)
+     - Gate edge (ns)
    * - tt
      - 1.2 / 1.4
      - 14.4 / 14.9
@@ -187,6 +190,7 @@ gives the same figures on the same netlist.
      - 2 / 2
      - 0.02 / 0.02
      - 2.47 / 2.39
+     - 2.39 / 1.76
    * - ss, -40 C
      - 1.2 / 1.4
      - 14.3 / 14.3
@@ -194,6 +198,7 @@ gives the same figures on the same netlist.
      - 2 / 2
      - 0.01 / 0.02
      - 2.47 / 2.49
+     - 2.95 / 1.95
    * - ss, 125 C
      - 1.2 / 1.4
      - 15.1 / 16.0
@@ -201,6 +206,7 @@ gives the same figures on the same netlist.
      - 2 / 2
      - 0.02 / 0.02
      - 2.47 / 2.46
+     - 2.85 / 2.17
    * - ff, -40 C
      - 1.2 / 1.4
      - 14.4 / 15.1
@@ -208,6 +214,7 @@ gives the same figures on the same netlist.
      - 2 / 2
      - 0.02 / 0.02
      - 2.47 / 2.49
+     - 1.95 / 1.43
    * - ff, 125 C
      - 1.2 / 1.4
      - 19.8 / 22.5
@@ -215,9 +222,12 @@ gives the same figures on the same netlist.
      - 2 / 2
      - 0.02 / 0.03
      - 2.44 / 2.45
+     - 2.14 / 1.72
 
 The gap is at least 31.1 ns at every corner, against the 10 ns of the
-deadtime row, and at most 82 ns, far below the 2.5 ms half cycle. CLK holds
+deadtime row, and at most 82 ns, far below the 2.5 ms half cycle. The
+slowest gate transition is 2.95 ns (ss, -40 C, 1.2 V), so the gap exceeds
+it about tenfold. CLK holds
 its rail within 0.03 mV over the 2.4 ms between edges at ff and 125 C. Each
 run takes about 150 s of CPU.
 
