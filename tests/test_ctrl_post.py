@@ -242,7 +242,7 @@ def test_post_script_prints_every_figure(tmp_path, capsys):
     assert ctrl_post.main(tmp_path) == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == \
-        ["deadtime_ns", "clk_edges", "clk_droop_mv", "clk_span_ms"]
+        ["deadtime_ns", "gate_edge_ns", "clk_edges", "clk_droop_mv", "clk_span_ms"]
     assert float(lines[0].split(" = ")[1]) == pytest.approx(20.0, abs=1.0)
 
 
