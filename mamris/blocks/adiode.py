@@ -2,19 +2,16 @@
 # adiode.py   Hdl21 generators of the active diodes
 # ============================================================================
 
-import argparse
 import sys
-from pathlib import Path
 
 import hdl21 as h
 from hdl21.prefix import µ
 from ihp_hdl21 import IhpCapParams, IhpMosHvParams
 from ihp_hdl21 import primitives as kit
 
+from mamris.blocks.netlists import write_blocks
 from mamris.primitives import catalog
-from mamris.primitives.params import ParameterError
-from mamris.primitives.schematic import (mirror_module, pair_module, powersw_module,
-                                         spice_text)
+from mamris.primitives.schematic import mirror_module, pair_module, powersw_module
 
 # ----------------------------------------------------------------------------
 # Sizes outside the primitives, um
@@ -143,22 +140,7 @@ GENERATOR = "mamris/blocks/adiode.py"
 # Command line
 # ----------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the active diode netlists")
-    parser.add_argument("--out", default="build/blocks")
-    parser.add_argument("cells", nargs="*")
-    args = parser.parse_args(argv)
-
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for name in args.cells or list(BLOCKS):
-        try:
-            text = spice_text(BLOCKS[name](), GENERATOR)
-        except (ParameterError, KeyError) as error:
-            print(f"adiode: {error}", file=sys.stderr)
-            return 1
-        (out / f"{name}.spice").write_text(text)
-        print(f"adiode: wrote {out / (name + '.spice')}")
-    return 0
+    return write_blocks(BLOCKS, GENERATOR, "Write the active diode netlists", argv)
 
 
 if __name__ == "__main__":

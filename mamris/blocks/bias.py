@@ -2,18 +2,17 @@
 # bias.py   Hdl21 generator of the nanoamp bias reference
 # ============================================================================
 
-import argparse
 import sys
-from pathlib import Path
 
 import hdl21 as h
 from hdl21.prefix import µ
 from ihp_hdl21 import IhpCapParams, IhpMosHvParams, IhpResParams
 from ihp_hdl21 import primitives as kit
 
+from mamris.blocks.netlists import write_blocks
 from mamris.primitives import catalog
 from mamris.primitives.params import ParameterError
-from mamris.primitives.schematic import mirror_module, spice_text
+from mamris.primitives.schematic import mirror_module
 
 # ----------------------------------------------------------------------------
 # Currents from the sizing study, nA
@@ -126,22 +125,7 @@ GENERATOR = "mamris/blocks/bias.py"
 # Command line
 # ----------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the bias reference netlist")
-    parser.add_argument("--out", default="build/blocks")
-    parser.add_argument("cells", nargs="*")
-    args = parser.parse_args(argv)
-
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for name in args.cells or list(BLOCKS):
-        try:
-            text = spice_text(BLOCKS[name](), GENERATOR)
-        except (ParameterError, KeyError) as error:
-            print(f"bias: {error}", file=sys.stderr)
-            return 1
-        (out / f"{name}.spice").write_text(text)
-        print(f"bias: wrote {out / (name + '.spice')}")
-    return 0
+    return write_blocks(BLOCKS, GENERATOR, "Write the bias reference netlist", argv)
 
 
 if __name__ == "__main__":

@@ -2,19 +2,17 @@
 # pzctrl.py   Hdl21 generator of the rectifier control
 # ============================================================================
 
-import argparse
 import sys
 from functools import cache
-from pathlib import Path
 
 import hdl21 as h
 from hdl21.prefix import µ
 from ihp_hdl21 import IhpCapParams, IhpMosHvParams
 from ihp_hdl21 import primitives as kit
 
+from mamris.blocks.netlists import write_blocks
 from mamris.primitives import catalog
-from mamris.primitives.params import ParameterError
-from mamris.primitives.schematic import mirror_module, spice_text
+from mamris.primitives.schematic import mirror_module
 
 # ----------------------------------------------------------------------------
 # Device sizes, um
@@ -255,21 +253,7 @@ GENERATOR = "mamris/blocks/pzctrl.py"
 # Command line
 # ----------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the control netlist")
-    parser.add_argument("--out", default="build/blocks")
-    args = parser.parse_args(argv)
-
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for name, build in BLOCKS.items():
-        try:
-            text = spice_text(build(), GENERATOR)
-        except (ParameterError, KeyError) as error:
-            print(f"pzctrl: {error}", file=sys.stderr)
-            return 1
-        (out / f"{name}.spice").write_text(text)
-        print(f"pzctrl: wrote {out / (name + '.spice')}")
-    return 0
+    return write_blocks(BLOCKS, GENERATOR, "Write the control netlist", argv)
 
 
 if __name__ == "__main__":
