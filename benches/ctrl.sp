@@ -58,9 +58,9 @@ set num_threads=1
 set numdgt=15
 tran 1n $&tstop_s 0 200n
 let from = tstop_s - period_s
-meas tran idd avg i(vdd) from=$&from to=$&tstop_s
-meas tran ib  avg i(vbm) from=$&from to=$&tstop_s
-let iq_ctrl_na = 1e9*(ib - idd)
+meas tran vdd_a avg i(vdd) from=$&from to=$&tstop_s
+meas tran b_a   avg i(vbm) from=$&from to=$&tstop_s
+let iq_ctrl_na = 1e9*(b_a - vdd_a)
 print iq_ctrl_na
 wrdata ctrl.dat v(clk) v(pclk) v(nclk) v(vdd)
 .endc

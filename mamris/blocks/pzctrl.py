@@ -168,8 +168,10 @@ def pzctrl_module(name="pzctrl"):
 
     Each detector is a one-finger copy of a pass device with its source and
     well on the pass device's and its gate on G1 or G2, loaded by a quarter
-    of IBIAS.  A current-starved inverter follows it, so no gate draws more
-    than that quarter while a detector output sits at mid-rail.  The end of
+    of IBIAS.  A current-starved inverter with a filter capacitor follows
+    it, so no gate draws more than that quarter while a detector output
+    sits at mid-rail, and a conduction counts only once it has lasted
+    about 15 us.  The end of
     a D1 conduction loads QB2 into the first flip-flop and the end of a D2
     conduction loads Q1 into the second, and CLK is Q1 xor Q2.  A repeated
     end of conduction, as after a reset, loads the same value again.
@@ -189,8 +191,9 @@ def pzctrl_module(name="pzctrl"):
     module = h.Module(name=name)
     for port in ("B", "NW", "G1", "G2", "VDD", "VSS", "IBIAS", "CLK", "PCLK", "NCLK"):
         module.add(h.Port(name=port))
-    signals = ["PB", "DP1", "DN2", "T1", "T2", "U1", "U2", "N1", "M2", "E1", "E2", "Q1", "QB1", "Q2", "QB2",
-               "X", "CLKB", "NPRE", "PPRE", "NMID", "PMID", "PLOW", "NLOW", "E1_0", "E2_0", "E2_1"]
+    signals = ["PB", "DP1", "DN2", "T1", "T2", "U1", "U2", "N1", "M2", "E1_0", "E1", "E2_0",
+               "E2_1", "E2", "Q1", "QB1", "Q2", "QB2", "X", "CLKB", "NPRE", "PPRE", "NMID", "PMID",
+               "PLOW", "NLOW"]
     signals += [f"{chain}{stage}" for chain in ("PS", "NS") for stage in range(SENSE_STAGES - 1)]
     for signal in signals:
         module.add(h.Signal(name=signal))
