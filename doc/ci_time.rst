@@ -95,7 +95,7 @@ earlier run again and rewrites the report.
 ---------
 
 The tables of this section were copied from ``build/ci_time/report.rst``
-of ``make ci-time`` at commit ad244c1, on CPUs 6 and 7 of an 8-core AMD
+of ``make ci-time`` at commit 4f8a17b, on CPUs 6 and 7 of an 8-core AMD
 EPYC machine, which ended in PASS. To update them, the command is rerun and
 the file's tables are copied in place of these. Each table is sorted by CPU
 time.
@@ -110,17 +110,17 @@ the same clone afterwards, are listed below.
      - Wall (s)
      - CPU (s)
    * - ``make test``
-     - 382.1
-     - 600.9
+     - 1296.8
+     - 2312.0
    * - ``.venv/bin/python -m pytest -q tests``
-     - 132.9
-     - 153.3
+     - 143.1
+     - 171.8
    * - ``make venv``
-     - 28.2
-     - 27.0
+     - 28.1
+     - 26.8
    * - ``make views``
-     - 5.3
-     - 5.4
+     - 7.3
+     - 7.6
    * - ``make checks``
      - 0.7
      - 0.7
@@ -137,33 +137,33 @@ Each check that judged something in the replay was run alone with
      - CPU (s)
      - In the replay (s)
    * - ``signoff run signoff/pzrect.toml --only faults``
-     - 294.9
-     - 310.7
-     - 21.3
+     - 2091.8
+     - 2118.5
+     - 25.7
    * - ``signoff run signoff/pzrect.toml --only spec``
-     - 144.6
-     - 284.5
-     - 156.1
+     - 1019.9
+     - 1892.2
+     - 1040.8
    * - ``signoff run signoff/primitives.toml --only faults``
-     - 24.8
-     - 42.7
-     - 18.1
+     - 24.5
+     - 40.3
+     - 21.5
    * - ``signoff run signoff/primitives.toml --only spec``
-     - 17.6
-     - 25.8
-     - 18.4
+     - 15.2
+     - 21.6
+     - 20.3
    * - ``signoff run signoff/primitives.toml --only drc``
-     - 8.9
-     - 14.1
-     - 12.7
+     - 9.0
+     - 13.8
+     - 15.3
    * - ``signoff run signoff/primitives.toml --only pex``
-     - 5.5
-     - 9.5
-     - 9.5
+     - 5.2
+     - 9.0
+     - 10.3
    * - ``signoff run signoff/primitives.toml --only lvs``
-     - 4.5
-     - 7.5
-     - 9.4
+     - 5.1
+     - 8.7
+     - 10.3
 
 The checks below were N/A in the replay and were not run alone, because
 a run that judges nothing ends in SIGNOFF FAIL.
@@ -205,42 +205,46 @@ sample counts that its rows ask for.
    * - Bench run
      - Wall (s)
      - CPU (s)
+   * - ``signoff sim signoff/pzrect.toml ctrl --samples 0``
+     - 922.1
+     - 1736.5
    * - ``signoff sim signoff/pzrect.toml edge --samples 0``
-     - 78.1
-     - 152.4
+     - 83.5
+     - 164.5
    * - ``signoff sim signoff/pzrect.toml adiode --corner tt --samples 40``
-     - 45.5
-     - 86.5
+     - 53.5
+     - 102.4
+   * - ``signoff sim signoff/pzrect.toml regulation --samples 0``
+     - 7.6
+     - 13.8
    * - ``signoff sim signoff/pzrect.toml adiode --samples 0``
      - 7.1
      - 12.5
    * - ``signoff sim signoff/primitives.toml pair --corner tt --samples 40``
-     - 6.7
-     - 11.1
-   * - ``signoff sim signoff/pzrect.toml regulation --samples 0``
-     - 5.9
-     - 10.2
+     - 6.5
+     - 10.8
+   * - ``signoff sim signoff/pzrect.toml bias --samples 0``
+     - 4.8
+     - 8.1
    * - ``signoff sim signoff/primitives.toml switch --samples 0``
-     - 4.7
-     - 5.1
+     - 5.3
+     - 5.5
    * - ``signoff sim signoff/primitives.toml mirror --samples 0``
-     - 3.2
-     - 3.8
+     - 3.6
+     - 4.1
    * - ``signoff sim signoff/primitives.toml pair --samples 0``
-     - 1.8
-     - 2.2
+     - 2.3
+     - 2.9
 
-``make test`` took 382.1 s of wall time and 600.9 s of CPU time on two
+``make test`` took 1296.8 s of wall time and 2312.0 s of CPU time on two
 CPUs, within the limit of 3600 s (60 minutes). The stages and checks run
-alone add up to 668.0 s of wall time and 881.2 s of CPU time. The bench
-runs are a breakdown of the spec checks, not time added to them. The
-largest single step is the pzrect fault run with 310.7 s of CPU time,
-because each of its two planted faults rebuilds the netlists and reruns the
-adiode bench over its corners and samples. At commit 0428eb4,
-``pytest -q tests --durations=0`` in the same clone and on the same CPUs
-gave 45.2 s of its 61.4 s to the 20 tests of
-``tests/test_layout_params.py``, each of which starts KLayout. That split
-was not measured again since.
+alone add up to 3349.9 s of wall time and 4311.0 s of CPU time. The bench
+runs are a breakdown of the spec checks, not time added to them. The ctrl
+bench is the largest part of the pzrect spec check, with 1736.5 s of CPU
+time for its ten runs (``doc/pzctrl.rst``, Section 3). Run alone, the
+pzrect fault check took 2091.8 s with its CPU time close to its wall time,
+against 25.7 s in the replay, so it ran its simulations one at a time
+there. That figure is not part of the replay.
 
 3 Not measured
 --------------
@@ -270,10 +274,11 @@ network and will differ on the CI runner.
 4 Rectifier runs
 ----------------
 
-``signoff/pzrect.toml`` so far holds D1 and D2 (adiode_hi, adiode_lo) at
-schematic level with their adiode, regulation and edge benches and two
-faults, which the tables of Section 2 include. The rectifier itself, its power, held and quiescent
-benches and their faults are not built yet. DR9 of
+``signoff/pzrect.toml`` so far holds D1, D2, pzctrl and bias (adiode_hi,
+adiode_lo, pzctrl, bias) at schematic level with their adiode, regulation,
+edge, bias and ctrl benches and two faults, which the tables of Section 2
+include. Its spec check took 1892.2 s of CPU time. The rectifier itself, its
+power, held and quiescent benches and their faults are not built yet. DR9 of
 ``doc/design_review.rst`` books all pzrect simulations within
 90 CPU-minutes. Their ``[[bench]]`` tables and rows
 will be picked up by ``make ci-time`` from the configurations in CONFIGS

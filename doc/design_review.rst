@@ -138,12 +138,14 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        122 HV devices, 113 s of CPU for 8 cycles).
      - All pzrect simulations within 90 CPU-minutes, about 40 s per power
        point, load-line bench and a lean netlist.
-     - ``make ci-time`` and ``doc/ci_time.rst``. At commit ad244c1 the
-       replay of ``make test`` on two CPUs took 382.1 s of wall time and
-       600.9 s of CPU time against the 3600 s limit, with every signoff
-       check and bench timed alone. The 90 CPU-minute budget of the
-       pzrect simulations can be measured only once pzrect and its
-       benches exist, pending with ``pzrect:cell:pzrect``.
+     - ``make ci-time`` and ``doc/ci_time.rst``. At commit 4f8a17b the
+       replay of ``make test`` on two CPUs took 1296.8 s of wall time and
+       2312.0 s of CPU time against the 3600 s limit, with every signoff
+       check and bench timed alone. The sub-block benches of pzrect take
+       1892.2 s of CPU time so far, 1736.5 s of it in the ctrl bench. The
+       90 CPU-minute budget of the pzrect simulations can be measured only
+       once pzrect and its benches exist, pending with
+       ``mamris:cell:pzrect``.
    * - R2.1
      - high
      - A D2 that turns on 20 us late leaves B clamped near -0.7 V by the n+
