@@ -71,7 +71,8 @@ views: netlists layouts
 checks: check-fingers check-rings check-pins
 
 check-fingers: venv
-	$(PYTHON) -m mamris.checks.fingers --cases tests/cases/pair_ratios.toml --gds build/gds
+	$(PYTHON) -m mamris.checks.fingers --cases tests/cases/pair_ratios.toml \
+	    --mirrors tests/cases/mirror_orders.toml --gds build/gds
 
 check-rings: venv
 	$(PYTHON) -m mamris.checks.rings --netlists build/netlists --gds build/gds

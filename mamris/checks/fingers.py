@@ -1,5 +1,5 @@
 # ============================================================================
-# fingers.py   Finger count and order of each pair, read from GDS
+# fingers.py   Finger and unit order of pairs and mirrors, from GDS
 # ============================================================================
 
 import argparse
@@ -11,12 +11,9 @@ from pathlib import Path
 
 from mamris.checks.gds import Drawing, LayoutError
 
-SIDES = {"1": ("S1", "D1"), "2": ("S2", "D2")}
 DUMMY = "D"
 BULK = "B"
-PORTS = ("S1", "S2", "G", "D1", "D2", "B")
 MODEL = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
-KEYS = {"polarity", "fingers_1", "fingers_2", "pattern"}
 CELL_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 PATTERN = re.compile(r"^[12D]+$")
 
@@ -26,22 +23,58 @@ class CasesError(Exception):
 
 
 # ----------------------------------------------------------------------------
+# Kinds of row
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Kind:
+    name:        str
+    counts:      tuple      # keys of the cases file for side 1 and side 2
+    sides:       dict       # side: S/D nets of its fingers
+    gate:        str        # gate net of every active finger
+    ports:       tuple
+    ratio_name:  str
+    item:        str
+    either_way:  bool       # mirror image of the row accepted
+
+    @property
+    def keys(self):
+        return {"polarity", *self.counts, "pattern"}
+
+
+PAIR = Kind("pair", ("fingers_1", "fingers_2"),
+            {"1": ("S1", "D1"), "2": ("S2", "D2")}, "G",
+            ("S1", "S2", "G", "D1", "D2", "B"), "side 1:2", "fingers", False)
+
+# A mirror row read backwards keeps IN and OUT on one centroid, so its mirror
+# image is no fault.  A 1:1 mirror is the only catalog row that differs from
+# its reverse.
+MIRROR = Kind("mirror", ("units_in", "units_out"),
+              {"1": ("S", "IN"), "2": ("S", "OUT")}, "IN",
+              ("IN", "OUT", "S", "B"), "IN:OUT", "units", True)
+
+# ----------------------------------------------------------------------------
 # Cases file
 # ----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Case:
-    cell:      str
-    polarity:  str
-    fingers_1: int
-    fingers_2: int
-    pattern:   str
+    cell:     str
+    polarity: str
+    counts:   tuple
+    pattern:  str
+    kind:     Kind = PAIR
 
     @property
     def ratio(self):
-        return f"{self.fingers_1}:{self.fingers_2}"
+        return ":".join(str(count) for count in self.counts)
+
+    def accepted(self):
+        reverse = self.pattern[::-1]
+        if self.kind.either_way and reverse != self.pattern:
+            return [self.pattern, reverse]
+        return [self.pattern]
 
 
-def read_cases(path):
+def read_cases(path, kind=PAIR):
     path = Path(path)
     try:
         table = tomllib.loads(path.read_text())
@@ -56,21 +89,22 @@ def read_cases(path):
     for cell, entry in table.items():
         if not CELL_NAME.match(cell):
             raise CasesError(f"{path}: bad cell name {cell!r}")
-        if not isinstance(entry, dict) or set(entry) != KEYS:
-            raise CasesError(f"{path}: {cell} must give exactly {', '.join(sorted(KEYS))}")
+        if not isinstance(entry, dict) or set(entry) != kind.keys:
+            raise CasesError(f"{path}: {cell} must give exactly {', '.join(sorted(kind.keys))}")
         if entry["polarity"] not in MODEL:
             raise CasesError(f"{path}: {cell} polarity must be 'n' or 'p'")
-        for key in ("fingers_1", "fingers_2"):
+        for key in kind.counts:
             value = entry[key]
             if not isinstance(value, int) or isinstance(value, bool) or value < 1:
                 raise CasesError(f"{path}: {cell} {key} must be a whole number of at least 1")
+        counts = tuple(entry[key] for key in kind.counts)
         pattern = entry["pattern"]
         if not isinstance(pattern, str) or not PATTERN.match(pattern):
             raise CasesError(f"{path}: {cell} pattern must be a string of 1, 2 and D")
-        if pattern.count("1") != entry["fingers_1"] or pattern.count("2") != entry["fingers_2"]:
+        if (pattern.count("1"), pattern.count("2")) != counts:
             raise CasesError(f"{path}: {cell} pattern {pattern} does not hold "
-                             f"{entry['fingers_1']}:{entry['fingers_2']} fingers")
-        cases.append(Case(cell, entry["polarity"], entry["fingers_1"], entry["fingers_2"], pattern))
+                             f"{counts[0]}:{counts[1]} {kind.item}")
+        cases.append(Case(cell, entry["polarity"], counts, pattern, kind))
     return cases
 
 
@@ -96,20 +130,24 @@ def net_name(names):
     return "+".join(sorted(names))
 
 
-def classify(gate_names, piece_names):
+def classify(gate_names, piece_names, kind=PAIR):
     """Side of one gate: 1, 2, D (dummy), or None with the reason."""
-    if net_name(gate_names) == BULK:
+    gate = net_name(gate_names)
+    if gate == BULK:
         return DUMMY, None
     if len(piece_names) != 2:
         return None, f"{len(piece_names)} S/D regions beside the gate"
     terminals = sorted(net_name(names) for names in piece_names)
-    for side, nets in SIDES.items():
+    for side, nets in kind.sides.items():
         if terminals == sorted(nets):
+            if gate != kind.gate:
+                return None, f"gate on {gate}, expected {kind.gate}"
             return side, None
-    return None, f"gate on {net_name(gate_names)}, S/D on {' and '.join(terminals)}"
+    return None, f"gate on {gate}, S/D on {' and '.join(terminals)}"
 
 
 def check_cell(case, folder):
+    kind = case.kind
     result = Result(case.cell, case.ratio)
     try:
         drawing = Drawing.read(Path(folder) / f"{case.cell}.gds", case.cell)
@@ -125,12 +163,12 @@ def check_cell(case, folder):
     others = {}
     for gate, (gate_names, piece_names) in zip(gates, terminals):
         for names in [gate_names, *piece_names]:
-            ports = sorted(set(names or ()) & set(PORTS))
+            ports = sorted(set(names or ()) & set(kind.ports))
             if len(ports) > 1:
                 shorts.add(" and ".join(ports))
         if gate.model != MODEL[case.polarity]:
             others.setdefault(gate.model, []).append(gate.where)
-        side, reason = classify(gate_names, piece_names)
+        side, reason = classify(gate_names, piece_names, kind)
         if side is None:
             result.problems.append(f"gate at {gate.where} on neither side ({reason})")
             order.append("?")
@@ -148,12 +186,16 @@ def check_cell(case, folder):
     for label in drawing.floating_labels():
         result.problems.append(f"label {label} on no metal")
     result.found = f"{counts['1']}:{counts['2']}"
+
     row = "".join(order)
-    if row != case.pattern:
-        result.problems.insert(0, f"order along the row is {row}, expected {case.pattern}")
+    accepted = case.accepted()
+    if row not in accepted:
+        expected = " or its mirror image ".join(accepted)
+        result.problems.insert(0, f"order along the row is {row}, expected {expected}")
     if result.found != case.ratio:
-        result.problems.insert(0, f"side 1:2 is {result.found}, expected {case.ratio}")
-    result.notes.append(f"order {row}")
+        result.problems.insert(0, f"{kind.ratio_name} is {result.found}, expected {case.ratio}")
+    mirrored = ", mirror image" if row != case.pattern and row in accepted else ""
+    result.notes.append(f"order {row}{mirrored}")
     return result
 
 
@@ -170,13 +212,19 @@ def report(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Count and order the fingers of each pair in GDS")
-    parser.add_argument("--cases", required=True, help="TOML file of expected finger counts and orders")
+    parser = argparse.ArgumentParser(
+        description="Count and order the fingers of each pair and the units of each mirror in GDS")
+    parser.add_argument("--cases", required=True, help="TOML file of expected pair fingers and orders")
+    parser.add_argument("--mirrors", help="TOML file of expected mirror units and orders")
     parser.add_argument("--gds", required=True, help="folder of CELL.gds files")
     args = parser.parse_args(argv)
 
+    sources = [(PAIR, args.cases), (MIRROR, args.mirrors)]
+    cases = []
     try:
-        cases = read_cases(args.cases)
+        for kind, path in sources:
+            if path is not None:
+                cases += read_cases(path, kind)
     except CasesError as error:
         print(f"fingers: FAIL {error}")
         return 1
@@ -185,13 +233,21 @@ def main(argv=None):
         print(f"fingers: FAIL {folder}: GDS folder missing")
         return 1
 
+    cells = [case.cell for case in cases]
+    twice = sorted({cell for cell in cells if cells.count(cell) > 1})
+    if twice:
+        print(f"fingers: FAIL listed in both cases files: {', '.join(twice)}")
+        return 1
+
     results = [check_cell(case, folder) for case in cases]
 
-    # Pair layouts nobody expects anything of
-    listed = {case.cell for case in cases}
-    for path in sorted(folder.glob("pair*.gds")):
-        if path.stem not in listed:
-            results.append(Result(path.stem, "-", problems=[f"{path.name} is not in {args.cases}"]))
+    # Pair and mirror layouts nobody expects anything of
+    listed = set(cells)
+    for kind, path in sources:
+        where = path if path is not None else f"a {kind.name} cases file"
+        for gds in sorted(folder.glob(f"{kind.name}*.gds")):
+            if gds.stem not in listed:
+                results.append(Result(gds.stem, "-", problems=[f"{gds.name} is not in {where}"]))
 
     report(results)
     failed = sum(not result.passed for result in results)
