@@ -18,7 +18,7 @@ export PYTHONPATH   := $(CURDIR)
 CONFIGS     := signoff/primitives.toml signoff/pzrect.toml
 
 .PHONY: all venv netlists layouts views checks check-fingers check-rings check-pins \
-        signoff test clean pair-study coupling mirror-study sizing ci-time \
+        check-gates signoff test clean pair-study coupling mirror-study sizing ci-time \
         switch-model sizing-plot gate-records
 
 # ----------------------------------------------------------------------------
@@ -68,7 +68,7 @@ views: netlists layouts
 # ----------------------------------------------------------------------------
 # Own layout checks
 # ----------------------------------------------------------------------------
-checks: check-fingers check-rings check-pins
+checks: check-fingers check-rings check-pins check-gates
 
 check-fingers: venv
 	$(PYTHON) -m mamris.checks.fingers --cases tests/cases/pair_ratios.toml \
@@ -79,6 +79,9 @@ check-rings: venv
 
 check-pins: venv
 	$(PYTHON) -m mamris.checks.pins --netlists build/netlists --gds build/gds
+
+check-gates: venv
+	$(PYTHON) -m mamris.checks.gates --netlists build/netlists --gds build/gds
 
 # ----------------------------------------------------------------------------
 # Sign-off
