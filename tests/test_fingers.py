@@ -8,6 +8,7 @@ import subprocess
 import sys
 import tomllib
 
+import klayout.db as kdb
 import pytest
 
 from conftest import ROOT, Sketch, draw_pair_cell
@@ -553,6 +554,19 @@ def test_built_mirror_matches_cases(case):
     result = fingers.check_cell(case, built_gds())
     assert result.passed, result.problems
     assert result.notes == [f"order {case.pattern}"]
+
+
+@pytest.mark.parametrize("cell", ["mirror_n11", "mirror_p11"])
+def test_built_one_to_one_mirror_image_passes(tmp_path, cell):
+    layout = kdb.Layout()
+    layout.read(str(built_gds() / f"{cell}.gds"))
+    top = layout.cell(cell)
+    top.transform(kdb.Trans(kdb.Trans.M90))
+    layout.write(str(tmp_path / f"{cell}.gds"))
+    case = {case.cell: case for case in fingers.read_cases(MIRRORS, fingers.MIRROR)}[cell]
+    result = fingers.check_cell(case, tmp_path)
+    assert result.passed, result.problems
+    assert result.notes == ["order D21D, mirror image"]
 
 
 @pytest.mark.parametrize("cell, polarity, units_in, units_out, wrong", [
