@@ -186,6 +186,16 @@ In the row, 1 is a unit of the input side, 2 a unit of the output side and
 D a dummy. The same run passes DRC, LVS and PEX on all six cells, and the
 ring and pin checks of ``make checks`` pass on them.
 
+The unit order along the row is read back from the GDS by the finger check
+(``make check-fingers``) and compared with the orders written out in
+``tests/cases/mirror_orders.toml``, because LVS merges the parallel units of
+each side and sees only their count. The 1:4 and 2:5 rows put the IN
+centroid on the OUT centroid. A 1:1 row cannot, and its IN unit sits one
+unit pitch from its OUT unit. The fault mirror_unit_swap
+(``tests/faults/mirror_unit_swap.patch``) draws mirror_n14 as D12222D and
+mirror_p14 as D21222D in the layout generator only, and signoff reports it
+caught by the finger check.
+
 4 Ratio error
 -------------
 
@@ -319,5 +329,3 @@ The items below were not run for this datasheet.
 - Wire resistance, because the cells are extracted with capacitance only.
 - Gradients and other layout-dependent effects, which the interdigitation
   and the dummies are meant to reduce. No simulation here sees them.
-- A check of the unit order along the row. The finger check reads only the
-  pair cells, and LVS merges the parallel units of each side.

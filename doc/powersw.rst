@@ -276,6 +276,17 @@ fingers of powersw_sw2 at a tenth of their width in the layout generator
 only. signoff reports it caught by LVS (60 um in the schematic against 6 um
 in the layout).
 
+A finger whose gate is fed from one pad alone still passes LVS, because
+the poly of the finger joins its two pads, while its gate resistance rises
+about fourfold. The gate pad check (``mamris/checks/gates.py``, ``make
+check-gates``) therefore reads every finger of every powersw cell from the
+GDS and requires a contact on the poly pad at each end, on Metal1 that
+reaches G through metal alone. At commit 39a1bec all 118 pads of the five
+switch cells were contacted (sw2 12, sw1 28, d2 44, d1 30, small 4). The
+fault gate_pad_bare (``tests/faults/gate_pad_bare.patch``) removes the top
+pad contact of the third finger of powersw_sw2, and signoff reports it
+caught by the gate pad check.
+
 7 Not covered
 -------------
 
@@ -288,5 +299,5 @@ The following was not run for the switches:
   drivers and the dead-time stage of pzctrl.
 - The n-well collector ring on VSS around SW2 and D2. It is drawn in the
   rectifier cell and stays in ``signoff/pending`` as
-  ``pzrect:rings:collector_net``.
+  ``mamris:rings:collector_net``.
 - Electromigration of the straps, which carry at most 45 uA here.

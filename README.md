@@ -102,7 +102,7 @@ The repository follows the flow from parameters to sign-off.
 |---|---|
 | `mamris/primitives/` | Parameter classes, catalog of built cells, Hdl21 and KLayout generators, generated `sizes.toml` |
 | `mamris/blocks/` | Hdl21 generators of the rectifier's blocks, composed of the primitives |
-| `mamris/checks/` | Finger check, ring check and pin check, which read only the GDS for what is drawn |
+| `mamris/checks/` | Finger check (pairs and mirrors), ring check, pin check and gate pad check, which read only the GDS for what is drawn |
 | `benches/` | ngspice decks and their post scripts |
 | `signoff/` | Configurations, copies of the locked limits, the pending list |
 | `mamris/study/` | Sizing study, switch-level model and characterisation scripts |
