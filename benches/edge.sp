@@ -15,7 +15,6 @@ MAMRIS edge bench: D1 and D2 at the reset edges
 .param cp=25n
 .csparam tstop_s={tstop}
 .csparam tedge_s={tedge}
-.csparam thold_s={tedge + 2*tswitch - 1p}
 
 Vdd       vdd     0       PWL(0 0 {tramp} {vdd})
 Ib        ib      0       {ibias}
@@ -43,11 +42,10 @@ Xlo       b 0 vdd ib g2 adiode_lo
 * ----------------------------------------------------------------------------
 * CP holds VBA = VRECT with B at VRECT, as at the end of a D1 delivery.  A
 * then rises from VSS to VRECT in 10 ns and B follows to about 2 VRECT.
-* The last corner of its source only sets a time point at thold.
 * VRECT has its own held source, whose current is D1's.
 Vr_e      r_e     0       PWL(0 0 {tramp} {vdd})
 Cp_e      b_e     a_e     {cp}
-Va_e      a_e     0       PWL(0 0 {tedge} 0 {tedge + tswitch} {vdd} {tedge + 2*tswitch} {vdd})
+Va_e      a_e     0       PWL(0 0 {tedge} 0 {tedge + tswitch} {vdd})
 Bclamp_e  b_e     r_e     I = v(b_e, r_e)*5m*(1 - tanh((time - {trelease})/50n))
 Ib_e      vdd     ib_e    {ibias}
 Xhi       b_e r_e vdd 0 ib_e g1 nw_e adiode_hi
@@ -73,21 +71,19 @@ let below_1    = -0.3 - v(b)[1, last]
 let share      = (below_0*(below_0 gt 0) + below_1*(below_1 gt 0))/(abs(below_0) + abs(below_1) + 1e-12)
 let d2_late_us = 1e6*mean(share*(time[1, last] - time[0, last - 1]))*last
 let b_min_v    = vecmin(v(b))
-print d2_late_us b_min_v
+let b_fall_v   = -b_min_v
+print d2_late_us b_min_v b_fall_v
 
-* D1: first time with B above VRECT and 10 uA into VRECT, counted from
-* thold, 10 ns after A has stopped.  While A rises, the rising well pushes
-* up to 12 uA into VRECT through the pass device's own capacitance even
-* with its gate tied to B, so no level tells conduction apart from that
-* current before thold.  After thold such a tied-off copy carries at most
-* 2.8 uA, through the well switch and keeper.  The figure therefore never
-* reads below 20 ns.  thold_s is 1 ps early, so that the time point at the
-* breakpoint counts.
-let counted  = (time ge thold_s)*(v(b_e) gt v(r_e))*(i(vr_e) gt 10e-6)
+* D1: first time after the edge with B above VRECT and 100 uA into VRECT.
+* While A rises, the rising well pushes up to 12 uA into VRECT through the
+* pass device's own capacitance even with its gate tied to B, so the level
+* sits well above that current.  D1 itself passes 100 uA within a few ns
+* and carries some mA by the end of the edge.
+let after    = time gt tedge_s
+let counted  = after*(v(b_e) gt v(r_e))*(i(vr_e) gt 100e-6)
 let d1_on_us = 1e6*(vecmin(time*counted + 1*(1 - counted)) - tedge_s)
 
 * well: largest lag behind the higher of B and VRECT
-let after       = time gt tedge_s
 let top         = v(b_e)*(v(b_e) gt v(r_e)) + v(r_e)*(v(b_e) le v(r_e))
 let well_lag_mv = 1000*vecmax(after*(top - v(nw_e)))
 

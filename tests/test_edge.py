@@ -21,7 +21,7 @@ ROWS = {
     "d2_late":  ("edge_d2_late",  "us"),
     "d1_on":    ("edge_d1_on",    "us"),
     "well_lag": ("edge_well_lag", "mV"),
-    "b_min":    ("edge_b_min",    "V"),
+    "b_fall":   ("edge_b_fall",   "V"),
     "b_rise":   ("edge_b_rise",   "V"),
 }
 
@@ -131,10 +131,17 @@ def test_real_diodes_meet_the_edge_rows(real_rows, vdd):
 
 
 @pytest.mark.parametrize("vdd", [1.2, 1.4])
-def test_d1_reads_the_floor_of_its_count(real_rows, vdd):
-    # D1 conducts some 6 ns into the edge, so the count opens on it at 20 ns
-    value = figure(real_rows, "d1_on", "us", vdd=vdd)
-    assert value == pytest.approx(0.020, abs=1e-6)
+def test_d1_turns_on_one_threshold_into_the_edge(real_rows, vdd):
+    """G1 rests at VDD, so D1 conducts once B, rising by VRECT in 10 ns, has
+    passed VRECT by about one PMOS threshold, with the overdrive that
+    100 uA needs.  Taken as 0.45 V to 0.85 V, that is 3.2 ns to 6.1 ns at
+    1.4 V and 3.8 ns to 7.1 ns at 1.2 V.
+    A figure that counts the edge's own current reads under 1 ns, and one
+    that waits for the end of the edge reads 10 ns or more."""
+    value = 1e3 * figure(real_rows, "d1_on", "us", vdd=vdd)
+    low, high = (10.0 * threshold / vdd for threshold in (0.45, 0.85))
+    print(f"{vdd} V: d1_on {value:.2f} ns, expected {low:.2f} ns to {high:.2f} ns")
+    assert low <= value <= high
 
 
 # ----------------------------------------------------------------------------
@@ -174,12 +181,12 @@ def test_late_pass_gate_on_either_side_of_the_limit(tmp_path, delay_us, passes):
 def test_deck_without_edges_fails_the_b_rows(tmp_path):
     rows = run(tmp_path, vdd=(1.2,), deck=deck_without_edges())
     late = figure(rows, "d2_late", "us", vdd=1.2)
-    low = figure(rows, "b_min", "V", vdd=1.2)
+    fall = figure(rows, "b_fall", "V", vdd=1.2)
     rise = figure(rows, "b_rise", "V", vdd=1.2)
-    print(f"without edges: d2_late {late:.3g} us, b_min {low:.3g} V, b_rise {rise:.3g} V")
+    print(f"without edges: d2_late {late:.3g} us, b_fall {fall:.3g} V, b_rise {rise:.3g} V")
     # d2_late alone would pass such a deck
     assert meets("edge_d2_late", late)
-    assert not meets("edge_b_min", low)
+    assert not meets("edge_b_fall", fall)
     assert not meets("edge_b_rise", rise)
 
 
