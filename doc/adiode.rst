@@ -227,47 +227,59 @@ device does not limit the drop at the peak current.
 ------------
 
 The edge bench (``benches/edge.sp``) charges CP (25 nF) to VBA = -VRECT with
-B held at VSS, as at the end of a D2 delivery, after VDD and VRECT have
-ramped up over 100 us. A then falls from VRECT to VSS in 10 ns, which is a
-bench-only ideal switch, and B follows to about -VRECT. The bench reports
-d2_late_us, the time that B stays below -0.3 V, from an integrator of that
-condition. The own row edge_d2_late holds it to 1 us, the limit of the
-locked rows d2_late and d2_late_held. The figures below come from the same
-run as Section 3, in us.
+B held at VSS by a 10 mS clamp, as at the end of a D2 delivery, after VDD
+and VRECT have ramped up over 100 us. The clamp fades out just before the
+edge. A then falls from VRECT to VSS in 10 ns, which is a bench-only ideal
+switch, and B follows to about -VRECT. The bench reports d2_late_us, the
+time that B stays below -0.3 V, summed over the time steps with each
+crossing interpolated. The own row edge_d2_late holds it to 1 us, the limit
+of the locked rows d2_late and d2_late_held. Because a deck whose edge never
+happens would read 0 us, the own row edge_b_fall requires B to fall at least
+0.6 V below VSS, half the lowest VRECT. Holding B within 0.6 V of VSS would
+take 25 nF x 0.6 V in 10 ns, some 1.5 A, so only a deck without its edge
+fails that row (``tests/test_edge.py``). The figures below were printed by
+``signoff sim signoff/pzrect.toml edge --schematic -j 2`` at commit 7743b75.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - VRECT 1.2 V
-     - VRECT 1.4 V
+     - d2_late, 1.2 V (us)
+     - d2_late, 1.4 V (us)
+     - Lowest B, 1.2 V (V)
+     - Lowest B, 1.4 V (V)
    * - tt
-     - 0.552
-     - 0.522
+     - 0.562
+     - 0.521
+     - -1.197
+     - -1.394
    * - ss_cold
-     - 0.535
-     - 0.495
+     - 0.548
+     - 0.505
+     - -1.197
+     - -1.393
    * - ss_hot
-     - 0.767
-     - 0.707
+     - 0.786
+     - 0.714
+     - -1.198
+     - -1.396
    * - ff_cold
-     - 0.409
-     - 0.393
+     - 0.421
+     - 0.399
+     - -1.195
+     - -1.390
    * - ff_hot
-     - 0.623
-     - 0.584
+     - 0.635
+     - 0.591
+     - -1.197
+     - -1.395
 
-G2 reaches 0.7 V within 16 ns of the start of the 10 ns edge at tt and
-ss_hot, at both drives. That was read once at commit 2050278 from a
-measure statement added to a working copy of the edge bench, which is not
-committed. The time is therefore that of the pass device pulling 30 nC out
-of CP. With the 9 fingers of the conduction rule
-it was 1.88 us at ss_hot and 1.2 V, which led to the reset-edge rule of the
-sizing study (``doc/sizing.rst``, Section 3). ``tests/test_adiode.py``
-compares the bench at ss_hot and 1.2 V with the one-finger takeover of the
-sizing study over 22 fingers, 0.767 us against 0.784 us, within 10 %. The
-bench held D2 alone up to commit 2050278 and gave 0.775 us there. With D1's
-edge in the same deck, the time steps differ slightly.
+The time is that of the pass device pulling about 30 nC out of CP. With
+the 9 fingers of the conduction rule it was 1.88 us at ss_hot and 1.2 V,
+which led to the reset-edge rule of the sizing study (``doc/sizing.rst``,
+Section 3). ``tests/test_adiode.py`` compares the bench at ss_hot and 1.2 V
+with the one-finger takeover of the sizing study over 22 fingers, 0.786 us
+against 0.784 us, within 10 %.
 
 Note that the bench steps A ideally. In the rectifier SW2 moves A at its own
 current, so B falls less far and D2 has less to do. The locked rows on the
@@ -373,11 +385,9 @@ by the elements below.
 The keeper was added because, without it, the well floated down at ff and
 -40 C until the pass device's p+ junctions carried its leakage, and D1 did
 not conduct at 20 mV across it. The capacitor was added because the well is
-coupled to B and VRECT alike through the pass device's own junctions. At a
-10 ns edge it followed only half of B's step before well_b turned on. The
-edge bench gave a lag of 445 mV at tt and 1.2 V with the gate of well_b on
-VRECT, and 345 mV to 451 mV over the corners with it on G1.
-With the capacitor the lag stays under 70 mV (Section 11).
+coupled to B and VRECT alike through the pass device's own junctions, so at
+a 10 ns edge it followed only about half of B's step before well_b turned
+on. With the capacitor the lag stays under 99 mV (Section 11).
 
 9 Turn-off voltage of D1
 ------------------------
@@ -471,50 +481,84 @@ through the leakage of the well elements.
 
 The edge bench holds a second CP with VBA = VRECT and B at VRECT, as at the
 end of a D1 delivery. A then rises from VSS to VRECT in 10 ns and B follows
-to about 2 VRECT (2.36 V and 2.75 V). The bench reports d1_on_us, the time
-from the edge until D1 carries 10 uA into VRECT, and well_lag_mv, the
-largest value after the edge of max(VB, VRECT) less the well NW. Own rows
-hold them to 1 us and 300 mV. The figures come from the same run as
-Section 9.
+to about 2 VRECT (2.40 V and 2.80 V). The bench reports the figures below.
+Own rows hold d1_on_us to 1 us, well_lag_mv to 300 mV and b_e_rise_v to at
+least 0.6 V, for the reason given in Section 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - d1_on_us
+     - First time after the edge with B above VRECT and more than 100 uA
+       into VRECT
+   * - well_lag_mv
+     - Largest value after the edge of max(VB, VRECT) less the well NW
+   * - b_e_rise_v
+     - Highest B less the held VRECT
+
+While A rises, the rising well pushes up to 12 uA into VRECT through the
+pass device's own capacitance even with its gate tied to B, which an
+earlier 10 uA level counted as conduction. The 100 uA level sits well above
+that current. D1 itself carries some mA by the end of the edge. The
+figures were printed by the same run as Section 5.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - To 10 uA, 1.2 V (ns)
-     - To 10 uA, 1.4 V (ns)
+     - d1_on, 1.2 V (ns)
+     - d1_on, 1.4 V (ns)
      - Well lag, 1.2 V (mV)
      - Well lag, 1.4 V (mV)
    * - tt
-     - 5.9
-     - 5.4
-     - 59.5
-     - 59.9
-   * - ss_cold
      - 5.6
-     - 5.0
-     - 54.4
-     - 54.2
-   * - ss_hot
-     - 6.6
-     - under 0.1
-     - 61.0
-     - 62.3
-   * - ff_cold
-     - 5.4
-     - 4.9
-     - 58.8
-     - 59.0
-   * - ff_hot
-     - 5.9
+     - 5.1
+     - 91.1
+     - 95.4
+   * - ss_cold
      - 5.2
-     - 65.0
-     - 66.0
+     - 4.7
+     - 87.1
+     - 91.2
+   * - ss_hot
+     - 6.4
+     - 5.7
+     - 92.8
+     - 97.7
+   * - ff_cold
+     - 5.0
+     - 4.5
+     - 89.9
+     - 94.2
+   * - ff_hot
+     - 6.2
+     - 5.5
+     - 93.8
+     - 98.5
 
-D1 conducts as soon as B passes VRECT by a threshold, because its gate then
-sits at VDD below its source, and the op-amp pulls G1 to VSS a few ns
-later. At ss_hot and 1.4 V, 10 uA is reached within the first time step
-after the edge.
+B rises 1.197 V to 1.398 V above VRECT. G1 rests at VDD while D1 is off, so
+D1 conducts once B has passed VRECT by about one PMOS threshold, and the op-amp
+pulls G1 to VSS a few ns later. ``tests/test_edge.py`` holds d1_on at tt
+between 10 ns x |VT| / VRECT for |VT| of 0.45 V and 0.85 V. A copy of
+adiode_hi with the pass gate tied to B fails the row at ss_hot and 1.4 V,
+and copies that hold the gate on B until 0.95 us and 1.05 us after the edge
+read 0.95 us and 1.05 us, on either side of the limit. A copy with the pass
+gate on VRECT does not fail the row, because that gate is 1.4 V below B
+after the edge and the pass device conducts as a diode. That case stays in
+the test as an expected failure.
+
+The well lag is compared with a second simulation. On a copy of adiode_hi
+with the pass device, well_b and the keeper tied off, the well follows B by
+capacitance alone, and an AC run (``benches/well_divider.sp``) at nine
+levels of B from VRECT to 2 VRECT gives the lag that this divider leaves at
+the end of the rise. At tt and 1.4 V the edge bench on that copy gave
+52.89 mV against 52.20 mV from the AC runs (``tests/test_edge.py``, within
+10 %, at commit b3e70a8). On the real cell the lag is about 1.8 times
+larger, because it grows fastest while G1 falls and well_b is not yet on,
+so the comparison checks how the figure is taken, not its value on the
+real cell.
 
 12 Not covered
 --------------
