@@ -1,5 +1,5 @@
 # ============================================================================
-# test_bias.py   Bias reference: netlist, current against a hand value, start
+# test_bias.py   Bias reference: netlist, current, start against a DC sweep
 # ============================================================================
 
 import math
@@ -16,6 +16,7 @@ from mamris.primitives.schematic import spice_text
 from mamris.study import sizing
 
 STUDY  = ROOT / "signoff" / "bias_study.toml"
+DECK   = ROOT / "benches" / "bias.sp"
 BLOCKS = ROOT / "build" / "blocks"
 KIT    = {"sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "cap_cmim"}
 
@@ -185,3 +186,104 @@ def test_no_start_up_never_starts(tmp_path):
     assert low < 1.0
     # the stop time, tramp + tsettle
     assert start == pytest.approx(1000.0)
+
+
+# ----------------------------------------------------------------------------
+# Start against a DC sweep of VDD: third run
+# ----------------------------------------------------------------------------
+# The transient start must lie between 1.0 and 1.4 times the time at which
+# the ramp passes the DC start voltage.  The ramp cannot bring ILO to 90 %
+# before the supply allows it, so the transient never leads.  It lags
+# because PG rides VDD on the PMOS gate capacitance and the core stays off
+# until su_cap has lifted Z far enough for su_pull to conduct.  NG, which
+# carries the gates of 21 units, must then be charged to about 0.46 V.  A
+# copy of bias.sp that also wrote PG and NG showed PG falling from about
+# 48 us and NG rising from 0.01 V to 0.51 V by 68 us at tt and 1.2 V.
+# Over the five corners at 1.2 V and 1.4 V (signoff sim
+# signoff/bias_study.toml bias bias_dc --schematic --at vdd=1.2,1.4) the
+# ratio was 1.17 to 1.24, a lag of 7.7 to 12.2 us.
+START_RATIO = (1.0, 1.4)
+
+
+def ramp_us(text):
+    """Length of the VDD ramp of the transient bench, us, from its .param line."""
+    found = re.findall(r"^\.param\b[^\n]*?\btramp=(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} '.param tramp=' lines, expected one")
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)u", found[0])
+    if not match:
+        raise ValueError(f"tramp={found[0]} is not a number of us")
+    return float(match.group(1))
+
+
+def start_agrees(transient_us, quasi_static_us):
+    if not quasi_static_us > 0:
+        raise ValueError(f"quasi-static start {quasi_static_us} us is not positive")
+    low, high = START_RATIO
+    return low <= transient_us / quasi_static_us <= high
+
+
+@pytest.fixture(scope="module")
+def dc_rows(tmp_path_factory):
+    return simulate(STUDY, "bias_dc", tmp_path_factory.mktemp("bias_dc"), corner="tt",
+                    schematic=True, samples=0, at={"vdd": [1.2, 1.4]}, jobs=2)
+
+
+def test_ramp_of_the_transient_bench():
+    assert ramp_us(DECK.read_text()) == 100.0
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* no parameters\n",                            "0 '.param tramp=' lines"),
+    (".param tramp=100u\n.param tramp=50u\n",        "2 '.param tramp=' lines"),
+    (".param tramp=100n tsettle=900u\n",             "not a number of us"),
+    (".param tramp={t} tsettle=900u\n",              "not a number of us"),
+])
+def test_ramp_missing_or_garbled_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        ramp_us(text)
+
+
+@pytest.mark.parametrize("transient, agrees", [
+    (56.3 * 0.99, False), (56.3, True), (56.3 * 1.4, True), (56.3 * 1.41, False),
+    (56.3 * 2, False), (56.3 / 2, False),
+])
+def test_start_tolerance(transient, agrees):
+    assert start_agrees(transient, 56.3) is agrees
+
+
+def test_start_against_nothing_fails():
+    with pytest.raises(ValueError, match="not positive"):
+        start_agrees(60.0, 0.0)
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.4])
+def test_start_against_the_dc_sweep(rows, dc_rows, vdd):
+    start = figure(rows, "bias_start", "us", vdd)
+    voltage = figure(dc_rows, "bias_dc_start", "V", vdd)
+    quasi_static = ramp_us(DECK.read_text()) * voltage / vdd
+    print(f"{vdd} V: t_start {start:.1f} us, DC start {voltage:.3f} V, quasi-static "
+          f"{quasi_static:.1f} us, ratio {start / quasi_static:.3f}")
+    assert start_agrees(start, quasi_static)
+
+    # the top of the sweep is the running reference of the transient's end
+    assert figure(dc_rows, "bias_dc_i_lo", "nA", vdd) == pytest.approx(
+        figure(rows, "bias_i_lo", "nA", vdd), rel=0.01)
+
+
+def test_dc_sweep_of_a_dead_core_reports_vdd(tmp_path):
+    # NG gets no current from p_core, so MB and the ILO output stay off
+    folder = ROOT / "build" / "test" / "bias_dead_core"
+    folder.mkdir(parents=True, exist_ok=True)
+    text, count = re.subn(r"^(xp_core\n\+ PG )NG ", r"\1VSS ", spice_text(bias.bias_module(),
+                          bias.GENERATOR), flags=re.MULTILINE)
+    assert count == 1
+    (folder / "bias.spice").write_text(text)
+
+    rows = simulate(STUDY, "bias_dc", tmp_path / "run", corner="tt", schematic=True, samples=0,
+                    at={"vdd": [1.2]}, defines={"folder": folder.relative_to(ROOT).as_posix()})
+    low = figure(rows, "bias_dc_i_lo", "nA", 1.2)
+    voltage = figure(rows, "bias_dc_start", "V", 1.2)
+    print(f"dead core: i_lo {low:.3g} nA, DC start {voltage:.3f} V")
+    assert low < 1.0
+    assert voltage == pytest.approx(1.2)
