@@ -73,8 +73,11 @@ It fails on any of the conditions below.
      - a step that was not held to two CPUs
    * - Logs of different commits or CPUs
      - a stale log of an earlier run
-   * - A step exits non-zero, except a bench run that exits 1
-     - a failed test, SIGNOFF FAIL (exit 1) or ERROR (exit 2)
+   * - A step exits non-zero, except a bench run that exits 1 and whose
+       ``spec/values.csv`` holds every row of the bench at every corner,
+       ``at`` value and sample that the run was asked for
+     - a failed test, SIGNOFF FAIL (exit 1) or ERROR (exit 2), a voided
+       ngspice run, a missing or garbled ``values.csv``
    * - A verdict other than PASS or OPEN in the replay, or other than PASS,
        OPEN or PARTIAL in a check run, or not one verdict per run
      - SIGNOFF FAIL printed with exit 0

@@ -8,10 +8,11 @@ import math
 import pytest
 
 from mamris.study import ci_time
-from mamris.study.ci_time import (REPLAY, STAGES, CiTimeError, Plan, Row, Step, judge, largest,
-                                  make_configs, ordered, parse_timing, pick_cpus, plan,
-                                  read_log, read_report, report, report_text, sim_options,
-                                  step_problems, timing_line, within_limit)
+from mamris.study.ci_time import (REPLAY, STAGES, CiTimeError, Plan, Row, Step, condition_text,
+                                  expected_values, judge, largest, make_configs, ordered,
+                                  parse_timing, pick_cpus, plan, read_log, read_report,
+                                  read_values, report, report_text, sim_options, step_problems,
+                                  timing_line, within_limit)
 
 COMMIT = "a442d74" + "0" * 33
 OTHER  = "202cb36" + "0" * 33
@@ -143,11 +144,6 @@ def test_bench_fails_on_a_hard_exit(tmp_path, exit_code):
     assert problems(tmp_path, BENCH, "", exit_code) == [f"exited with {exit_code}"]
 
 
-def test_bench_with_rows_open_keeps_its_timing(tmp_path):
-    # signoff sim exits 1 when a row misses its limit or is not measured
-    assert problems(tmp_path, BENCH, "row offset_hi, not measured\n", 1) == []
-
-
 @pytest.mark.parametrize("exit_code", [1, 2, -9])
 def test_stage_fails_on_nonzero_exit(tmp_path, exit_code):
     assert problems(tmp_path, STAGES[1], "", exit_code) == [f"exited with {exit_code}"]
@@ -225,6 +221,14 @@ def test_largest_of_nothing_fails():
 # Plan from a clone
 # ----------------------------------------------------------------------------
 LIMITS = """\
+[[corner]]
+name    = "tt"
+process = "tt"
+
+[[corner]]
+name    = "ss"
+process = "ss"
+
 [[spec]]
 name   = "gain"
 figure = "amp.gain_db"
@@ -289,6 +293,7 @@ def test_plan_of_a_clone(tmp_path):
         ("lock", "there is no ../shared/lock, so nothing was compared")]
     assert found.seconds[("signoff/x.toml", "drc")] == 5.4
     assert found.steps[-1].argv[-2:] == ["--out", "build/ci_time/sim.x.amp.corner.tt.samples.40"]
+    assert found.clone == tmp_path / "clone"
 
 
 def test_plan_without_replay_report_fails(tmp_path):
@@ -476,3 +481,161 @@ def test_one_cpu_is_not_enough():
 def test_replay_refuses_a_folder_outside_build(tmp_path):
     with pytest.raises(CiTimeError, match="outside"):
         ci_time.replay(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Bench runs that exit 1
+# ----------------------------------------------------------------------------
+def bench_steps(tmp_path):
+    clone = make_clone(tmp_path)
+    steps = [step for step in plan(clone).steps if step.kind == "bench"]
+    assert [step.text for step in steps] == ["signoff sim signoff/x.toml amp --samples 0",
+                                             "signoff sim signoff/x.toml amp --corner tt --samples 40"]
+    return clone, steps
+
+
+def write_values(clone, step, lines=None, leave_out=()):
+    if lines is None:
+        lines = ["row,where,value,unit,netlist"] + [
+            f"{row},{condition_text(condition)},41.5,dB,schematic"
+            for row, condition in step.values if (row, condition) not in leave_out]
+    path = clone / step.out / "spec" / "values.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def bench_problems(tmp_path, clone, step, exit_code=1):
+    log = read_log(write_log(tmp_path, "bench.log", "row gain, missed\n",
+                             timing(10.0, 12.0, exit_code)))
+    return step_problems(step, log, ["signoff/x.toml"], clone)
+
+
+def test_bench_rows_follow_corners_and_samples(tmp_path):
+    _, (nominal, sampled) = bench_steps(tmp_path)
+    assert [(row, condition_text(condition)) for row, condition in nominal.values] == [
+        ("gain", "tt"), ("gain", "ss")]
+    assert len(sampled.values) == 40
+    assert condition_text(sampled.values[0][1]) == "tt sample 1"
+    assert condition_text(sampled.values[-1][1]) == "tt sample 40"
+
+
+def test_exit_1_with_every_row_passes(tmp_path):
+    # signoff sim exits 1 when a row misses its limit or is not measured
+    clone, steps = bench_steps(tmp_path)
+    for step in steps:
+        write_values(clone, step)
+        assert bench_problems(tmp_path, clone, step) == []
+
+
+def test_exit_1_with_a_row_missing_fails(tmp_path):
+    clone, (_, sampled) = bench_steps(tmp_path)
+    write_values(clone, sampled, leave_out=[sampled.values[-1]])
+    assert bench_problems(tmp_path, clone, sampled) == [
+        "exited with 1, and values.csv lacks 1 of 40 row values, the first gain_mismatch at "
+        "tt sample 40"]
+
+
+def test_exit_1_with_a_corner_missing_fails(tmp_path):
+    clone, (nominal, _) = bench_steps(tmp_path)
+    write_values(clone, nominal, leave_out=[nominal.values[1]])
+    assert bench_problems(tmp_path, clone, nominal) == [
+        "exited with 1, and values.csv lacks 1 of 2 row values, the first gain at ss"]
+
+
+def test_exit_1_without_values_fails(tmp_path):
+    clone, (nominal, _) = bench_steps(tmp_path)
+    (found,) = bench_problems(tmp_path, clone, nominal)
+    assert found.startswith("exited with 1, and its values could not be read: ")
+    assert found.endswith("sim.x.amp.samples.0/spec/values.csv is missing")
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([], "first line is not"),
+    (["row;where;value;unit;netlist", "gain;tt;41.5;dB;schematic"], "first line is not"),
+    (["row,where,value,unit,netlist", "gain,tt,41.5,dB"], "expected 5 fields"),
+    (["row,where,value,unit,netlist", "gain,tt,,dB,schematic"], "expected 5 fields"),
+    (["row,where,value,unit,netlist", "gain,,41.5,dB,schematic"], "expected 5 fields"),
+    (["row,where,value,unit,netlist", "gain,tt,high,dB,schematic"], "'high' is not a number"),
+    (["row,where,value,unit,netlist", "gain,tt,nan,dB,schematic"], "not a finite number"),
+    (["row,where,value,unit,netlist", "gain,vdd=1.2,41.5,dB,schematic"], "no corner"),
+    (["row,where,value,unit,netlist", "gain,tt sample x,41.5,dB,schematic"], "not a whole number"),
+    (["row,where,value,unit,netlist", "gain,tt vdd,41.5,dB,schematic"], "not a new NAME=VALUE"),
+    (["row,where,value,unit,netlist", "gain,tt vdd=1 vdd=2,41.5,dB,schematic"],
+     "not a new NAME=VALUE"),
+])
+def test_exit_1_with_garbled_values_fails(tmp_path, lines, message):
+    clone, (nominal, _) = bench_steps(tmp_path)
+    path = write_values(clone, nominal, lines)
+    (found,) = bench_problems(tmp_path, clone, nominal)
+    assert found.startswith("exited with 1, and its values could not be read: ")
+    assert message in found
+    with pytest.raises(CiTimeError, match=message):
+        read_values(path)
+
+
+def test_exit_1_of_a_bench_without_rows_fails(tmp_path):
+    step = Step("bench", ("signoff", "sim", "signoff/x.toml", "amp", "--samples", "0"),
+                "bench.log", config="signoff/x.toml", out="build/ci_time/bench")
+    assert bench_problems(tmp_path, tmp_path, step) == [
+        "exited with 1, and the bench has no rows that could leave a value open"]
+
+
+@pytest.mark.parametrize("exit_code, found", [(0, []), (2, ["exited with 2"])])
+def test_other_exits_do_not_read_values(tmp_path, exit_code, found):
+    clone, (nominal, _) = bench_steps(tmp_path)
+    assert bench_problems(tmp_path, clone, nominal, exit_code) == found
+
+
+def test_judge_reads_values_in_the_clone(tmp_path):
+    clone = make_clone(tmp_path)
+    plan_ = plan(clone)
+    logs = write_logs(tmp_path, plan_)
+    sampled = plan_.steps[-1]
+    write_log(logs, sampled.log, "", timing(3.0, 4.0, exit_code=1))
+    assert any("values.csv is missing" in problem for problem in judge(plan_, logs).problems)
+    write_values(clone, sampled)
+    assert judge(plan_, logs).passed
+
+
+ROWS = [{"name": "eff", "at": {"rl": ["80k", "100k"], "vdd": 1.2}},
+        {"name": "eff_mismatch", "at": {"rl": "100k"}, "corners": ["tt"], "samples": 3}]
+CORNERS = {"corner": [{"name": "ss_hot", "process": "ss"}, {"name": "typ", "process": "tt"}]}
+
+
+def test_conditions_read_as_signoff_writes_them(tmp_path):
+    data = {"corner": [{"name": "tt", "process": "tt"}, {"name": "ss_hot", "process": "ss"}]}
+    nominal = expected_values("x.toml", data, ROWS, ("--samples", "0"))
+    assert [condition_text(condition) for _, condition in nominal] == [
+        "tt rl=80000 vdd=1.2", "tt rl=100000 vdd=1.2",
+        "ss_hot rl=80000 vdd=1.2", "ss_hot rl=100000 vdd=1.2"]
+    sampled = expected_values("x.toml", data, ROWS, ("--corner", "tt", "--samples", "3"))
+    assert [condition_text(condition) for _, condition in sampled] == [
+        "tt rl=100000 sample 1", "tt rl=100000 sample 2", "tt rl=100000 sample 3"]
+
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "eff,tt vdd=1.20 rl=100k,80.1,%,schematic\n"
+                    "eff_mismatch,tt rl=1e5 sample 2,79.0,%,schematic\n")
+    assert read_values(path) == {nominal[1], sampled[1]}
+
+
+def test_configuration_without_corners_fails():
+    with pytest.raises(CiTimeError, match="names no corners"):
+        expected_values("x.toml", {}, ROWS, ("--samples", "0"))
+
+
+def test_sampled_row_without_corners_runs_at_the_typical_corner():
+    rows = [{"name": "vos", "samples": 2}]
+    found = expected_values("x.toml", CORNERS, rows, ("--samples", "2"))
+    assert [condition_text(condition) for _, condition in found] == ["typ sample 1",
+                                                                     "typ sample 2"]
+    with pytest.raises(CiTimeError, match="no corner has process tt"):
+        expected_values("x.toml", {"corner": CORNERS["corner"][:1]}, rows, ("--samples", "2"))
+
+
+def test_row_without_unit_is_read(tmp_path):
+    # signoff leaves the unit empty for a row that names none, as ctrl_edges
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nctrl_edges,tt vdd=1.4,2.0,,schematic\n")
+    assert read_values(path) == {("ctrl_edges", ("tt", (("vdd", 1.4),), None))}

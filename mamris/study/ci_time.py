@@ -3,6 +3,8 @@
 # ============================================================================
 
 import argparse
+import csv
+import itertools
 import json
 import math
 import os
@@ -29,6 +31,12 @@ SLACK_S = 0.1
 ENVIRONMENT = ("PDK_ROOT", "PDK", "KLAYOUT_PATH")
 FINE        = {"replay": ("PASS", "OPEN"), "check": ("PASS", "OPEN", "PARTIAL")}
 
+VALUES  = ("spec", "values.csv")
+HEADER  = ["row", "where", "value", "unit", "netlist"]
+SUFFIX  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+           "p": 1e-12, "f": 1e-15}
+NUMBER  = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+
 TIMING = re.compile(r"ci-time: exit (?P<exit>-?\d+), wall (?P<wall>\d+\.\d\d) s, "
                     r"cpu (?P<cpu>\d+\.\d\d) s \(user (?P<user>\d+\.\d\d) s, "
                     r"system (?P<system>\d+\.\d\d) s\), cpus (?P<cpus>\d+,\d+)")
@@ -52,6 +60,7 @@ class Step:
     config:  str | None = None
     out:     str | None = None
     fresh:   tuple = ()         # removed from the clone before the step
+    values:  tuple = ()         # (row, condition) that a bench run must leave in values.csv
 
     @property
     def text(self):
@@ -75,6 +84,7 @@ class Plan:
     steps:   list = field(default_factory=list)
     idle:    list = field(default_factory=list)
     seconds: dict = field(default_factory=dict)     # (config, check): wall s in the replay
+    clone:   Path | None = None
 
 
 REPLAY = Step("replay", ("make", "test"), "make_test.log")
@@ -125,7 +135,7 @@ def read_config(clone, config):
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
         extra = read_config(clone, include)
-        for key in ("bench", "spec"):
+        for key in ("bench", "spec", "corner"):
             data[key] = data.get(key, []) + extra.get(key, [])
     return data
 
@@ -169,9 +179,140 @@ def bench_steps(clone, config, data):
         for options in sim_options(rows):
             label = slug("sim", name, bench_name, *options)
             command = ("signoff", "sim", config, bench_name, *options)
+            values = expected_values(config, data, rows, options)
             steps.append(Step("bench", command, label + ".log", config=config,
-                              out=f"build/ci_time/{label}"))
+                              out=f"build/ci_time/{label}", values=values))
     return steps
+
+
+# ----------------------------------------------------------------------------
+# Values that a bench run must leave
+# ----------------------------------------------------------------------------
+def condition_value(value, place):
+    """An at value as a number where it reads as one (1.2, "100k"), else as text."""
+    if isinstance(value, bool):
+        raise CiTimeError(f"{place}: '{value}' is no condition value")
+    if isinstance(value, (int, float)):
+        number = float(value)
+    else:
+        match = NUMBER.fullmatch(str(value).strip())
+        if not match:
+            return str(value).strip().lower()
+        number = float(match[1]) * SUFFIX.get((match[2] or "").lower(), 1.0)
+    if not math.isfinite(number):
+        raise CiTimeError(f"{place}: '{value}' is no finite number")
+    return number
+
+
+def condition_text(condition):
+    corner, at, sample = condition
+    words = [corner] + [f"{name}={value:g}" if isinstance(value, float) else f"{name}={value}"
+                        for name, value in at]
+    return " ".join(words + (["sample", str(sample)] if sample is not None else []))
+
+
+def combinations(row):
+    """Every combination of a row's at values, each sorted by name."""
+    at = row.get("at", {})
+    if not isinstance(at, dict):
+        raise CiTimeError(f"row {row.get('name')}: at is not a table")
+    names = sorted(at)
+    choices = [at[name] if isinstance(at[name], list) else [at[name]] for name in names]
+    for name, values in zip(names, choices):
+        if not values:
+            raise CiTimeError(f"row {row.get('name')}: at {name} lists no value")
+    place = f"row {row.get('name')}"
+    return [tuple((name, condition_value(value, place)) for name, value in zip(names, combo))
+            for combo in itertools.product(*choices)]
+
+
+def expected_values(config, data, rows, options):
+    """(row, condition) pairs that one signoff sim run of a bench is asked for.
+
+    --samples 0 runs every row without samples at its own corners or every
+    corner of the configuration.  --samples N runs the sampled rows of that
+    count for samples 1 to N, at the corners that --corner names, else at
+    their own corners, else at the typical corner (process tt).
+    """
+    corners = data.get("corner", [])
+    everywhere = [corner.get("name") for corner in corners]
+    if not everywhere or not all(isinstance(name, str) and name for name in everywhere):
+        raise CiTimeError(f"{config}: the configuration names no corners")
+    typical = [corner["name"] for corner in corners if corner.get("process") == "tt"][:1]
+    settings = dict(zip(options[0::2], options[1::2]))
+    samples = int(settings["--samples"])
+    chosen = settings["--corner"].split(",") if "--corner" in settings else None
+
+    found = []
+    for row in rows:
+        count = row.get("samples") or 0
+        if count != samples:
+            continue
+        where = chosen or row.get("corners") or (typical if samples else everywhere)
+        if not where:
+            raise CiTimeError(f"{config}: row {row.get('name')} is sampled at the typical "
+                              f"corner, and no corner has process tt")
+        draws = list(range(1, samples + 1)) if samples else [None]
+        for corner, at, sample in itertools.product(where, combinations(row), draws):
+            found.append((str(row.get("name")), (corner, at, sample)))
+    return tuple(found)
+
+
+def parse_where(text, place):
+    """Condition as signoff writes it, e.g. 'tt temp=-40 vdd=1.2 sample 3'."""
+    words = text.split()
+    if not words or "=" in words[0] or words[0] == "sample":
+        raise CiTimeError(f"{place}: no corner in '{text}'")
+    corner, at, sample = words[0], {}, None
+    rest = words[1:]
+    if len(rest) >= 2 and rest[-2] == "sample":
+        if not rest[-1].isdigit():
+            raise CiTimeError(f"{place}: sample '{rest[-1]}' is not a whole number")
+        sample, rest = int(rest[-1]), rest[:-2]
+    for word in rest:
+        name, equals, value = word.partition("=")
+        if not equals or not name or not value or name in at:
+            raise CiTimeError(f"{place}: '{word}' is not a new NAME=VALUE in '{text}'")
+        at[name] = condition_value(value, place)
+    return corner, tuple(sorted(at.items())), sample
+
+
+def read_values(path):
+    """(row, condition) pairs of a values.csv."""
+    path = Path(path)
+    try:
+        with path.open(newline="") as handle:
+            lines = list(csv.reader(handle))
+    except FileNotFoundError:
+        raise CiTimeError(f"{path} is missing") from None
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise CiTimeError(f"{path} is unreadable ({error})") from None
+    if not lines or lines[0] != HEADER:
+        raise CiTimeError(f"{path}: the first line is not '{','.join(HEADER)}'")
+
+    found = set()
+    for number, line in enumerate(lines[1:], start=2):
+        place = f"{path}:{number}"
+        # a row without a unit leaves its unit field empty
+        if len(line) != len(HEADER) or not all(line[index].strip() for index in (0, 1, 2, 4)):
+            raise CiTimeError(f"{place}: expected {len(HEADER)} fields, all but the unit "
+                              f"filled, got {line}")
+        try:
+            value = float(line[2])
+        except ValueError:
+            raise CiTimeError(f"{place}: '{line[2]}' is not a number") from None
+        if not math.isfinite(value):
+            raise CiTimeError(f"{place}: '{line[2]}' is not a finite number")
+        found.add((line[0], parse_where(line[1], place)))
+    return found
+
+
+def missing_values(step, clone):
+    """Expected values of a bench step that its values.csv lacks, in plan order."""
+    if clone is None or step.out is None:
+        raise CiTimeError(f"{step.text}: no clone or output folder to read values.csv from")
+    found = read_values(Path(clone) / step.out / Path(*VALUES))
+    return [(row, condition) for row, condition in step.values if (row, condition) not in found]
 
 
 # ----------------------------------------------------------------------------
@@ -206,7 +347,7 @@ def read_report(path):
 def plan(clone):
     """Every step of a ci-time run, from the clone's Makefile, configurations and replay report."""
     clone = Path(clone)
-    result = Plan(make_configs(clone))
+    result = Plan(make_configs(clone), clone=clone)
     result.steps = [REPLAY] + STAGES
     benches = []
     for config in result.configs:
@@ -292,14 +433,27 @@ def read_log(path):
     return Log(path, commits[0], text, parse_timing(last, path))
 
 
-def step_problems(step, log, configs):
+def step_problems(step, log, configs, clone=None):
     """Why a finished step failed, empty when it passed."""
     problems = []
-    # signoff sim exits 1 when a row misses its limit or is not measured,
-    # which leaves the timing of the bench intact.  Rows are judged by
-    # signoff run, so a bench step fails only on a harder exit.
-    rows_open = step.kind == "bench" and log.timing.exit == 1
-    if log.timing.exit != 0 and not rows_open:
+    # signoff sim exits 1 when a row misses its limit or is not measured, and
+    # a voided ngspice run gives the same exit.  Rows are judged by signoff
+    # run, so a bench run that exits 1 passes only when its values.csv holds
+    # every row of the bench at every condition it was asked for.
+    if step.kind == "bench" and log.timing.exit == 1 and not step.values:
+        problems.append("exited with 1, and the bench has no rows that could leave a value open")
+    elif step.kind == "bench" and log.timing.exit == 1:
+        try:
+            missing = missing_values(step, clone)
+        except CiTimeError as error:
+            problems.append(f"exited with 1, and its values could not be read: {error}")
+        else:
+            if missing:
+                row, condition = missing[0]
+                problems.append(f"exited with 1, and values.csv lacks {len(missing)} of "
+                                f"{len(step.values)} row values, the first {row} at "
+                                f"{condition_text(condition)}")
+    elif log.timing.exit != 0:
         problems.append(f"exited with {log.timing.exit}")
 
     if step.kind in FINE:
@@ -374,7 +528,7 @@ def judge(plan_, logs):
         if log.timing.cpus != result.cpus:
             result.problems.append(f"{log.path}: cpus {log.timing.cpus}, "
                                    f"the other logs {result.cpus}")
-        for problem in step_problems(step, log, plan_.configs):
+        for problem in step_problems(step, log, plan_.configs, plan_.clone):
             result.problems.append(f"{step.text}: {problem} (log {log.path})")
 
         row = Row(step, log.timing.wall, log.timing.cpu)
