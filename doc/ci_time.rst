@@ -87,9 +87,10 @@ It fails on any of the conditions below.
      - 3600.01 s
 
 A bench run (``signoff sim``) exits 1 whenever one of its rows misses its
-limit or is not measured, as the adiode bench does while D1 is not built.
-Its timing is still complete, so that exit is not counted as a failure.
-``signoff run`` judges the rows.
+limit or is not measured. A voided ngspice deck also exits 1, so that exit
+is accepted only when the run's ``spec/values.csv`` holds every row of the
+bench at every condition that the run was asked for. ``signoff run``
+judges the rows.
 
 ``python -m mamris.study.ci_time --report-only`` judges the logs of an
 earlier run again and rewrites the report.

@@ -41,7 +41,7 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        ctrl_edges). Row resets on pzrect stays pending as
        ``pzrect:spec:resets``. The records show both diodes in a
        relaxation cycle while they deliver, so CLK leads the current
-       reversal by 0.05 ms to 0.18 ms (R3.1).
+       reversal (R3.1, ``doc/pzctrl.rst``, Section 5).
    * - DR2
      - high
      - The held bench delivers about 13.6 uA into VRECT (design review
@@ -157,11 +157,12 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        (held bench, 1.2 V and 1.4 V): the time B stays below -0.3 V after
        each reset edge, at most 1 us at every corner.
      - Edge bench of adiode_lo (``benches/edge.sp``, ideal step of A
-       through CP): 0.775 us worst at ss_hot and VRECT 1.2 V on the
-       schematic, with a D2 pass device of 22 fingers that the sizing study
-       now takes from a one-finger takeover run (0.784 us predicted). With
-       the 9 fingers of the conduction rule it was 1.88 us
-       (``doc/adiode.rst``, Section 5). The locked rows are not built yet
+       through CP): 0.786 us worst at ss_hot and VRECT 1.2 V on the
+       schematic at commit 7743b75, with a D2 pass device of 22 fingers
+       that the sizing study takes from a one-finger takeover run
+       (0.784 us predicted). With the 9 fingers of the conduction rule it
+       was 1.88 us (``doc/adiode.rst``, Section 5). Own row edge_b_fall
+       fails a deck whose edge never happens. The locked rows are not built yet
        (power and held benches), pending as ``pzrect:spec:d2_late`` and
        ``pzrect:spec:d2_late_held``.
    * - R2.2
@@ -177,7 +178,7 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        2 um without Cont, encloses the ptap ring and carries the label NET. It does not test
        the width or resistance of the path to the VSS pin. Tested on drawn
        cases only, because the rectifier cell is not built yet, pending as
-       ``pzrect:rings:collector_net``.
+       ``mamris:rings:collector_net``.
 
 2 Findings on primitives I
 --------------------------
@@ -207,8 +208,9 @@ primitives. Each names the run or test that covers it.
      - Both run through ``signoff sim``, the study with
        ``signoff/pair_study.toml``.
      - ``tests/test_signoff_sim.py``, ``tests/test_pair_mismatch.py`` and
-       ``tests/test_pair_sigma.py`` (offset sigma 0.984 mV against
-       0.856 mV from the kit's coefficient over the slope factor).
+       ``tests/test_pair_sigma.py`` (offset sigma 0.877 mV over 200
+       samples against 0.856 mV from the kit's coefficient over the slope
+       factor, at commit fa82d38).
    * - P3
      - The strip of the PCells' pins cleared the Metal1 pin shapes of G
        and B, and labels on no metal were dropped without a word.
@@ -258,8 +260,10 @@ switch primitives. Each names the run or test that covers it.
      - No check reads the order of the mirror units along the row. LVS
        merges the parallel units of each side and sees only a change of
        count.
-     - Not fixed yet.
-     - Pending as ``mamris:fingers:mirror_order``.
+     - The finger check reads every mirror row against the orders written
+       out in ``tests/cases/mirror_orders.toml``.
+     - ``make check-fingers`` with ``tests/test_fingers.py``, and fault
+       mirror_unit_swap (see F1 below).
 
 4 Findings on rectifier III
 ---------------------------

@@ -300,9 +300,13 @@ The kit draws a threshold shift for every finger with a sigma of
 and bulk fixed the source-referred offset is the threshold difference
 divided by the slope factor n. ``tests/test_pair_sigma.py`` takes n from
 the gate step that holds equal currents while vset moves from 0.14 V to
-0.16 V, and compares the sigma of 40 samples with that figure within 30 %.
-The values below were printed by ``pytest -s tests/test_pair_sigma.py``
-(6:4 at 4 x 4 um, tt, 27 C).
+0.16 V, and compares the sigma of 200 samples with that figure. The sigma
+of N samples scatters by about 1/sqrt(2 (N - 1)) of itself, so the test
+allows 2.5 times that scatter, 12.5 %. Raw Pelgrom, n = 1.32 times the
+expected figure, lies outside that band, which 40 samples could not show
+(their sigma read 0.984 mV, a ratio of 1.15). The values below were printed
+by ``pytest -s tests/test_pair_sigma.py`` at commit fa82d38 (6:4 at
+4 x 4 um, tt, 27 C, 81 s of CPU).
 
 .. list-table::
    :header-rows: 1
@@ -317,10 +321,10 @@ The values below were printed by ``pytest -s tests/test_pair_sigma.py``
      - 1.321
    * - Expected offset sigma, 1.130 mV / n
      - 0.856 mV
-   * - Offset sigma over 40 samples
-     - 0.984 mV
-   * - Ratio
-     - 1.15
+   * - Offset sigma over 200 samples
+     - 0.877 mV
+   * - Ratio to 0.856 mV, and to raw Pelgrom
+     - 1.025, 0.776
 
 6 Choice of the D2 pair
 -----------------------

@@ -43,9 +43,11 @@ and the replay stayed within CI's 60 minutes (`doc/ci_time.rst`).
 Blocks without a layout yet (adiode_lo, adiode_hi, pzctrl and bias so far)
 are written to `build/blocks/`, and their rows hold the schematic
 (`doc/adiode.rst`, `doc/pzctrl.rst`). The tests of these blocks run their
-benches through `signoff sim` with `signoff/adiode_study.toml`,
-`signoff/bias_study.toml`, `signoff/ctrl_study.toml`,
-`signoff/deadtime_study.toml` and `signoff/gate_record_study.toml`, none of
+benches, and the second benches that check their figures (`bias_dc`,
+`ctrl_static` and `well_divider`), through `signoff sim` with
+`signoff/adiode_study.toml`, `signoff/bias_study.toml`,
+`signoff/ctrl_study.toml`, `signoff/deadtime_study.toml`,
+`signoff/edge_study.toml` and `signoff/gate_record_study.toml`, none of
 which is a sign-off configuration.
 
 The ctrl bench drives pzctrl with G1, G2 and B as the active diodes gave
