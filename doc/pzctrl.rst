@@ -384,14 +384,28 @@ The output currents spread from 0.53 to 2.27 times their tt values over the
 corners, because the current follows UT/R and rhigh has a temperature
 coefficient of about -2300 ppm/K and its own sheet corners. The outputs keep
 their ratios within 0.5 %, and VDD moves them by less than 0.4 % from 1.2 V
-to 1.4 V. A 10 ms ramp also starts the reference at every corner and both
-supplies (t_start 3.9 ms to 6.5 ms, with VDD between 0.54 V and 0.78 V), as
-does a 100 ms ramp at 1.2 V. These slow ramps were run once with a copy of
-the bench and are not part of CI.
+to 1.4 V.
 
 ``tests/test_bias.py`` compares ILO at tt with UT ln 4 / R = 19.41 nA, R
 taken from the kit's rhigh model, within 10 % (ratio 1.036), and runs the
 bench once with the start-up removed, which must leave ILO under 1 nA.
+
+t_start is compared with a DC sweep of VDD (``benches/bias_dc.sp``). Swept
+up from 0 V, the DC solution stays at zero current at ss_cold and ff_cold,
+because at -40 C the start-up's leakage path is weaker than the copy that
+releases it, and the capacitor passes no DC. At the warm corners leakage
+starts the core in DC even without the start-up. The sweep therefore runs
+down from vdd with the reference running and reports the lowest VDD that
+keeps ILO at 90 % of its value. That voltage is 0.54 V to 0.785 V, and the
+transient start lags the time at which the 100 us ramp reaches it by a
+factor of 1.17 to 1.24, or 7.7 us to 12.2 us (67.3 us against 56.3 us at tt
+and 1.2 V). The lag is PG following VDD on its gate capacitance, then the
+start-up pulling PG, then NG charging the gates of 21 units. The test
+requires a factor between 1.0 and 1.4 at tt. These figures were printed by
+``signoff sim signoff/bias_study.toml bias bias_dc --schematic --at
+vdd=1.2,1.4`` at commit fa82d38. A supply that rises far more slowly than
+the benches' ramp is not shown to start the reference at the cold corners,
+which stands in ``signoff/pending`` as ``mamris:bias:slow_start``.
 
 9 Supply budget
 ---------------
