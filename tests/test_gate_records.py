@@ -9,11 +9,13 @@ import pytest
 from benches.ctrl_post import RecordError, read_record
 from benches.signoff_sim import ROOT, simulate
 from mamris.study import gate_records
-from mamris.study.gate_records import (LIMIT_V, PERIOD_S, SIGNALS, SUPPLIES, StudyError, cut,
-                                       decimate, deviation, include_text, interpolate,
-                                       parse_include, record_of, suffix)
+from mamris.study.gate_records import (LIMIT_V, PERIOD_S, SIGNALS, SOURCES, SUPPLIES, StudyError,
+                                       cut, decimate, deviation, digests, include_text,
+                                       interpolate, parse_include, read_digests, record_of,
+                                       suffix)
 
 INCLUDE = ROOT / "tests" / "cases" / "gate_records.inc"
+SUMS    = {name: f"{index:064x}" for index, name in enumerate(SOURCES)}
 STUDY   = ROOT / "signoff" / "gate_record_study.toml"
 TREC_S  = 1e-3          # .param trec of benches/gate_record_check.sp
 
@@ -59,11 +61,14 @@ def test_header_names_generator_and_run():
 def test_both_supplies_and_every_signal(waves):
     nodes, selected = waves
     assert sorted(nodes) == sorted(node(signal, vdd) for signal in SIGNALS for vdd in SUPPLIES)
-    assert selected == [f"rec_{signal}" for signal in SIGNALS]
-    lines = [line for line in INCLUDE.read_text().splitlines() if line.startswith("B")]
-    for signal, line in zip(SIGNALS, lines):
-        assert line == (f"Brec_{signal} rec_{signal} 0 V = {{vdd}} < 1.3 ? "
-                        f"v(rec_{signal}_1v2) : v(rec_{signal}_1v4)")
+    assert selected == SELECTED
+    lines = INCLUDE.read_text().splitlines()
+    assert [line for line in lines if line.startswith(".")] == [".if (vdd < 1.3)", ".else", ".endif"]
+
+
+def test_include_matches_the_current_deck_and_netlists():
+    # make gate-records writes a new include after a change to any of them
+    assert read_digests(INCLUDE.read_text()) == digests()
 
 
 @pytest.mark.parametrize("signal", SIGNALS)
@@ -75,6 +80,9 @@ def test_each_record_is_one_continuous_period(waves, signal, vdd):
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     assert abs(values[0] - values[-1]) <= LIMIT_V
     assert all(math.isfinite(value) for value in values)
+
+
+SELECTED = [(f"rec_{signal}", node(signal, vdd)) for vdd in SUPPLIES for signal in SIGNALS]
 
 
 def window(waves, signal, vdd, span):
@@ -250,8 +258,8 @@ def test_record_that_does_not_repeat_fails(step_v, fails):
 def test_include_text_reads_back():
     records = {(signal, vdd): ([0.0, 1.234567e-3, PERIOD_S], [0.1, -0.0004, 0.1])
                for signal in SIGNALS for vdd in SUPPLIES}
-    nodes, selected = parse_include(include_text(records, "signoff sim"))
-    assert selected == [f"rec_{signal}" for signal in SIGNALS]
+    nodes, selected = parse_include(include_text(records, "signoff sim", SUMS))
+    assert selected == SELECTED
     for (signal, vdd), (times, values) in records.items():
         read_times, read_values = nodes[node(signal, vdd)]
         assert read_times == pytest.approx(times, abs=1e-12)
@@ -260,11 +268,82 @@ def test_include_text_reads_back():
 
 def test_garbled_include_fails():
     text = include_text({(signal, vdd): ([0.0, PERIOD_S], [0.1, 0.1])
-                         for signal in SIGNALS for vdd in SUPPLIES}, "signoff sim")
+                         for signal in SIGNALS for vdd in SUPPLIES}, "signoff sim", SUMS)
     with pytest.raises(RecordError, match="ends with"):
         parse_include(text.replace(") r=0 td={trec}", ") td={trec}", 1))
     with pytest.raises(RecordError, match="odd count"):
         parse_include(text.replace("5000u 0.1000", "5000u", 1))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".else\n", "", "not \\['.if"),
+    (".endif\n", "", "not \\['.if"),
+    (".if (vdd < 1.3)", ".if (vdd < 1.4)", "not \\['.if"),
+    (".endif\n", ".endif\nVx x 0 1\n", "outside the .if"),
+    ("V = v(rec_g1_1v2)", "V = {vdd} < 1.3 ? v(rec_g1_1v2) : 0", "is not 'Brec_X"),
+])
+def test_include_branches_fail_when_garbled(old, new, message):
+    text = include_text({(signal, vdd): ([0.0, PERIOD_S], [0.1, 0.1])
+                         for signal in SIGNALS for vdd in SUPPLIES}, "signoff sim", SUMS)
+    assert old in text
+    with pytest.raises(RecordError, match=message):
+        parse_include(text.replace(old, new, 1))
+
+
+# ----------------------------------------------------------------------------
+# Digests of the sources
+# ----------------------------------------------------------------------------
+def sources(root):
+    for index, name in enumerate(SOURCES):
+        path = root / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"* source {index}\n")
+
+
+def test_digest_follows_a_changed_source(tmp_path):
+    sources(tmp_path)
+    before = digests(tmp_path)
+    assert before["benches/gate_record.sp"] == \
+        "2224bf40e043ea5b6736288b46732568134d7fbfe1d17028d3684e811e1968bc"
+    (tmp_path / SOURCES[1]).write_text("* source 1 \n")
+    after = digests(tmp_path)
+    assert after[SOURCES[1]] != before[SOURCES[1]]
+    assert {name: after[name] for name in (SOURCES[0], SOURCES[2])} == \
+        {name: before[name] for name in (SOURCES[0], SOURCES[2])}
+
+
+def test_digest_of_a_missing_source_fails(tmp_path):
+    sources(tmp_path)
+    (tmp_path / SOURCES[2]).unlink()
+    with pytest.raises(StudyError, match="adiode_lo.spice is missing"):
+        digests(tmp_path)
+
+
+def test_digests_read_back():
+    records = {(signal, vdd): ([0.0, PERIOD_S], [0.1, 0.1]) for signal in SIGNALS for vdd in SUPPLIES}
+    assert read_digests(include_text(records, "signoff sim", SUMS)) == SUMS
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(f"*   {SUMS[SOURCES[1]]}  {SOURCES[1]}\n", ""), "no digest of build/blocks/adiode_hi"),
+    (lambda text: text.replace(SUMS[SOURCES[0]], SUMS[SOURCES[0]][:-1]), "not 64 hex digits"),
+    (lambda text: text.replace(SUMS[SOURCES[0]], SUMS[SOURCES[0]][:-1] + "g"), "not 64 hex digits"),
+    (lambda text: text.replace(f"*   {SUMS[SOURCES[2]]}  {SOURCES[2]}\n",
+                               f"*   {SUMS[SOURCES[2]]}  {SOURCES[2]}\n" * 2), "twice"),
+    (lambda text: "\n".join(line for line in text.splitlines() if SOURCES[0] not in line or
+                            "on benches" in line), "no digest of benches/gate_record.sp"),
+])
+def test_garbled_digest_fails(change, message):
+    records = {(signal, vdd): ([0.0, PERIOD_S], [0.1, 0.1]) for signal in SIGNALS for vdd in SUPPLIES}
+    with pytest.raises(RecordError, match=message):
+        read_digests(change(include_text(records, "signoff sim", SUMS)))
+
+
+def test_digest_of_the_wrong_source_is_seen():
+    # the digests of the two netlists swapped
+    records = {(signal, vdd): ([0.0, PERIOD_S], [0.1, 0.1]) for signal in SIGNALS for vdd in SUPPLIES}
+    swapped = dict(SUMS, **{SOURCES[1]: SUMS[SOURCES[2]], SOURCES[2]: SUMS[SOURCES[1]]})
+    assert read_digests(include_text(records, "signoff sim", swapped)) != SUMS
 
 
 def test_generator_fails_without_signoff(monkeypatch, tmp_path, capsys):

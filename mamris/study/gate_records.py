@@ -3,7 +3,9 @@
 # ============================================================================
 
 import argparse
+import hashlib
 import math
+import re
 import resource
 import sys
 from pathlib import Path
@@ -19,6 +21,8 @@ FOLDER   = ROOT / "build" / "study" / "gate_records"
 INCLUDE  = ROOT / "tests" / "cases" / "gate_records.inc"
 RECORD   = "gate_record.dat"
 SIGNALS  = ("g1", "g2", "b")
+SOURCES  = ("benches/gate_record.sp", "build/blocks/adiode_hi.spice",
+            "build/blocks/adiode_lo.spice")
 
 # ----------------------------------------------------------------------------
 # Timing of the bench
@@ -152,6 +156,46 @@ def deviation(times, values, kept_times, kept_values):
 
 
 # ----------------------------------------------------------------------------
+# Digests of the deck and netlists
+# ----------------------------------------------------------------------------
+DIGEST_LINE = re.compile(r"^\*   ([0-9a-f]{64})  (\S+)$")
+
+
+def digests(root=ROOT):
+    """SHA-256 of each source of the run, by its path in the project."""
+    found = {}
+    for name in SOURCES:
+        path = Path(root) / name
+        if not path.is_file():
+            raise StudyError(f"{path} is missing; make views writes the netlists")
+        found[name] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return found
+
+
+def read_digests(text):
+    """The digests that an include's header gives for its sources."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        if not line.startswith("*"):
+            break
+        words = line[1:].split()
+        if len(words) != 2 or words[1] not in SOURCES:
+            continue
+        match = DIGEST_LINE.match(line)
+        if not match:
+            raise RecordError(f"the digest line '{line}' is not 64 hex digits and a path")
+        if words[1] in found:
+            raise RecordError(f"the header gives {words[1]} twice")
+        found[words[1]] = match.group(1)
+    missing = [name for name in SOURCES if name not in found]
+    if missing:
+        raise RecordError(f"the header gives no digest of {', '.join(missing)}")
+    return found
+
+
+# ----------------------------------------------------------------------------
 # Include text
 # ----------------------------------------------------------------------------
 def time_text(seconds):
@@ -179,10 +223,12 @@ def source_lines(signal, vdd, times, values, per_line=5):
     return lines
 
 
-def include_text(records, command):
-    """records maps (signal, vdd) to the written times and values."""
+def include_text(records, command, sums):
+    """records maps (signal, vdd) to the written times and values, sums each
+    source path to its digest."""
     counts = ", ".join(f"{signal.upper()} {vdd:.1f} V {len(records[(signal, vdd)][0])}"
                        for vdd in SUPPLIES for signal in SIGNALS)
+    low, high = SUPPLIES
     lines = [
         "* " + "=" * 76,
         "* gate_records.inc   Recorded G1, G2 and B of the active diodes",
@@ -199,30 +245,40 @@ def include_text(records, command):
         f"* Straight lines between the points stay within {1e3 * LIMIT_V:g} mV of the simulated",
         "* points.  The including deck defines .param trec, the start of the",
         "* first period, and each record repeats from there.  Before trec every",
-        "* node holds its first value.",
+        "* node holds its first value.  The deck's vdd picks one set of records",
+        f"* ({low:.1f} V below {SELECT_V:g} V, else {high:.1f} V), and only that set is built, so",
+        "* the corners of the other set place no breakpoints.",
         f"* Points: {counts}.",
-        "",
+        "* SHA-256 of the deck and netlists of the run:",
     ]
-    for vdd in SUPPLIES:
-        lines += ["* " + "-" * 76, f"* VDD {vdd:.1f} V", "* " + "-" * 76]
+    lines += [f"*   {sums[name]}  {name}" for name in SOURCES] + [""]
+
+    for vdd, keyword in zip(SUPPLIES, (f".if (vdd < {SELECT_V:g})", ".else")):
+        lines += [keyword, "", "* " + "-" * 76, f"* VDD {vdd:.1f} V", "* " + "-" * 76]
         for signal in SIGNALS:
             lines += source_lines(signal, vdd, *records[(signal, vdd)]) + [""]
-    lines += ["* " + "-" * 76, "* Record of the deck's supply", "* " + "-" * 76]
-    low, high = (suffix(vdd) for vdd in SUPPLIES)
-    for signal in SIGNALS:
-        lines.append(f"Brec_{signal} rec_{signal} 0 V = {{vdd}} < {SELECT_V} ? "
-                     f"v(rec_{signal}_{low}) : v(rec_{signal}_{high})")
+        for signal in SIGNALS:
+            lines.append(f"Brec_{signal} rec_{signal} 0 V = v(rec_{signal}_{suffix(vdd)})")
+        lines.append("")
+    lines.append(".endif")
     return "\n".join(lines) + "\n"
 
 
 def parse_include(text):
-    """PWL points of each source node, and the nodes of the selecting sources."""
+    """PWL points of each source node, and the (node, source node) pairs of
+    the selecting sources of each supply in turn."""
     waves, selected = {}, []
+    keywords = []
     lines = iter(text.splitlines())
     for line in lines:
         words = line.split()
         if not words or line.startswith("*"):
             continue
+        if line.startswith("."):
+            keywords.append(line.strip())
+            continue
+        if len(keywords) not in (1, 2):
+            raise RecordError(f"'{line}' lies outside the .if and .else branches")
         if words[0].startswith("V") and line.rstrip().endswith("PWL("):
             node = words[1]
             numbers, tail = [], None
@@ -245,9 +301,15 @@ def parse_include(text):
                 raise RecordError(f"the PWL of {node}: {error}") from None
             waves[node] = (times, values)
         elif words[0].startswith("B"):
-            selected.append(words[1])
+            match = re.fullmatch(r"Brec_\w+ (\S+) 0 V = v\((\S+)\)", line.strip())
+            if not match:
+                raise RecordError(f"the selecting source '{line}' is not 'Brec_X rec_X 0 V = v(...)'")
+            selected.append(match.groups())
         else:
             raise RecordError(f"unexpected line '{line}'")
+    expected = [f".if (vdd < {SELECT_V:g})", ".else", ".endif"]
+    if keywords != expected:
+        raise RecordError(f"the branches read {keywords}, not {expected}")
     return waves, selected
 
 
@@ -304,12 +366,15 @@ def main(argv=None):
     command = (f"signoff sim {CONFIG.relative_to(ROOT)} {BENCH} --corner {CORNER} --schematic "
                f"--at vdd=" + ",".join(f"{vdd:g}" for vdd in SUPPLIES))
     try:
+        sums = digests()
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         rows = simulate(CONFIG, BENCH, args.out, corner=CORNER, schematic=True, samples=0,
                         at={"vdd": SUPPLIES}, jobs=args.jobs)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         print(f"signoff sim: {cpu:.1f} s of CPU for {len(SUPPLIES)} runs")
+        if digests() != sums:
+            raise StudyError("the deck or a netlist changed during the run")
 
         records = {}
         for vdd in SUPPLIES:
@@ -323,7 +388,7 @@ def main(argv=None):
         print(f"gate_records: {error}", file=sys.stderr)
         return 1
 
-    text = include_text(records, command)
+    text = include_text(records, command, sums)
     args.include.write_text(text)
     print(f"wrote {args.include} ({len(text)} bytes)")
     return 0
