@@ -16,6 +16,8 @@ MAMRIS ctrl bench: detectors, clock and dead time of pzctrl
 .param tstop={trec + 2*period}
 .csparam tstop_s={tstop}
 .csparam period_s={period}
+.csparam tmax_s=1u
+.csparam half_s={vdd/2}
 
 * The bias current and the records scale with the supply during the ramp,
 * as they would in the rectifier.
@@ -48,20 +50,28 @@ Xsw2      0       nclk    0       0       powersw_sw2
 * ----------------------------------------------------------------------------
 * Transient and figures
 * ----------------------------------------------------------------------------
-* First-order gear, and 10 fF on every node in place of the wiring.  With
-* second-order gear, trap or 1 fF, ngspice stopped with a time step too
-* small at the power-up and at the detector edges at some corners.
+* First-order gear, reltol 1e-4, a 1 us maximum step and 10 fF on every
+* node in place of the wiring.  At tt 1.2 V ngspice stopped with a time step
+* too small with reltol 1e-3, with a maximum step of 3 us or more, and with
+* second-order gear, mostly where a filter node crosses mid-rail and clocks
+* a flip-flop.  Trap and 1 fF also stopped, at the power-up or at detector
+* edges.  With trtol 3 in place of the maximum step the run ended, but FF2
+* toggled on the wrong detector edge.
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-12 cshunt=1e-14
 
 .control
 set num_threads=1
 set numdgt=15
-tran 1n $&tstop_s 0 200n
+tran 10u $&tstop_s 0 $&tmax_s
 let from = tstop_s - period_s
 meas tran vdd_a avg i(vdd) from=$&from to=$&tstop_s
 meas tran b_a   avg i(vbm) from=$&from to=$&tstop_s
 let iq_ctrl_na = 1e9*(b_a - vdd_a)
 print iq_ctrl_na
+
+* CLK crossings of the last period in record time, a check on ctrl_post
+meas tran clk_rise_s trig at=$&from targ v(clk) val=$&half_s rise=1 td=$&from
+meas tran clk_fall_s trig at=$&from targ v(clk) val=$&half_s fall=1 td=$&from
 wrdata ctrl.dat v(clk) v(pclk) v(nclk) v(vdd)
 .endc
 

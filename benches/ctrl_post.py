@@ -4,10 +4,13 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
+ROOT      = Path(__file__).resolve().parents[1]
 RECORD    = "ctrl.dat"
+INCLUDE   = ROOT / "tests" / "cases" / "gate_records.inc"
 VECTORS   = ("clk", "pclk", "nclk", "vdd")
 SETTLED   = 0.99
 PERIOD_S  = 5e-3
@@ -141,15 +144,18 @@ def gate_edge_ns(record):
     """Longest 10 % to 90 % transition of PCLK or NCLK after settling."""
     low, high = EDGE_LOW * record.vdd, EDGE_HIGH * record.vdd
     spans = []
-    for values in (record.pclk, record.nclk):
+    for name, values in (("pclk", record.pclk), ("nclk", record.nclk)):
         times, wave = record.after_settling(values)
         for rising in (True, False):
-            starts = crossings(times, wave, low if rising else high, rising)
-            ends = crossings(times, wave, high if rising else low, rising)
+            first, last = (low, high) if rising else (high, low)
+            starts = crossings(times, wave, first, rising)
+            ends = crossings(times, wave, last, rising)
             for start in starts:
                 later = [end for end in ends if end >= start]
-                if later:
-                    spans.append(later[0] - start)
+                if not later:
+                    raise RecordError(f"{name} starts a 10 % to 90 % transition at {start:.9g} s "
+                                      f"and never reaches {last / record.vdd:.0%} of VDD")
+                spans.append(later[0] - start)
     if not spans:
         raise RecordError("no switch gate passes from 10 % to 90 % of VDD after settling")
     return 1e9 * max(spans)
@@ -189,7 +195,9 @@ def clk_droop_mv(record):
     droop = None
     for start, end in zip(starts, ends):
         if end < start:
-            continue
+            raise RecordError(f"CLK holds a rail for {1e6 * (end - start + 2 * GUARD_S):.3f} us "
+                              f"before {end + GUARD_S:.9g} s, under twice the guard of "
+                              f"{1e6 * GUARD_S:g} us around its edges")
         inside = [value for time, value in zip(times, clk) if start < time < end]
         inside += [value_at(times, clk, start), value_at(times, clk, end)]
         first = value_at(times, clk, start)
@@ -211,13 +219,88 @@ def clk_span_ms(record):
 
 
 # ----------------------------------------------------------------------------
+# Clock against the current reversals of the gate records
+# ----------------------------------------------------------------------------
+DEFINITION = re.compile(r"Record time 0 lies (\S+) ms into the positive half cycle of the "
+                        r"source current .*?, and each record lasts one period of (\S+) ms\.")
+
+
+def reversals(include=INCLUDE):
+    """Record times of the two current reversals, from the include's header.
+
+    The first ends the positive half cycle (D1 stops, CLK rises), the second
+    ends the negative one (D2 stops, CLK falls).
+    """
+    include = Path(include)
+    if not include.is_file():
+        raise RecordError(f"{include} is missing")
+    header = " ".join(line[1:].strip() for line in include.read_text().splitlines()
+                      if line.startswith("*"))
+    match = DEFINITION.search(header)
+    if not match:
+        raise RecordError(f"{include} does not say where record time 0 lies in the cycle")
+    try:
+        phase, period = (1e-3 * float(word) for word in match.groups())
+    except ValueError:
+        raise RecordError(f"{include}: '{match.group(0)}' does not give numbers") from None
+    if not (math.isfinite(phase) and math.isfinite(period) and 0 <= phase < period / 2):
+        raise RecordError(f"{include}: record time 0 at {match.group(1)} ms does not lie in the "
+                          f"positive half of a {match.group(2)} ms period")
+    if not math.isclose(period, PERIOD_S):
+        raise RecordError(f"{include}: the records last {match.group(2)} ms, "
+                          f"not {1e3 * PERIOD_S:g} ms")
+    return period / 2 - phase, period - phase
+
+
+def clk_leads(record, include=INCLUDE):
+    """Time from each CLK edge of the last period to the reversal it answers,
+    positive when CLK changes first.
+
+    The deck stops at the end of a record period, so the last period of the
+    record starts at record time 0.
+    """
+    down, up = reversals(include)
+    end = record.time[-1]
+    start = end - PERIOD_S
+    if start < record.settled:
+        raise RecordError(f"the record holds {1e3 * (end - record.settled):.3f} ms after settling, "
+                          f"under one period of {1e3 * PERIOD_S:g} ms")
+
+    times, clk = record.after_settling(record.clk)
+    level = CLK_LEVEL * record.vdd
+    rises = [time for time in crossings(times, clk, level, rising=True) if time > start]
+    falls = [time for time in crossings(times, clk, level, rising=False) if time > start]
+    if len(rises) != 1 or len(falls) != 1:
+        raise RecordError(f"CLK rises {len(rises)} times and falls {len(falls)} times in the last "
+                          f"period, so its edges cannot be matched to the reversals")
+    return {"rise": start + down - rises[0], "fall": start + up - falls[0]}
+
+
+def clk_lead_rise_ms(record):
+    return 1e3 * clk_leads(record)["rise"]
+
+
+def clk_lead_fall_ms(record):
+    return 1e3 * clk_leads(record)["fall"]
+
+
+def clk_lead_ms(record):
+    """Lead of the CLK edge farthest from its reversal, with its sign."""
+    leads = clk_leads(record)
+    return 1e3 * max(leads.values(), key=abs)
+
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-FIGURES = [("deadtime_ns",  deadtime_ns,  "{:.4f}"),
-           ("gate_edge_ns", gate_edge_ns, "{:.4f}"),
-           ("clk_edges",    clk_edges,    "{:d}"),
-           ("clk_droop_mv", clk_droop_mv, "{:.4f}"),
-           ("clk_span_ms",  clk_span_ms,  "{:.6f}")]
+FIGURES = [("deadtime_ns",      deadtime_ns,      "{:.4f}"),
+           ("gate_edge_ns",     gate_edge_ns,     "{:.4f}"),
+           ("clk_edges",        clk_edges,        "{:d}"),
+           ("clk_droop_mv",     clk_droop_mv,     "{:.4f}"),
+           ("clk_span_ms",      clk_span_ms,      "{:.6f}"),
+           ("clk_lead_rise_ms", clk_lead_rise_ms, "{:.6f}"),
+           ("clk_lead_fall_ms", clk_lead_fall_ms, "{:.6f}"),
+           ("clk_lead_ms",      clk_lead_ms,      "{:.6f}")]
 
 
 def main(folder):

@@ -8,8 +8,9 @@ import sys
 import pytest
 
 from benches import ctrl_post
-from benches.ctrl_post import (PERIOD_S, Record, RecordError, clk_droop_mv, clk_edges,
-                               clk_span_ms, deadtime_ns, gate_edge_ns, read_record)
+from benches.ctrl_post import (INCLUDE, PERIOD_S, Record, RecordError, clk_droop_mv, clk_edges,
+                               clk_lead_ms, clk_leads, clk_span_ms, deadtime_ns, gate_edge_ns,
+                               read_record, reversals)
 from benches.signoff_sim import ROOT, Where, pick, simulate
 
 VDD    = 1.2
@@ -242,7 +243,8 @@ def test_post_script_prints_every_figure(tmp_path, capsys):
     assert ctrl_post.main(tmp_path) == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == \
-        ["deadtime_ns", "gate_edge_ns", "clk_edges", "clk_droop_mv", "clk_span_ms"]
+        ["deadtime_ns", "gate_edge_ns", "clk_edges", "clk_droop_mv", "clk_span_ms",
+         "clk_lead_rise_ms", "clk_lead_fall_ms", "clk_lead_ms"]
     assert float(lines[0].split(" = ")[1]) == pytest.approx(20.0, abs=1.0)
 
 
@@ -301,6 +303,17 @@ def test_clk_droop_guard_around_the_edges(tmp_path, middle_s, droop_mv):
     sags = [(middle_s - 1e-6, middle_s + 1e-6, 0.04)]
     record = clock(tmp_path, [1e-3, 2e-3], 3e-3, sags=sags)
     assert clk_droop_mv(record) == pytest.approx(droop_mv, abs=0.5)
+
+
+# CLK edges 19 us apart leave a stretch shorter than the two 10 us guards
+@pytest.mark.parametrize("apart_s, fails", [(19e-6, True), (21e-6, False)])
+def test_clk_droop_of_crossings_closer_than_twice_the_guard(tmp_path, apart_s, fails):
+    record = clock(tmp_path, [1e-3, 1e-3 + apart_s, 2e-3], 3e-3)
+    if fails:
+        with pytest.raises(RecordError, match="under twice the guard"):
+            clk_droop_mv(record)
+    else:
+        assert clk_droop_mv(record) == pytest.approx(0.0, abs=0.01)
 
 
 @pytest.mark.parametrize("clk_times", [[1e-3, 1.7e-3, 3.5e-3], [1e-3, 2.8e-3, 3.5e-3]])
@@ -367,6 +380,26 @@ def test_gate_edge_is_the_slower_gate(tmp_path, slopes):
     assert gate_edge_ns(slewed(tmp_path, *slopes)) == pytest.approx(40.0, abs=0.5)
 
 
+def stalled_rise(tmp_path, top):
+    """PCLK falls cleanly on a CLK rise, then rises only to top x VDD on the
+    CLK fall, over 20 ns."""
+    clk = toggles([300e-6, 600e-6], False)
+    pclk = [(0.0, 1.0), (300e-6, 1.0), (300e-6 + 20e-9, 0.0), (600e-6, 0.0),
+            (600e-6 + 20e-9, top)]
+    return record_of(write(tmp_path / "ctrl.dat", clk, pclk, [(0.0, 1.0)]))
+
+
+def test_gate_edge_that_stops_short_of_90_percent_fails(tmp_path):
+    with pytest.raises(RecordError, match="pclk starts a 10 % to 90 % transition at 0.0006"):
+        gate_edge_ns(stalled_rise(tmp_path, 0.9 - 1e-3))
+
+
+def test_gate_edge_just_past_90_percent_counts(tmp_path):
+    # the rise passes 10 % at 2.2 ns and 90 % at 19.8 ns of its 20 ns
+    found = gate_edge_ns(stalled_rise(tmp_path, 0.9 + 1e-3))
+    assert found == pytest.approx(17.6, abs=0.2)
+
+
 def test_gate_edge_needs_a_full_transition(tmp_path):
     start = 300e-6
     clk = toggles([start], False)
@@ -375,3 +408,137 @@ def test_gate_edge_needs_a_full_transition(tmp_path):
     with pytest.raises(RecordError, match="10 % to 90 %"):
         gate_edge_ns(record)
 
+
+
+# ----------------------------------------------------------------------------
+# CLK lead on the current reversals
+# ----------------------------------------------------------------------------
+HEADER = ("* Record time 0 lies {phase} ms into the positive half cycle of the\n"
+          "* source current 45 uA sin(2 pi 200 Hz t), and each record lasts one\n"
+          "* period of {period} ms.  A sits at VSS until 1.905 ms and at VRECT until 4.405 ms.\n")
+STOP_S   = 5.3e-3       # the last period starts at 0.3 ms
+REVERSE  = (0.3e-3 + 1.9e-3, 0.3e-3 + 4.4e-3)
+
+
+def include(tmp_path, phase="0.6", period="5"):
+    path = tmp_path / "gate_records.inc"
+    path.write_text(HEADER.format(phase=phase, period=period))
+    return path
+
+
+def led(tmp_path, rise_lead, fall_lead, extra=()):
+    """CLK rising rise_lead before the first reversal and falling fall_lead
+    before the second; CLK passes mid-rail 5 ns into its 10 ns edge."""
+    clk_times = sorted([REVERSE[0] - rise_lead - 5e-9, REVERSE[1] - fall_lead - 5e-9, *extra])
+    return clock(tmp_path, clk_times, STOP_S)
+
+
+def test_reversals_of_the_committed_records():
+    # record time 0 lies 0.6 ms into the positive half of a 5 ms period
+    assert reversals(INCLUDE) == pytest.approx((2.5e-3 - 0.6e-3, 5e-3 - 0.6e-3), abs=1e-12)
+
+
+@pytest.mark.parametrize("leads", [(0.17e-3, 0.044e-3), (0.044e-3, 0.17e-3),
+                                   (-0.02e-3, 0.09e-3)])
+def test_clk_leads_of_known_edges(tmp_path, leads):
+    found = clk_leads(led(tmp_path, *leads), include(tmp_path))
+    assert found["rise"] == pytest.approx(leads[0], abs=1e-8)
+    assert found["fall"] == pytest.approx(leads[1], abs=1e-8)
+
+
+@pytest.mark.parametrize("leads, largest", [((0.17e-3, 0.044e-3), 0.17),
+                                            ((0.044e-3, 0.17e-3), 0.17),
+                                            ((0.03e-3, -0.08e-3), -0.08),
+                                            ((-0.08e-3, 0.03e-3), -0.08)])
+def test_clk_lead_is_the_edge_farthest_from_its_reversal(tmp_path, monkeypatch, leads, largest):
+    monkeypatch.setattr("benches.ctrl_post.INCLUDE", include(tmp_path))
+    assert clk_lead_ms(led(tmp_path, *leads)) == pytest.approx(largest, abs=1e-5)
+
+
+def test_swapped_clk_edges_show_as_half_a_period(tmp_path):
+    # CLK falls where it should rise and rises where it should fall
+    clk = toggles([REVERSE[0] - 0.1e-3, REVERSE[1] - 0.1e-3], True)
+    _, pclk, nclk = gates([1e-3], [20e-9])
+    record = record_of(write(tmp_path / "ctrl.dat", clk, pclk, nclk, stop=STOP_S, step=5e-6))
+    found = clk_leads(record, include(tmp_path))
+    assert found["rise"] == pytest.approx(0.1e-3 - 2.5e-3, abs=1e-7)
+    assert found["fall"] == pytest.approx(0.1e-3 + 2.5e-3, abs=1e-7)
+
+
+@pytest.mark.parametrize("extra, message", [
+    ((3e-3, 3.2e-3), "rises 2 times and falls 2 times"),
+    ((), None),
+])
+def test_clk_lead_needs_one_edge_each_way(tmp_path, extra, message):
+    record = led(tmp_path, 0.1e-3, 0.1e-3, extra)
+    if message:
+        with pytest.raises(RecordError, match=message):
+            clk_leads(record, include(tmp_path))
+    else:
+        assert clk_leads(record, include(tmp_path))["rise"] == pytest.approx(0.1e-3, abs=1e-8)
+
+
+def test_clk_lead_without_a_falling_edge_fails(tmp_path):
+    record = clock(tmp_path, [REVERSE[0] - 0.1e-3], STOP_S)
+    with pytest.raises(RecordError, match="rises 1 times and falls 0 times"):
+        clk_leads(record, include(tmp_path))
+
+
+@pytest.mark.parametrize("extra_s, fails", [(-10e-6, True), (10e-6, False)])
+def test_clk_lead_needs_one_period_after_settling(tmp_path, extra_s, fails):
+    stop = RAMP_S + PERIOD_S + extra_s
+    reverse = (stop - PERIOD_S + 1.9e-3, stop - PERIOD_S + 4.4e-3)
+    record = clock(tmp_path, [reverse[0] - 0.1e-3, reverse[1] - 0.1e-3], stop)
+    if fails:
+        with pytest.raises(RecordError, match="under one period"):
+            clk_leads(record, include(tmp_path))
+    else:
+        assert clk_leads(record, include(tmp_path))["fall"] == pytest.approx(0.1e-3, abs=1e-7)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    ("* Record time 0 lies somewhere in the cycle.\n", "does not say where"),
+    (HEADER.format(phase="0.6x", period="5"), "does not give numbers"),
+    (HEADER.format(phase="nan", period="5"), "does not lie in the positive half"),
+    (HEADER.format(phase="2.5", period="5"), "does not lie in the positive half"),
+    (HEADER.format(phase="0.6", period="4"), "not 5 ms"),
+])
+def test_garbled_include_header_fails(tmp_path, text, message):
+    path = tmp_path / "gate_records.inc"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(RecordError, match=message):
+        reversals(path)
+
+
+def test_phase_just_inside_the_positive_half_reads(tmp_path):
+    assert reversals(include(tmp_path, phase="2.499"))[0] == pytest.approx(1e-6, abs=1e-12)
+
+
+# ----------------------------------------------------------------------------
+# CLK lead against the deck's own CLK crossings (tt, 27 C, 1.4 V)
+# ----------------------------------------------------------------------------
+CONFIG = ROOT / "signoff" / "pzrect.toml"
+
+
+@pytest.fixture(scope="module")
+def ctrl_rows(tmp_path_factory):
+    return simulate(CONFIG, "ctrl", tmp_path_factory.mktemp("ctrl"), corner="tt", schematic=True,
+                    samples=0, at={"vdd": [1.4], "temp": [27]}, jobs=2)
+
+
+def test_clk_lead_against_the_deck_crossings(ctrl_rows):
+    where = Where.of("tt", temp=27, vdd=1.4)
+    rise_ms = 1e3 * pick(ctrl_rows, "ctrl_rise_time", "s", "schematic").value(where)
+    fall_ms = 1e3 * pick(ctrl_rows, "ctrl_fall_time", "s", "schematic").value(where)
+    leads = {edge: pick(ctrl_rows, f"ctrl_lead_{edge}", "ms", "schematic").value(where)
+             for edge in ("rise", "fall")}
+    lead = pick(ctrl_rows, "ctrl_lead", "ms", "schematic").value(where)
+    print(f"CLK rises at {rise_ms:.4f} ms and falls at {fall_ms:.4f} ms; "
+          f"ctrl_post leads {leads['rise']:.4f} ms and {leads['fall']:.4f} ms")
+
+    # the current reverses 2.5 ms and 5 ms into the cycle, 0.6 ms after record time 0
+    assert leads["rise"] == pytest.approx(2.5 - 0.6 - rise_ms, abs=1e-3)
+    assert leads["fall"] == pytest.approx(5.0 - 0.6 - fall_ms, abs=1e-3)
+    assert lead == max(leads.values(), key=abs)
