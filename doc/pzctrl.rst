@@ -160,17 +160,26 @@ off levels are 0.1 VDD for NCLK and 0.9 VDD for PCLK.
      - Longest 10 % to 90 % transition of PCLK or NCLK
    * - iq_ctrl_na
      - Mean current into VDD, IBIAS and the detector's B over the last cycle
+   * - clk_lead_ms
+     - Time from each CLK edge of the last cycle to the current reversal
+       that it should follow (1.9 ms and 4.4 ms in record time), the one
+       farthest from its reversal, positive when CLK is early
 
-The bench runs with first-order gear and 10 fF on every node in place of
-the wiring. With second-order gear, trap or 1 fF, ngspice stopped with a
-time step too small at the power-up and at detector edges at some corners.
+The bench runs with first-order gear, reltol 1e-4, a 1 us maximum step and
+10 fF on every node in place of the wiring, and ngspice takes its step from
+the truncation error below that cap. At tt and 1.2 V it stopped with a time
+step too small at reltol 1e-3, at a maximum step of 3 us or more, and with
+second-order gear, mostly where a filter node crosses mid-rail and clocks a
+flip-flop. With trtol 3 in place of the cap the run ended, but FF2 toggled
+on the wrong detector edge, which only the lead and span figures showed.
+The first version ran with a 200 ns maximum step. The PWL corners of the
+records now set most of the steps, some 1,750 per period at 1.2 V.
 
 4 Figures of pzctrl
 -------------------
 
-The table below is from ``signoff sim signoff/ctrl_study.toml ctrl
---at vdd=1.2,1.4`` on the schematic. ``signoff run signoff/pzrect.toml``
-gives the same figures on the same netlist.
+The table below is from ``signoff sim signoff/pzrect.toml ctrl --schematic
+-j 2`` at commit 82cb6d6, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -183,53 +192,78 @@ gives the same figures on the same netlist.
      - CLK droop (mV)
      - Span (ms)
      - Gate edge (ns)
+     - Lead (ms)
    * - tt
      - 1.2 / 1.4
-     - 14.4 / 14.9
+     - 14.42 / 14.95
      - 65.0 / 43.2
      - 2 / 2
-     - 0.02 / 0.02
-     - 2.47 / 2.39
+     - 0.016 / 0.021
+     - 2.469 / 2.391
      - 2.39 / 1.76
+     - 0.177 / 0.166
    * - ss, -40 C
      - 1.2 / 1.4
-     - 14.3 / 14.3
+     - 14.31 / 14.31
      - 73.0 / 43.2
      - 2 / 2
-     - 0.01 / 0.02
-     - 2.47 / 2.49
+     - 0.013 / 0.016
+     - 2.471 / 2.493
      - 2.95 / 1.95
+     - 0.177 / 0.169
    * - ss, 125 C
      - 1.2 / 1.4
-     - 15.1 / 16.0
+     - 15.12 / 16.01
      - 81.7 / 57.4
      - 2 / 2
-     - 0.02 / 0.02
-     - 2.47 / 2.46
+     - 0.016 / 0.022
+     - 2.466 / 2.458
      - 2.85 / 2.17
+     - 0.174 / 0.093
    * - ff, -40 C
      - 1.2 / 1.4
-     - 14.4 / 15.1
-     - 47.3 / 31.1
+     - 14.41 / 15.05
+     - 47.4 / 31.1
      - 2 / 2
-     - 0.02 / 0.02
-     - 2.47 / 2.49
+     - 0.017 / 0.023
+     - 2.469 / 2.490
      - 1.95 / 1.43
+     - 0.178 / 0.167
    * - ff, 125 C
      - 1.2 / 1.4
-     - 19.8 / 22.5
+     - 19.85 / 22.51
      - 59.5 / 44.2
      - 2 / 2
-     - 0.02 / 0.03
-     - 2.44 / 2.45
+     - 0.023 / 0.030
+     - 2.436 / 2.454
      - 2.14 / 1.72
+     - 0.112 / 0.090
 
 The gap is at least 31.1 ns at every corner, against the 10 ns of the
 deadtime row, and at most 82 ns, far below the 2.5 ms half cycle. The
 slowest gate transition is 2.95 ns (ss, -40 C, 1.2 V), so the gap exceeds
-it about tenfold. CLK holds
-its rail within 0.03 mV over the 2.4 ms between edges at ff and 125 C. Each
-run takes about 150 s of CPU.
+it about tenfold. CLK holds its rail within 0.03 mV over the 2.4 ms between
+edges at ff and 125 C. With the 200 ns maximum step of the first version,
+the same run at commit cd123fd gave every figure within 0.005 nA,
+0.018 ns, 0.006 ns, 0.0001 mV and 0.00004 ms of these. The ctrl bench makes
+eleven runs, because the iq_ctrl row asks for tt at 27 C apart from the
+corner list. They took 1873.4 s of CPU (170.3 s each) against 3210.6 s
+(291.9 s each) with the 200 ns step, both timed around ``signoff sim`` on
+a shared 8-core machine.
+
+The supply current is compared with a second bench in
+``tests/test_ctrl_static.py``. ``benches/ctrl_static.sp`` holds the
+flip-flop states 10, 11 and 01 with both diodes off, then one D2 and one D1
+conduction. A DC operating point of pzctrl did not converge, so the states
+are held in a transient. At tt and 1.4 V the held states draw 12.51 nA
+against 12.5 nA by hand (IBIAS of 10 nA and the 2.5 nA quarter of the PB
+diode), and each detector load adds 2.52 nA (D1, from B) and 2.54 nA (D2).
+With B past the rails for 25.2 % and 25.3 % of the recorded cycle, that
+gives 13.79 nA against the 14.95 nA of the cycle (ratio 1.084). The rest is
+current drawn while the cycle switches. The test allows a ratio of 0.97 to
+1.15, which a missing 2.5 nA branch (0.90) and a factor of 2 fail. These
+figures were printed by ``pytest -s tests/test_ctrl_static.py`` at commit
+af86ec4.
 
 5 Clock timing on the recorded gates
 ------------------------------------
@@ -240,8 +274,9 @@ jumps to VDD and falls back to about 0.49 V every 72 us
 (``tests/test_gate_records.py``, four strict xfails). Near the end of a
 delivery each cycle leaves the pass device off for longer than the 15 us
 filter, so CLK changes before the current reverses. The CLK edges of the
-measured cycle are listed below against the record, in which pin A flips
-at 1.905 ms and 4.405 ms, 5 us after the current zero crossings.
+measured cycle are listed below in record time, in which the current
+reverses at 1.9 ms and 4.4 ms and pin A flips 5 us later. They come from the
+run of Section 4.
 
 .. list-table::
    :header-rows: 1
@@ -249,27 +284,68 @@ at 1.905 ms and 4.405 ms, 5 us after the current zero crossings.
    * - Run
      - CLK rises (ms)
      - CLK falls (ms)
-   * - tt, 1.4 V
-     - 1.734
-     - 4.344
+     - Rise lead (ms)
+     - Fall lead (ms)
    * - tt, 1.2 V
-     - 1.723
-     - 4.255
+     - 1.7234
+     - 4.2549
+     - 0.1766
+     - 0.1451
+   * - tt, 1.4 V
+     - 1.7341
+     - 4.3436
+     - 0.1659
+     - 0.0564
    * - ss, -40 C, 1.2 V
-     - 1.723
-     - 4.252
+     - 1.7228
+     - 4.2515
+     - 0.1772
+     - 0.1485
+   * - ss, -40 C, 1.4 V
+     - 1.7313
+     - 4.2381
+     - 0.1687
+     - 0.1619
+   * - ss, 125 C, 1.2 V
+     - 1.7260
+     - 4.2600
+     - 0.1740
+     - 0.1400
+   * - ss, 125 C, 1.4 V
+     - 1.8074
+     - 4.3493
+     - 0.0926
+     - 0.0507
+   * - ff, -40 C, 1.2 V
+     - 1.7223
+     - 4.2533
+     - 0.1777
+     - 0.1467
    * - ff, -40 C, 1.4 V
-     - 1.733
-     - 4.243
+     - 1.7326
+     - 4.2427
+     - 0.1674
+     - 0.1573
+   * - ff, 125 C, 1.2 V
+     - 1.7880
+     - 4.3523
+     - 0.1120
+     - 0.0477
    * - ff, 125 C, 1.4 V
-     - 1.810
-     - 4.356
+     - 1.8099
+     - 4.3561
+     - 0.0901
+     - 0.0439
 
-CLK therefore leads the current reversal by 0.05 ms to 0.18 ms, where the
-current is still up to 8.5 uA. In the closed loop this brings each reset
-forward by that much. The fix belongs to the active diodes, whose loop with
-CP as its load is not stable, and it is listed in ``signoff/pending`` as
-``mamris:stability:adiode_delivery``.
+CLK therefore leads the current reversal by 0.044 ms to 0.178 ms at the ten
+points, where the source current is still up to 10.0 uA. ``ctrl_post.py``
+takes the lead from its own crossings of CLK, and the deck measures the
+same crossings with ngspice's ``meas`` statement. ``tests/test_ctrl_post.py``
+compares the two at tt and 1.4 V within 1 us, and at the ten points above
+they agree to the printed digits. In the closed loop the lead brings each
+reset forward by that much. The fix belongs to the active diodes, whose
+loop with CP as its load is not stable, and it is listed in
+``signoff/pending`` as ``mamris:stability:adiode_delivery``.
 
 6 bias
 ------
