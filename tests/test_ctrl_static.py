@@ -2,6 +2,7 @@
 # test_ctrl_static.py   pzctrl cycle current against its held states
 # ============================================================================
 
+import hashlib
 import math
 import re
 import tomllib
@@ -16,6 +17,8 @@ CYCLE   = ROOT / "tests" / "cases" / "ctrl_iq_tt.toml"
 RECORDS = ROOT / "tests" / "cases" / "gate_records.inc"
 DECKS   = [ROOT / "benches" / "ctrl.sp", ROOT / "benches" / "ctrl_static.sp"]
 VDD     = 1.4
+SOURCES = ["benches/ctrl.sp", "build/blocks/pzctrl.spice", "build/netlists/powersw_sw1.spice",
+           "build/netlists/powersw_sw2.spice", "tests/cases/gate_records.inc"]
 STATES  = {"q10": True, "q11": False, "q01": True}       # CLK high
 
 # IBIAS feeds four mirror_n11 inputs in parallel, and each sink copies a
@@ -67,11 +70,29 @@ def read_cycle(path):
     if data.get("where") != f"tt temp=27 vdd={VDD:g}":
         raise CaseError(f"{path}: where '{data.get('where')}' is not tt, 27 C, {VDD:g} V")
 
+    sums = data.get("sha256")
+    if not isinstance(sums, dict) or set(sums) != set(SOURCES):
+        raise CaseError(f"{path}: sha256 must give exactly {', '.join(SOURCES)}")
+    for name, digest in sums.items():
+        if not re.fullmatch(r"[0-9a-f]{64}", str(digest)):
+            raise CaseError(f"{path}: sha256 of {name} '{digest}' is no SHA-256")
+
     total = 1e9 * (figures["b_a"] - figures["vdd_a"])
     if abs(total - figures["iq_ctrl_na"]) > 1e-3 * abs(figures["iq_ctrl_na"]):
         raise CaseError(f"{path}: B less VDD gives {total:.4f} nA, iq_ctrl_na "
                         f"{figures['iq_ctrl_na']:.4f} nA")
-    return {"total": figures["iq_ctrl_na"], "b": 1e9 * figures["b_a"]}
+    return {"total": figures["iq_ctrl_na"], "b": 1e9 * figures["b_a"], "sha256": sums}
+
+
+def source_sums(root=ROOT):
+    """SHA-256 of the deck, netlists and records that the cycle case rests on."""
+    found = {}
+    for name in SOURCES:
+        path = root / name
+        if not path.is_file():
+            raise CaseError(f"{path} is missing; make views writes the netlists")
+        found[name] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return found
 
 
 def share_beyond(times, values, level, above):
@@ -123,16 +144,39 @@ def cycle_agrees(cycle_na, expected_na):
 # ----------------------------------------------------------------------------
 def test_committed_cycle_case_reads():
     cycle = read_cycle(CYCLE)
-    assert cycle["total"] == pytest.approx(14.946, abs=1e-3)
-    assert cycle["b"] == pytest.approx(0.6055, abs=1e-4)
+    assert cycle["total"] == pytest.approx(14.950, abs=1e-3)
+    assert cycle["b"] == pytest.approx(0.6056, abs=1e-4)
+
+
+def test_cycle_case_rests_on_the_current_sources():
+    # a changed deck, netlist or record needs the ctrl run of the case again
+    assert read_cycle(CYCLE)["sha256"] == source_sums()
+
+
+def test_changed_source_is_seen(tmp_path):
+    for name in SOURCES:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(name)
+    before = source_sums(tmp_path)
+    (tmp_path / SOURCES[0]).write_text("changed")
+    after = source_sums(tmp_path)
+    assert before[SOURCES[0]] != after[SOURCES[0]]
+    assert {name: before[name] for name in SOURCES[1:]} == {name: after[name] for name in SOURCES[1:]}
+
+
+def test_missing_source_fails(tmp_path):
+    with pytest.raises(CaseError, match="is missing"):
+        source_sums(tmp_path)
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("iq_ctrl_na = 14.9460191", "iq_ctrl_na = 16.0"), "B less VDD"),
-    (lambda text: text.replace("b_a        = 6.055491e-10", "b_a = nan"), "b_a = nan"),
-    (lambda text: text.replace("vdd_a      = -1.434047e-08\n", ""), "vdd_a = None"),
+    (lambda text: text.replace("iq_ctrl_na = 14.9497064", "iq_ctrl_na = 16.0"), "B less VDD"),
+    (lambda text: text.replace("b_a        = 6.056264e-10", "b_a = nan"), "b_a = nan"),
+    (lambda text: text.replace("vdd_a      = -1.434408e-08\n", ""), "vdd_a = None"),
     (lambda text: text.replace("tt temp=27 vdd=1.4", "tt temp=27 vdd=1.2"), "where"),
-    (lambda text: text.replace("cd123fde", "cd123"), "no full commit"),
+    (lambda text: re.sub(r'commit  = "[0-9a-f]+"', 'commit  = "f444fc8"', text), "no full commit"),
+    (lambda text: text.replace('"benches/ctrl.sp"', '"benches/other.sp"'), "must give exactly"),
+    (lambda text: text.replace('= "78d2d473', '= "78d2d4', 1), "no SHA-256"),
     (lambda text: text.replace("= ", "== ", 1), "Invalid value"),
 ])
 def test_garbled_cycle_case_fails(tmp_path, change, message):

@@ -2,17 +2,24 @@
 # ctrl_iq_tt.toml   ctrl bench supply current at tt and 1.4 V
 # ============================================================================
 
-# The figures come from one run at commit cd123fd of the command below,
-# which took 537.5 s of CPU for its two runs.  iq_ctrl_na is the row
-# iq_ctrl of its spec/values.csv.  vdd_a and b_a are the means of the VDD
-# source and B ammeter currents over the measured cycle, in A, from the
-# meas lines of its run.log.  The run must be taken again when
-# benches/ctrl.sp or pzctrl changes.
+# The figures come from one run at commit f444fc8 of the command below.
+# iq_ctrl_na is the row iq_ctrl of its spec/values.csv.  vdd_a and b_a are
+# the means of the VDD source and B ammeter currents over the measured
+# cycle, in A, from the meas lines of its run.log.  The SHA-256 sums are
+# those of the run's deck, netlists and records, and a test fails once any
+# of them changes, so the run must then be taken again.
 
 command = "signoff sim signoff/pzrect.toml ctrl --corner tt --at vdd=1.4 --schematic"
-commit  = "cd123fde8feead049efc205f36484e5168477142"
+commit  = "f444fc8848cb743e9b4e1bce0933f8a56ebfd78c"
 where   = "tt temp=27 vdd=1.4"
 
-iq_ctrl_na = 14.9460191
-vdd_a      = -1.434047e-08
-b_a        = 6.055491e-10
+iq_ctrl_na = 14.9497064
+vdd_a      = -1.434408e-08
+b_a        = 6.056264e-10
+
+[sha256]
+"benches/ctrl.sp"                  = "78d2d47327f5d29f30cec01514bea6e3215f78e0065ef64216e99f3eb6627fff"
+"build/blocks/pzctrl.spice"        = "53f48659f7cc9acbf6d1c282a39c3d0e036b25d5ad673a8746b98eab0d66a470"
+"build/netlists/powersw_sw1.spice" = "b4e67c01fb51f9d4dc45697aa0f9df7216164ad606d533a3b1178e463ff1f89d"
+"build/netlists/powersw_sw2.spice" = "f52169c95b95b74996ad88baa80c83cfdd49ef944f027913ca0166bf4fb09545"
+"tests/cases/gate_records.inc"     = "799ceb9962072dad68ea9d053ca7010dd0b9308f105fc586588b98f331e62306"
