@@ -7,13 +7,15 @@ import os
 import sys
 from pathlib import Path
 
-# Turn-off is where the pass current falls through this level
-TURN_OFF_A = 100e-9
+# Forward current that counts as conduction, and the band around zero that
+# counts as off
+CONDUCTING_A = 10e-6
+OFF_BAND_A   = 100e-9
 
-# Record file, turn-off figure, sign from the swept VB to the pin voltage
-# across the diode, and figures of the other vectors at the turn-off point
-RECORDS = [("adiode_lo.dat", "vos_lo_mv", -1.0, ("vd1_lo_v", "vd2_lo_v")),
-           ("adiode_hi.dat", "vos_hi_mv", -1.0, ("vd1_hi_v", "vd2_hi_v"))]
+# Record file, turn-off figure, and figures of the other vectors at the
+# turn-off point
+RECORDS = [("adiode_lo.dat", "vos_lo_mv", ("vd1_lo_v", "vd2_lo_v")),
+           ("adiode_hi.dat", "vos_hi_mv", ("vd1_hi_v", "vd2_hi_v"))]
 
 
 class RecordError(ValueError):
@@ -21,10 +23,11 @@ class RecordError(ValueError):
 
 
 def read_record(path, vectors):
-    """Rows of swept voltage and vector values from a wrdata file.
+    """Rows of swept voltage, pin current, pin voltage and the other vectors.
 
     wrdata writes the scale before every vector, so a row holds 2 x vectors
-    columns and every scale column must agree.
+    columns and every scale column must agree.  The pin voltage must fall at
+    every point, from a forward drop to a reverse one.
     """
     path = Path(path)
     if not path.is_file():
@@ -46,46 +49,66 @@ def read_record(path, vectors):
         if any(scale != scales[0] for scale in scales):
             raise RecordError(f"{path}:{number}: the scale columns differ")
         rows.append([scales[0]] + numbers[1::2])
+
     if len(rows) < 2:
         raise RecordError(f"{path}: {len(rows)} points, at least 2 are needed")
     if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
         raise RecordError(f"{path}: the swept voltage does not rise at every point")
+    if any(later[2] >= earlier[2] for earlier, later in zip(rows, rows[1:])):
+        raise RecordError(f"{path}: the pin voltage does not fall at every point")
+    if not rows[0][2] > 0 > rows[-1][2]:
+        raise RecordError(f"{path}: the pin voltage runs from {1e3 * rows[0][2]:.3f} mV to "
+                          f"{1e3 * rows[-1][2]:.3f} mV, not from a forward drop into a reverse one")
     return rows
 
 
-def turn_off(rows, level=TURN_OFF_A):
-    """Swept voltage where the current (column 1) first falls through level,
-    interpolated between the two points around it, then the current and the
-    other vectors at the last point that still conducts.
+def turn_off(rows):
+    """Pin voltage after which the current (column 1) stays within OFF_BAND_A
+    of zero, then the other vectors, and a note when the reverse end stands in.
 
-    The other vectors are not interpolated, because the point after the
-    turn-off can be a transient state of the op-amp's output swing."""
-    if rows[0][1] < level:
-        raise RecordError(f"the diode carries {rows[0][1]:.3g} A at the start of the sweep, "
-                          f"under {level:.3g} A, so it never conducts")
-    for before, after in zip(rows, rows[1:]):
-        if before[1] >= level > after[1]:
-            share = (before[1] - level) / (before[1] - after[1])
-            return [before[0] + share * (after[0] - before[0])] + before[1:]
-    raise RecordError(f"the current never falls under {level:.3g} A, so the diode never turns off")
+    The pin voltage is interpolated at the band edge between the last point
+    outside the band and the next one.  The other vectors are those of the
+    last point outside the band, because the point after the turn-off can be
+    a transient state of the op-amp's output swing.  A diode whose forward
+    current never exceeds CONDUCTING_A, or that still conducts at the last
+    point, reports the pin voltage and vectors of the last point.
+    """
+    end = [rows[-1][2]] + rows[-1][3:]
+    peak = max(row[1] for row in rows)
+    if peak <= CONDUCTING_A:
+        return end, (f"the forward current peaks at {peak:.3g} A, not above {CONDUCTING_A:.3g} A, "
+                     f"so the reverse end is reported")
+    last = max(index for index, row in enumerate(rows) if abs(row[1]) > OFF_BAND_A)
+    if last == len(rows) - 1:
+        return end, (f"the diode still carries {rows[-1][1]:.3g} A at the reverse end, "
+                     f"so the reverse end is reported")
+
+    before, after = rows[last], rows[last + 1]
+    edge = math.copysign(OFF_BAND_A, before[1])
+    share = (before[1] - edge) / (before[1] - after[1])
+    return [before[2] + share * (after[2] - before[2])] + before[3:], None
 
 
-def figures(rows, name, sign, others):
-    point = turn_off(rows)
-    lines = [f"{name} = {sign * 1e3 * point[0]:.6f}"]
-    lines += [f"{other} = {value:.6f}" for other, value in zip(others, point[2:])]
-    return lines
+def figures(rows, name, others):
+    """Lines 'name = value' of one record, and the note of turn_off."""
+    point, note = turn_off(rows)
+    lines = [f"{name} = {1e3 * point[0]:.6f}"]
+    lines += [f"{other} = {value:.6f}" for other, value in zip(others, point[1:])]
+    return lines, note
 
 
 def main(folder):
     status = 0
-    for file_name, name, sign, others in RECORDS:
+    for file_name, name, others in RECORDS:
         try:
-            rows = read_record(Path(folder) / file_name, 1 + len(others))
-            print("\n".join(figures(rows, name, sign, others)))
+            lines, note = figures(read_record(Path(folder) / file_name, 2 + len(others)), name, others)
         except RecordError as error:
             print(f"adiode_post: {name}: {error}", file=sys.stderr)
             status = 1
+            continue
+        print("\n".join(lines))
+        if note:
+            print(f"adiode_post: {name}: {note}", file=sys.stderr)
     return status
 
 
