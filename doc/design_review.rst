@@ -265,11 +265,13 @@ switch primitives. Each names the run or test that covers it.
      - ``make check-fingers`` with ``tests/test_fingers.py``, and fault
        mirror_unit_swap (see F1 below).
 
-4 Findings on rectifier III
----------------------------
+4 Third review
+--------------
 
-The finding below was made when the control was first driven with
-recorded gates.
+The third review of the plan's design review record ran the active diodes,
+pzctrl and bias at schematic level and amended the plan. Its cases are
+listed below with what covers each here. A case marked open names the
+issue that builds its cover.
 
 .. list-table::
    :header-rows: 1
@@ -280,18 +282,107 @@ recorded gates.
      - Fix
      - Covered by
    * - R3.1
-     - D1 and D2 do not hold their gates while they deliver. With the full
-       source and CP as the load, both run in a relaxation cycle (G1 from
-       VSS to about 0.85 V every 43 us, G2 from VDD to about 0.49 V every
-       72 us, gate_record bench at tt 1.4 V). In a first version of pzctrl
-       without the filter, the ctrl bench saw the end of a delivery
-       0.44 ms to 0.68 ms early (tt and ss 125 C at 1.2 V), and a spurious
-       D2 conduction at the positive reset edge at ff and 125 C (4 CLK
-       edges per cycle).
-     - pzctrl filters each detector for about 15 us. The loop of the
-       active diodes is not fixed yet.
-     - Pending as ``mamris:stability:adiode_delivery``, with four strict
-       xfails in ``tests/test_gate_records.py``. With the filter, CLK
-       still leads the current reversal by 0.05 ms to 0.18 ms
-       (``doc/pzctrl.rst``, Section 5).
+     - Both active diodes relax instead of regulating while they deliver
+       (gate_record bench at tt 1.4 V: G1 from VSS to about 0.85 V every
+       43 us, G2 from VDD to about 0.49 V every 72 us).
+     - Loop rows of the plan, Section 4.1, on a loop-gain bench. pzctrl
+       filters each detector for about 15 us in the meantime.
+     - Open, issue 17 (Rectifier IV). Pending as
+       ``mamris:stability:adiode_delivery``, with four strict xfails in
+       ``tests/test_gate_records.py``. CLK leads the current reversal by
+       0.044 ms to 0.178 ms at the ten points of the ctrl bench at commit
+       82cb6d6 (``doc/pzctrl.rst``, Section 5).
+   * - R3.2
+     - The ctrl bench ran with a 200 ns maximum step and reltol 1e-4, 75 %
+       of the CPU of ``make test``.
+     - Benches take their step from the truncation error, with
+       breakpoints at known edges.
+     - The ctrl bench steps under a 1 us cap, which is what ngspice
+       needed to finish at every point (``doc/pzctrl.rst``, Section 3):
+       1873.4 s of CPU for its eleven runs against 3210.6 s, with every
+       figure within 0.02 ns of before. The edge bench runs without its
+       10 ns cap (48.4 s of CPU for its ten runs at commit 7743b75). ``doc/ci_time.rst``.
+       The 20 s budget of a power or held run is open, issues 18 and 19.
+   * - R3.3
+     - The turn-off figure was taken where the current falls through
+       +100 nA, so it could never turn negative.
+     - The figure is where the pass current stays within 100 nA of zero,
+       from a sweep through zero into reverse.
+     - ``benches/adiode_post.py`` with its record tests in
+       ``tests/test_adiode.py``. The faults offset_lo_inverted and
+       offset_hi_inverted read INVERTED_LO and INVERTED_HI at tt.
+   * - R3.4
+     - The D1 turn-on time counted the edge's capacitive current.
+     - Conduction counts only with B above VRECT and more than 100 uA
+       into VRECT, a level well above the up to 12 uA that the rising
+       well pushes into VRECT.
+     - ``tests/test_edge.py``: a copy with D1's pass gate tied to B fails
+       edge_d1_on, and copies released 0.95 us and 1.05 us after the edge
+       read either side of the limit. A pass gate tied to VRECT conducts
+       as a diode and stays a strict xfail.
+   * - R3.5
+     - The first no-relaxation row passed the build that prompted it.
+     - No gate reversal above 50 mV from the end of turn-on until the
+       current falls to 1 uA.
+     - Open, issue 17. The gate-record test holds the four relaxation
+       cases as strict xfails.
+   * - R3.6
+     - A diode that stays on after its reset conduction diverts current
+       that no other row sees.
+     - Locked rows release and release_held.
+     - Open, issues 17 (release figure on the gate_record bench), 18
+       (power bench) and 19 (held bench). Pending as
+       ``pzrect:spec:release`` and ``pzrect:spec:release_held``.
+   * - R3.7
+     - The loop margin falls as the whole amplifier's offset grows.
+     - Loop rows over 40 fixed-seed samples at tt.
+     - Open, issue 17.
+   * - R3.8
+     - A stuck-off diode read as the best turn-off figure.
+     - A diode whose pass current never passed 10 uA reports the reverse
+       end of the sweep.
+     - A record test with no conduction, and a deck test with each pass
+       gate tied off, which read STUCK and fail offset_lo and offset_hi
+       (``tests/test_adiode.py``).
+   * - R3.9
+     - reverse_pct read at the held source counts the supply current as
+       reverse charge.
+     - The VRECT pin current less its mean over the quiet windows.
+     - Open, issue 18 (power bench).
+   * - R3.10
+     - The comparison of the load line with CL and RL started cold.
+     - CL starts at the load-line VRECT, at least 40 cycles, outside CI.
+     - Open, issue 18.
 
+5 Layout fault draw
+-------------------
+
+A random draw of 36 one-change faults on the primitive cells (seed 52117)
+caught 29. The real survivors and their cover are listed below. The rest
+were not faults: contact-only ring gaps under the ring check's 2 um,
+one of 27 gate-pad contacts in a mirror, and a 1:1 mirror drawn in mirror
+image.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - mirror_n14 drawn D12222D and mirror_p14 drawn D21222D in place of
+       D22122D. DRC and LVS pass, and the IN centroid moves 2.5 and 1.25
+       unit pitches off the OUT centroid.
+     - The finger check reads every mirror row against the orders written
+       out in ``tests/cases/mirror_orders.toml``.
+     - ``make check-fingers``, ``tests/test_fingers.py`` and fault
+       mirror_unit_swap in ``signoff/primitives.toml``.
+   * - F2
+     - powersw_sw2 with the only contact of gate 3's top pad removed. LVS
+       passes, and the finger's gate resistance rises about fourfold.
+     - The gate pad check requires a contact on Metal1 tied to G on each
+       pad of every switch finger.
+     - ``make check-gates``, ``tests/test_gates.py`` and fault
+       gate_pad_bare in ``signoff/primitives.toml``.
