@@ -110,15 +110,20 @@ pass device come from the sizing study (``doc/sizing.rst``).
 3 Turn-off voltage
 ------------------
 
-The adiode bench (``benches/adiode.sp``) sweeps B in DC from -20 mV to
-+10 mV in 0.05 mV steps, with 20 nA drawn out of IBIAS. The post script
-``benches/adiode_post.py`` reads the sweep and reports vos_lo_mv, the value
-of VSS - VB where the current at the B pin falls through 100 nA,
-interpolated between the two points around it. That current includes the
-input branch of about 6.7 nA. The drain voltages are those of the last
-point of the sweep that still conducts. A positive figure means that D2
-turns off before the current reverses. The figures below were printed by
-``signoff run signoff/pzrect.toml`` on the schematic at commit 72df3e9.
+The adiode bench (``benches/adiode.sp``) sweeps B in DC from 30 mV of
+forward drop through zero to 40 mV of reverse drop, in 0.05 mV steps, with
+20 nA drawn out of IBIAS. The post script ``benches/adiode_post.py`` reads
+the B pin current and the pin voltage VSS - VB and reports vos_lo_mv, the
+pin voltage after which the current stays within 100 nA of zero,
+interpolated at the edge of that band. That current includes the input
+branch of about 6.7 nA. The figure is positive when D2 turns off before the
+current reverses and negative when reverse current flows first. A diode
+that still conducts at the reverse end of the sweep, or whose forward
+current never passes 10 uA, reports the reverse end, -40 mV. The drain
+voltages are those of the last point outside the band. The figures below
+were printed by ``signoff sim signoff/pzrect.toml adiode --schematic -j 2``
+at commit 7d110e0. The sweeps took 292 s of CPU for the five corners and
+40 samples.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +165,7 @@ the bare pair's UT ln(W1/W2) plus the shift that the drain imbalance puts on
 the pair. The bare pair bench (``benches/pair.sp`` with its drains stepped)
 moves by -0.680 mV per volt of VD2 - VD1, and the plan states 0.70 mV per
 volt. At tt and 27 C the values below were printed by
-``pytest -s tests/test_adiode.py`` at commit 72df3e9. The test allows 1 mV.
+``pytest -s tests/test_adiode.py`` at commit 7d110e0. The test allows 1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -177,8 +182,11 @@ volt. At tt and 27 C the values below were printed by
      - 7.100 mV
 
 The planted fault offset_lo_inverted (``tests/faults/offset_lo_inverted.patch``)
-swaps the two sides of the pair in the generator. signoff reports it caught
-by row offset_lo.
+swaps the two sides of the pair in the generator. On that netlist the
+bench reads -7.85 mV at tt, so reverse current flows before D2 turns off,
+and signoff reports the fault caught by row offset_lo. With the pass gates
+of both diodes tied off, both figures read the reverse end, -40 mV, and
+fail their rows (``tests/test_adiode.py``, at commit 7d110e0).
 
 4 Regulation and supply current
 -------------------------------
@@ -187,7 +195,9 @@ The regulation bench (``benches/regulation.sp``) pulls 45 uA and 1 uA out of
 B into a node 1 V below VSS, so that D2 must supply them, and holds one
 more instance idle with B at +50 mV. The conduction detector of pzctrl is
 sized from the range of G2 below, and the supply current includes the
-20 nA of IBIAS. The figures come from the same run as Section 3.
+20 nA of IBIAS. The figures were printed by ``signoff run
+signoff/pzrect.toml`` at commit 72df3e9. Neither the bench nor adiode_lo
+has changed since.
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +232,15 @@ At VDD 1.4 V and 27 C, D2 draws 34.1 nA idle and 46.7 nA while it conducts
 46.7 nA at every corner (46.69 nA to 46.75 nA, row iq_lo_on_corners). In regulation at 45 uA, B sits
 7.11 mV below VSS at tt, the same as the turn-off voltage, so the pass
 device does not limit the drop at the peak current.
+
+The supply currents are compared with the mirror plan in
+``tests/test_adiode.py``. Each of the three 1:1 mirrors on IBIAS takes a
+third of the 20 nA, and every output branch that conducts draws that third
+again. Idle, G and the sink's input conduct, and X sits at VDD with the
+stage off, which gives 33.33 nA against 34.09 nA. At 45 uA X and the stage
+conduct as well, 46.67 nA against 46.70 nA. The test allows half a branch,
+3.3 nA, so a missing or extra branch and any factor of 2 fail. These were
+printed by ``pytest -s tests/test_adiode.py`` at commit 7d110e0.
 
 5 Reset edge
 ------------
@@ -392,10 +411,10 @@ on. With the capacitor the lag stays under 99 mV (Section 11).
 9 Turn-off voltage of D1
 ------------------------
 
-The adiode bench sweeps VRECT - VB from -20 mV to +10 mV in 0.05 mV steps
-with VRECT held at vdd, and the post script reports vos_hi_mv, the value of
-VB - VRECT where the current at the B pin falls through 100 nA. The figures
-below come from ``signoff run signoff/pzrect.toml`` at commit 72df3e9.
+The adiode bench sweeps VB - VRECT from 30 mV of forward drop to 40 mV of
+reverse drop with VRECT held at vdd, and the post script reports vos_hi_mv
+by the rule of Section 3. The figures below come from the same run as
+Section 3.
 
 .. list-table::
    :header-rows: 1
@@ -405,7 +424,7 @@ below come from ``signoff run signoff/pzrect.toml`` at commit 72df3e9.
    * - tt
      - 10.35
    * - ss_cold
-     - 8.20
+     - 8.15
    * - ss_hot
      - 13.55
    * - ff_cold
@@ -424,8 +443,9 @@ imbalance. The narrow side's drain sits at 0.491 V and the wide side's at
 0.916 V, which gives 10.190 mV against 10.350 mV, within the test's 1 mV.
 The coefficient was measured on the NMOS bare pair only, so it is used here
 as an estimate for the PMOS pair. The planted fault offset_hi_inverted
-swaps the two sides of D1's pair in the generator, and signoff reports it
-caught by row offset_hi.
+swaps the two sides of D1's pair in the generator. On that netlist the
+bench reads -10.85 mV at tt, and signoff reports the fault caught by row
+offset_hi.
 
 10 Regulation and supply current of D1
 --------------------------------------
@@ -435,7 +455,10 @@ VRECT, so that D1 must carry them into VRECT, and holds one more instance
 idle with B 50 mV below VRECT. The idle supply current counts the VDD and
 VRECT pins and the 20 nA of IBIAS, which the bench feeds from VDD. While D1
 conducts, the VRECT pin carries the pass current, so only the VDD pin is
-given. The figures come from the same run as Section 9.
+given. The figures come from the run of Section 4. The same comparison
+with the mirror plan gives 33.33 nA against 33.39 nA idle and 33.38 nA
+from VDD at 45 uA (the pull-up's input and its copy, which the stage
+sinks).
 
 .. list-table::
    :header-rows: 1
@@ -567,10 +590,9 @@ The items below were not run for D1 and D2.
 
 - The layout. The rows hold the schematic and stand in ``signoff/pending``.
 - Loop stability in regulation, with the transducer and CP as the load.
-  Each op-amp has two high-impedance nodes (X and the pass gate) in front
-  of the integrating CP, so its phase margin must be shown by a transient
-  with the source running, which the power and held benches of pzrect will
-  do.
+  Both diodes relax while they deliver (``doc/pzctrl.rst``, Section 5).
+  The loop-gain bench and its rows come with the next issue and stand in
+  ``signoff/pending`` as ``mamris:stability:adiode_delivery``.
 - The substrate charge of the forward-biased junctions at the reset edges,
   which the models return to the bulk terminals (Sections 7 and 8).
 - Mismatch at corners other than tt, and on the extracted netlist.
