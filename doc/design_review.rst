@@ -301,7 +301,8 @@ issue that builds its cover.
        needed to finish at every point (``doc/pzctrl.rst``, Section 3):
        1873.4 s of CPU for its eleven runs against 3210.6 s, with every
        figure within 0.02 ns of before. The edge bench runs without its
-       10 ns cap (48.4 s of CPU for its ten runs at commit 7743b75). ``doc/ci_time.rst``.
+       10 ns cap (48.4 s of CPU for its ten runs at commit 7743b75).
+       ``doc/ci_time.rst``.
        The 20 s budget of a power or held run is open, issues 18 and 19.
    * - R3.3
      - The turn-off figure was taken where the current falls through
@@ -310,7 +311,8 @@ issue that builds its cover.
        from a sweep through zero into reverse.
      - ``benches/adiode_post.py`` with its record tests in
        ``tests/test_adiode.py``. The faults offset_lo_inverted and
-       offset_hi_inverted read INVERTED_LO and INVERTED_HI at tt.
+       offset_hi_inverted read -7.85 mV and -10.85 mV at tt
+       (commit 7d110e0).
    * - R3.4
      - The D1 turn-on time counted the edge's capacitive current.
      - Conduction counts only with B above VRECT and more than 100 uA
@@ -342,7 +344,8 @@ issue that builds its cover.
      - A diode whose pass current never passed 10 uA reports the reverse
        end of the sweep.
      - A record test with no conduction, and a deck test with each pass
-       gate tied off, which read STUCK and fail offset_lo and offset_hi
+       gate tied off, which read the reverse end, -40 mV, and fail
+       offset_lo and offset_hi
        (``tests/test_adiode.py``).
    * - R3.9
      - reverse_pct read at the held source counts the supply current as
