@@ -224,8 +224,8 @@ the locked row d2_late_held (1.2 V and 1.4 V). The worst point is ss at
 125 C and 1.2 V, with 17.25 us for one finger. The fingers are sized for
 0.8 us, which leaves a fifth of the 1 us limit for the op-amp's delay, the
 wiring and the reset switch. That gives 22 fingers (0.784 us), which
-replace the 9 of the conduction rule. The edge bench of D2 gave 0.775 us at
-the same point (``doc/adiode.rst``, Section 5). The rows are met on the
+replace the 9 of the conduction rule. The edge bench of D2 gave 0.786 us at
+the same point at commit 7743b75 (``doc/adiode.rst``, Section 5). The rows are met on the
 extracted cells (``doc/powersw.rst``, Section 4).
 
 4 Input pairs
