@@ -287,3 +287,55 @@ power, held and quiescent benches and their faults are not built yet. DR9 of
 90 CPU-minutes. Their ``[[bench]]`` tables and rows
 will be picked up by ``make ci-time`` from the configurations in CONFIGS
 without a change to the script.
+
+5 Bench cost after the third review
+-----------------------------------
+
+The third review (R3.2) found the ctrl bench at 75 % of the CPU of
+``make test``. Its 200 ns maximum step gave way to a 1 us cap under
+ngspice's own step control, and the edge bench lost its 10 ns cap. The
+runs below were timed with ``time`` around ``signoff sim`` on a shared
+8-core machine, so they compare with each other and not with Section 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench run
+     - Commit
+     - Runs
+     - CPU (s)
+     - Per run (s)
+   * - ``signoff sim signoff/pzrect.toml ctrl --schematic -j 2``, 200 ns step
+     - cd123fd
+     - 11
+     - 3210.6
+     - 291.9
+   * - The same, 1 us cap
+     - 82cb6d6
+     - 11
+     - 1873.4
+     - 170.3
+   * - ``signoff sim signoff/pzrect.toml edge --schematic -j 2``
+     - 7743b75
+     - 10
+     - 48.4
+     - 4.8
+   * - ``signoff sim signoff/pzrect.toml adiode --schematic -j 2``
+     - 7d110e0
+     - 45
+     - 299.2
+     - 6.6
+
+One edge run at ss_hot and 1.4 V took 37.95 s with the 10 ns cap and
+6.09 s without it. The ctrl bench is still the largest bench, because the
+PWL corners of the gate records set most of its steps. The adiode sweeps
+now run from 30 mV of forward drop to 40 mV of reverse drop, 1,401 points
+against 601, with ngspice's default tolerances. The tests gained runs of
+their own: the ctrl bench once at tt and 1.4 V (``tests/test_ctrl_post.py``,
+about 210 s of CPU), the held-state bench (``tests/test_ctrl_static.py``,
+about 46 s), the edge copies (``tests/test_edge.py``, 56 s) and 200 pair
+samples (``tests/test_pair_sigma.py``, 81 s).
+
+``make ci-time`` was not run again at this landing. The whole of
+``.ci/run`` on a clean clone, held to two CPUs with ``taskset``, is given
+in Section 6.

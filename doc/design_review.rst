@@ -142,7 +142,8 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        replay of ``make test`` on two CPUs took 1296.8 s of wall time and
        2312.0 s of CPU time against the 3600 s limit, with every signoff
        check and bench timed alone. The sub-block benches of pzrect take
-       1892.2 s of CPU time so far, 1736.5 s of it in the ctrl bench. The
+       1892.2 s of CPU time so far, 1736.5 s of it in the ctrl bench,
+       which now takes about 0.58 times its former CPU (R3.2). The
        90 CPU-minute budget of the pzrect simulations can be measured only
        once pzrect and its benches exist, pending with
        ``mamris:cell:pzrect``.
