@@ -339,3 +339,32 @@ samples (``tests/test_pair_sigma.py``, 81 s).
 ``make ci-time`` was not run again at this landing. The whole of
 ``.ci/run`` on a clean clone, held to two CPUs with ``taskset``, is given
 in Section 6.
+
+6 Clean-clone run on two CPUs
+-----------------------------
+
+``.ci/run`` was run once on a fresh clone of commit 7de0fdb, held to CPUs
+6 and 7 of the 8-core machine with ``taskset -c 6,7``, with an empty HOME
+and CI=true. It passed, with ``SIGNOFF PASS primitives`` and ``SIGNOFF
+OPEN pzrect``. The times below were read from its output and from the
+wall clock around it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall (s)
+   * - ``.ci/run`` as a whole, apt and venv included
+     - 1832
+   * - pytest (1128 passed, 5 xfailed)
+     - 562.3
+   * - ``signoff run signoff/pzrect.toml``, spec check
+     - 1084
+   * - ``signoff run signoff/pzrect.toml``, faults check
+     - 43
+   * - ``signoff run signoff/primitives.toml``, faults check
+     - 31
+
+The run stayed within the 3600 s of CI with about 1770 s to spare. The
+other CPUs of the machine were not idle during it, and this run measured
+no CPU time.
