@@ -313,7 +313,8 @@ issue that builds its cover.
      - ``benches/adiode_post.py`` with its record tests in
        ``tests/test_adiode.py``. The faults offset_lo_inverted and
        offset_hi_inverted read -7.85 mV and -10.85 mV at tt
-       (commit 7d110e0).
+       (commit 7d110e0), and -6.0 to -10.8 mV and -8.4 to -14.75 mV over
+       the corners in the fault check of ``signoff run`` at commit 7de0fdb.
    * - R3.4
      - The D1 turn-on time counted the edge's capacitive current.
      - Conduction counts only with B above VRECT and more than 100 uA
