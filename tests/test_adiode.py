@@ -31,7 +31,7 @@ DRAIN_MV_PER_V = 0.70       # shift of the bare pair per volt of drain differenc
 # ----------------------------------------------------------------------------
 # Synthetic sweeps
 # ----------------------------------------------------------------------------
-RON_OHM = 15.0          # pass device fully on
+RON_OHM  = 15.0         # pass device fully on
 RAMP_OHM = 10.0         # slope of a current that falls to zero at 5 mV
 
 
