@@ -57,8 +57,6 @@ Xhidle    b_hidle r_hidle vdd_hidle 0 ib_hidle g1_idle nw_idle adiode_hi
 * ----------------------------------------------------------------------------
 * Operating point and figures
 * ----------------------------------------------------------------------------
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
-
 .control
 set num_threads=1
 op
