@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from mamris.checks.gds import LABELS, LAYERS, STACK, Drawing, LayoutError
+from mamris.checks.gds import LABELS, LAYERS, STACK, Drawing, LayoutError, cell_files
 
 PREFIX = "powersw"
 GATE_PORT = "G"
@@ -174,20 +174,14 @@ def main(argv=None):
     parser.add_argument("--gds", required=True, help="folder of CELL.gds files")
     args = parser.parse_args(argv)
 
-    netlists, gds = Path(args.netlists), Path(args.gds)
-    for folder in (netlists, gds):
-        if not folder.is_dir():
-            print(f"gates: FAIL {folder}: folder missing")
-            return 1
-    cells = sorted(path.stem for path in netlists.glob(f"{PREFIX}*.spice"))
-    if not cells:
-        print(f"gates: FAIL {netlists}: no {PREFIX} netlists")
+    try:
+        paths, orphans = cell_files(args.netlists, args.gds, PREFIX)
+    except LayoutError as error:
+        print(f"gates: FAIL {error}")
         return 1
 
-    results = [check_cell(cell, gds) for cell in cells]
-    for path in sorted(gds.glob(f"{PREFIX}*.gds")):
-        if path.stem not in cells:
-            results.append(Result(path.stem, problems=[f"{path.name} has no netlist"]))
+    results = [check_cell(path.stem, args.gds) for path in paths]
+    results += [Result(path.stem, problems=[f"{path.name} has no netlist"]) for path in orphans]
 
     report(results)
     failed = sum(not result.passed for result in results)

@@ -54,17 +54,18 @@ class LayoutError(Exception):
 # ----------------------------------------------------------------------------
 # Cell files
 # ----------------------------------------------------------------------------
-def cell_files(netlists, gds):
-    """Netlists of a folder, and the layouts that no netlist covers."""
+def cell_files(netlists, gds, prefix=""):
+    """Netlists of a folder whose cells start with prefix, and the layouts of
+    such cells that no netlist covers."""
     netlists, gds = Path(netlists), Path(gds)
     for folder in (netlists, gds):
         if not folder.is_dir():
             raise LayoutError(f"{folder}: folder missing")
-    paths = sorted(netlists.glob("*.spice"))
+    paths = sorted(netlists.glob(f"{prefix}*.spice"))
     if not paths:
-        raise LayoutError(f"{netlists}: no netlists")
+        raise LayoutError(f"{netlists}: no {prefix + ' ' if prefix else ''}netlists")
     cells = {path.stem for path in paths}
-    return paths, [path for path in sorted(gds.glob("*.gds")) if path.stem not in cells]
+    return paths, [path for path in sorted(gds.glob(f"{prefix}*.gds")) if path.stem not in cells]
 
 
 # ----------------------------------------------------------------------------
