@@ -5,6 +5,7 @@
 import csv
 import math
 import os
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass, field
@@ -12,6 +13,9 @@ from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parents[1]
 HEADER = ["row", "where", "value", "unit", "netlist"]
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 
 
 class SimError(RuntimeError):
@@ -21,6 +25,22 @@ class SimError(RuntimeError):
 # ----------------------------------------------------------------------------
 # Conditions and rows
 # ----------------------------------------------------------------------------
+def condition_number(value):
+    """A condition value as a number, from 1.2, 1e5 or SPICE's 100k."""
+    if isinstance(value, bool):
+        raise ValueError(f"'{value}' is not a number")
+    if isinstance(value, (int, float)):
+        number = float(value)
+    else:
+        match = NUMBER.fullmatch(str(value).strip())
+        if not match:
+            raise ValueError(f"'{value}' is not a number")
+        number = float(match[1]) * SUFFIX.get((match[2] or "").lower(), 1.0)
+    if not math.isfinite(number):
+        raise ValueError(f"'{value}' is not a finite number")
+    return number
+
+
 @dataclass(frozen=True)
 class Where:
     corner: str
@@ -29,7 +49,8 @@ class Where:
 
     @classmethod
     def of(cls, corner, sample=None, **at):
-        return cls(corner, tuple(sorted((name, float(value)) for name, value in at.items())), sample)
+        return cls(corner, tuple(sorted((name, condition_number(value)) for name, value in at.items())),
+                   sample)
 
     @classmethod
     def parse(cls, text):
@@ -48,10 +69,10 @@ class Where:
             elif "=" in word and sample is None:
                 name, _, value = word.partition("=")
                 try:
-                    number = float(value)
+                    number = condition_number(value)
                 except ValueError:
                     number = None
-                if not name or name in at or number is None or not math.isfinite(number):
+                if not name or name in at or number is None:
                     raise ValueError(f"'{word}' is not a new NAME=number in '{text}'")
                 at[name] = number
             else:
@@ -99,16 +120,21 @@ def read_values(path):
     if not path.is_file():
         raise SimError(f"{path} is missing")
 
-    with path.open(newline="") as handle:
-        lines = list(csv.reader(handle))
+    try:
+        with path.open(newline="") as handle:
+            lines = list(csv.reader(handle))
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise SimError(f"{path} is unreadable ({error})") from None
     if not lines or lines[0] != HEADER:
         raise SimError(f"{path}: the first line is not '{','.join(HEADER)}'")
 
     rows = {}
     for number, line in enumerate(lines[1:], start=2):
         place = f"{path}:{number}"
-        if len(line) != len(HEADER) or not all(line):
-            raise SimError(f"{place}: expected {len(HEADER)} filled fields, got {line}")
+        # a row that names no unit leaves its unit field empty
+        if len(line) != len(HEADER) or not all(line[index] for index in (0, 1, 2, 4)):
+            raise SimError(f"{place}: expected {len(HEADER)} filled fields (the unit may be "
+                           f"empty), got {line}")
         name, where_text, text, unit, netlist = line
 
         try:

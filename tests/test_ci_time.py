@@ -7,9 +7,9 @@ import math
 
 import pytest
 
+from benches.signoff_sim import Where
 from mamris.study import ci_time
-from mamris.study.ci_time import (REPLAY, STAGES, CiTimeError, Plan, Row, Step, condition_text,
-                                  expected_values, judge, largest, make_configs, ordered,
+from mamris.study.ci_time import (REPLAY, STAGES, CiTimeError, Plan, Row, Step, expected_values, judge, largest, make_configs, ordered,
                                   parse_timing, pick_cpus, plan, read_log, read_report,
                                   read_values, report, report_text, sim_options, step_problems,
                                   timing_line, within_limit)
@@ -497,7 +497,7 @@ def bench_steps(tmp_path):
 def write_values(clone, step, lines=None, leave_out=()):
     if lines is None:
         lines = ["row,where,value,unit,netlist"] + [
-            f"{row},{condition_text(condition)},41.5,dB,schematic"
+            f"{row},{str(condition)},41.5,dB,schematic"
             for row, condition in step.values if (row, condition) not in leave_out]
     path = clone / step.out / "spec" / "values.csv"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -513,11 +513,11 @@ def bench_problems(tmp_path, clone, step, exit_code=1):
 
 def test_bench_rows_follow_corners_and_samples(tmp_path):
     _, (nominal, sampled) = bench_steps(tmp_path)
-    assert [(row, condition_text(condition)) for row, condition in nominal.values] == [
+    assert [(row, str(condition)) for row, condition in nominal.values] == [
         ("gain", "tt"), ("gain", "ss")]
     assert len(sampled.values) == 40
-    assert condition_text(sampled.values[0][1]) == "tt sample 1"
-    assert condition_text(sampled.values[-1][1]) == "tt sample 40"
+    assert str(sampled.values[0][1]) == "tt sample 1"
+    assert str(sampled.values[-1][1]) == "tt sample 40"
 
 
 def test_exit_1_with_every_row_passes(tmp_path):
@@ -553,16 +553,16 @@ def test_exit_1_without_values_fails(tmp_path):
 @pytest.mark.parametrize("lines, message", [
     ([], "first line is not"),
     (["row;where;value;unit;netlist", "gain;tt;41.5;dB;schematic"], "first line is not"),
-    (["row,where,value,unit,netlist", "gain,tt,41.5,dB"], "expected 5 fields"),
-    (["row,where,value,unit,netlist", "gain,tt,,dB,schematic"], "expected 5 fields"),
-    (["row,where,value,unit,netlist", "gain,,41.5,dB,schematic"], "expected 5 fields"),
+    (["row,where,value,unit,netlist", "gain,tt,41.5,dB"], "expected 5 filled fields"),
+    (["row,where,value,unit,netlist", "gain,tt,,dB,schematic"], "expected 5 filled fields"),
+    (["row,where,value,unit,netlist", "gain,,41.5,dB,schematic"], "expected 5 filled fields"),
     (["row,where,value,unit,netlist", "gain,tt,high,dB,schematic"], "'high' is not a number"),
     (["row,where,value,unit,netlist", "gain,tt,nan,dB,schematic"], "not a finite number"),
     (["row,where,value,unit,netlist", "gain,vdd=1.2,41.5,dB,schematic"], "no corner"),
     (["row,where,value,unit,netlist", "gain,tt sample x,41.5,dB,schematic"], "not a whole number"),
-    (["row,where,value,unit,netlist", "gain,tt vdd,41.5,dB,schematic"], "not a new NAME=VALUE"),
+    (["row,where,value,unit,netlist", "gain,tt vdd,41.5,dB,schematic"], "unexpected 'vdd'"),
     (["row,where,value,unit,netlist", "gain,tt vdd=1 vdd=2,41.5,dB,schematic"],
-     "not a new NAME=VALUE"),
+     "not a new NAME=number"),
 ])
 def test_exit_1_with_garbled_values_fails(tmp_path, lines, message):
     clone, (nominal, _) = bench_steps(tmp_path)
@@ -606,11 +606,11 @@ CORNERS = {"corner": [{"name": "ss_hot", "process": "ss"}, {"name": "typ", "proc
 def test_conditions_read_as_signoff_writes_them(tmp_path):
     data = {"corner": [{"name": "tt", "process": "tt"}, {"name": "ss_hot", "process": "ss"}]}
     nominal = expected_values("x.toml", data, ROWS, ("--samples", "0"))
-    assert [condition_text(condition) for _, condition in nominal] == [
+    assert [str(condition) for _, condition in nominal] == [
         "tt rl=80000 vdd=1.2", "tt rl=100000 vdd=1.2",
         "ss_hot rl=80000 vdd=1.2", "ss_hot rl=100000 vdd=1.2"]
     sampled = expected_values("x.toml", data, ROWS, ("--corner", "tt", "--samples", "3"))
-    assert [condition_text(condition) for _, condition in sampled] == [
+    assert [str(condition) for _, condition in sampled] == [
         "tt rl=100000 sample 1", "tt rl=100000 sample 2", "tt rl=100000 sample 3"]
 
     path = tmp_path / "values.csv"
@@ -628,7 +628,7 @@ def test_configuration_without_corners_fails():
 def test_sampled_row_without_corners_runs_at_the_typical_corner():
     rows = [{"name": "vos", "samples": 2}]
     found = expected_values("x.toml", CORNERS, rows, ("--samples", "2"))
-    assert [condition_text(condition) for _, condition in found] == ["typ sample 1",
+    assert [str(condition) for _, condition in found] == ["typ sample 1",
                                                                      "typ sample 2"]
     with pytest.raises(CiTimeError, match="no corner has process tt"):
         expected_values("x.toml", {"corner": CORNERS["corner"][:1]}, rows, ("--samples", "2"))
@@ -638,4 +638,4 @@ def test_row_without_unit_is_read(tmp_path):
     # signoff leaves the unit empty for a row that names none, as ctrl_edges
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nctrl_edges,tt vdd=1.4,2.0,,schematic\n")
-    assert read_values(path) == {("ctrl_edges", ("tt", (("vdd", 1.4),), None))}
+    assert read_values(path) == {("ctrl_edges", Where.of("tt", vdd=1.4))}

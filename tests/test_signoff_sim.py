@@ -36,6 +36,9 @@ def write(folder, text):
     ("tt temp=-40.0 sample 3",     "tt",      {"temp": -40},               3),
     ("tt sample 12",               "tt",      {},                          12),
     ("tt vset=0.14 temp=27.0",     "tt",      {"temp": 27, "vset": 0.14},  None),
+    ("tt rl=100k",                 "tt",      {"rl": 1e5},                 None),
+    ("tt rl=1e5",                  "tt",      {"rl": "100k"},              None),
+    ("tt rl=2.5Meg",               "tt",      {"rl": 2.5e6},               None),
 ])
 def test_where_is_parsed(text, corner, at, sample):
     assert Where.parse(text) == Where.of(corner, sample, **at)
@@ -44,7 +47,8 @@ def test_where_is_parsed(text, corner, at, sample):
 @pytest.mark.parametrize("text", ["", "temp=27", "sample 3", "tt temp=x", "tt temp=",
                                   "tt =27", "tt temp=27 temp=28", "tt sample", "tt sample x",
                                   "tt sample -1", "tt sample 3 temp=27", "tt sample 3 sample 4",
-                                  "tt extra", "tt temp=nan"])
+                                  "tt extra", "tt temp=nan", "tt temp=inf",
+                                  "tt rl=100x", "tt rl=k"])
 def test_garbled_where_fails(text):
     with pytest.raises(ValueError):
         Where.parse(text)
@@ -96,6 +100,18 @@ def test_bad_header_fails(tmp_path, text):
 def test_garbled_line_fails(tmp_path, line, message):
     with pytest.raises(SimError, match=message):
         read_values(write(tmp_path, GOOD + line + "\n"))
+
+
+def test_row_without_unit_is_read(tmp_path):
+    # signoff leaves the unit empty for a row that names none
+    rows = read_values(write(tmp_path, HEADER + "ctrl_edges,tt vdd=1.4,2.0,,schematic\n"))
+    assert pick(rows, "ctrl_edges", "").value(Where.of("tt", vdd=1.4)) == 2.0
+
+
+@pytest.mark.parametrize("value", [True, "high", float("nan")])
+def test_condition_that_is_no_number_fails(value):
+    with pytest.raises(ValueError):
+        Where.of("tt", rl=value)
 
 
 def test_missing_row_fails(tmp_path):

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import csv
 import itertools
 import json
 import math
@@ -17,6 +16,9 @@ import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from benches.signoff_sim import SimError, Where
+from benches.signoff_sim import read_values as read_sim_values
 
 ROOT   = Path(__file__).resolve().parents[2]
 FOLDER = ROOT / "build" / "ci_time"
@@ -32,10 +34,6 @@ ENVIRONMENT = ("PDK_ROOT", "PDK", "KLAYOUT_PATH")
 FINE        = {"replay": ("PASS", "OPEN"), "check": ("PASS", "OPEN", "PARTIAL")}
 
 VALUES  = ("spec", "values.csv")
-HEADER  = ["row", "where", "value", "unit", "netlist"]
-SUFFIX  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-           "p": 1e-12, "f": 1e-15}
-NUMBER  = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 
 TIMING = re.compile(r"ci-time: exit (?P<exit>-?\d+), wall (?P<wall>\d+\.\d\d) s, "
                     r"cpu (?P<cpu>\d+\.\d\d) s \(user (?P<user>\d+\.\d\d) s, "
@@ -188,29 +186,6 @@ def bench_steps(clone, config, data):
 # ----------------------------------------------------------------------------
 # Values that a bench run must leave
 # ----------------------------------------------------------------------------
-def condition_value(value, place):
-    """An at value as a number where it reads as one (1.2, "100k"), else as text."""
-    if isinstance(value, bool):
-        raise CiTimeError(f"{place}: '{value}' is no condition value")
-    if isinstance(value, (int, float)):
-        number = float(value)
-    else:
-        match = NUMBER.fullmatch(str(value).strip())
-        if not match:
-            return str(value).strip().lower()
-        number = float(match[1]) * SUFFIX.get((match[2] or "").lower(), 1.0)
-    if not math.isfinite(number):
-        raise CiTimeError(f"{place}: '{value}' is no finite number")
-    return number
-
-
-def condition_text(condition):
-    corner, at, sample = condition
-    words = [corner] + [f"{name}={value:g}" if isinstance(value, float) else f"{name}={value}"
-                        for name, value in at]
-    return " ".join(words + (["sample", str(sample)] if sample is not None else []))
-
-
 def combinations(row):
     """Every combination of a row's at values, each sorted by name."""
     at = row.get("at", {})
@@ -221,9 +196,7 @@ def combinations(row):
     for name, values in zip(names, choices):
         if not values:
             raise CiTimeError(f"row {row.get('name')}: at {name} lists no value")
-    place = f"row {row.get('name')}"
-    return [tuple((name, condition_value(value, place)) for name, value in zip(names, combo))
-            for combo in itertools.product(*choices)]
+    return [dict(zip(names, combo)) for combo in itertools.product(*choices)]
 
 
 def expected_values(config, data, rows, options):
@@ -254,57 +227,21 @@ def expected_values(config, data, rows, options):
                               f"corner, and no corner has process tt")
         draws = list(range(1, samples + 1)) if samples else [None]
         for corner, at, sample in itertools.product(where, combinations(row), draws):
-            found.append((str(row.get("name")), (corner, at, sample)))
+            try:
+                condition = Where.of(corner, sample, **at)
+            except ValueError as error:
+                raise CiTimeError(f"{config}: row {row.get('name')}: {error}") from None
+            found.append((str(row.get("name")), condition))
     return tuple(found)
-
-
-def parse_where(text, place):
-    """Condition as signoff writes it, e.g. 'tt temp=-40 vdd=1.2 sample 3'."""
-    words = text.split()
-    if not words or "=" in words[0] or words[0] == "sample":
-        raise CiTimeError(f"{place}: no corner in '{text}'")
-    corner, at, sample = words[0], {}, None
-    rest = words[1:]
-    if len(rest) >= 2 and rest[-2] == "sample":
-        if not rest[-1].isdigit():
-            raise CiTimeError(f"{place}: sample '{rest[-1]}' is not a whole number")
-        sample, rest = int(rest[-1]), rest[:-2]
-    for word in rest:
-        name, equals, value = word.partition("=")
-        if not equals or not name or not value or name in at:
-            raise CiTimeError(f"{place}: '{word}' is not a new NAME=VALUE in '{text}'")
-        at[name] = condition_value(value, place)
-    return corner, tuple(sorted(at.items())), sample
 
 
 def read_values(path):
     """(row, condition) pairs of a values.csv."""
-    path = Path(path)
     try:
-        with path.open(newline="") as handle:
-            lines = list(csv.reader(handle))
-    except FileNotFoundError:
-        raise CiTimeError(f"{path} is missing") from None
-    except (OSError, UnicodeDecodeError, csv.Error) as error:
-        raise CiTimeError(f"{path} is unreadable ({error})") from None
-    if not lines or lines[0] != HEADER:
-        raise CiTimeError(f"{path}: the first line is not '{','.join(HEADER)}'")
-
-    found = set()
-    for number, line in enumerate(lines[1:], start=2):
-        place = f"{path}:{number}"
-        # a row without a unit leaves its unit field empty
-        if len(line) != len(HEADER) or not all(line[index].strip() for index in (0, 1, 2, 4)):
-            raise CiTimeError(f"{place}: expected {len(HEADER)} fields, all but the unit "
-                              f"filled, got {line}")
-        try:
-            value = float(line[2])
-        except ValueError:
-            raise CiTimeError(f"{place}: '{line[2]}' is not a number") from None
-        if not math.isfinite(value):
-            raise CiTimeError(f"{place}: '{line[2]}' is not a finite number")
-        found.add((line[0], parse_where(line[1], place)))
-    return found
+        rows = read_sim_values(path)
+    except SimError as error:
+        raise CiTimeError(str(error)) from None
+    return {(name, where) for name, row in rows.items() for where in row.values}
 
 
 def missing_values(step, clone):
@@ -452,7 +389,7 @@ def step_problems(step, log, configs, clone=None):
                 row, condition = missing[0]
                 problems.append(f"exited with 1, and values.csv lacks {len(missing)} of "
                                 f"{len(step.values)} row values, the first {row} at "
-                                f"{condition_text(condition)}")
+                                f"{condition}")
     elif log.timing.exit != 0:
         problems.append(f"exited with {log.timing.exit}")
 
