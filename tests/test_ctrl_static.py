@@ -2,7 +2,6 @@
 # test_ctrl_static.py   pzctrl cycle current against its held states
 # ============================================================================
 
-import hashlib
 import math
 import re
 import tomllib
@@ -10,7 +9,7 @@ import tomllib
 import pytest
 
 from benches.signoff_sim import ROOT, Where, pick, simulate
-from mamris.study.gate_records import parse_include
+from mamris.study.gate_records import digests, parse_include
 
 STUDY   = ROOT / "signoff" / "ctrl_study.toml"
 CYCLE   = ROOT / "tests" / "cases" / "ctrl_iq_tt.toml"
@@ -84,16 +83,6 @@ def read_cycle(path):
     return {"total": figures["iq_ctrl_na"], "b": 1e9 * figures["b_a"], "sha256": sums}
 
 
-def source_sums(root=ROOT):
-    """SHA-256 of the deck, netlists and records that the cycle case rests on."""
-    found = {}
-    for name in SOURCES:
-        path = root / name
-        if not path.is_file():
-            raise CaseError(f"{path} is missing; make views writes the netlists")
-        found[name] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return found
-
 
 def share_beyond(times, values, level, above):
     """Share of a piecewise-linear record that lies above (or below) level."""
@@ -149,24 +138,9 @@ def test_committed_cycle_case_reads():
 
 
 def test_cycle_case_rests_on_the_current_sources():
-    # a changed deck, netlist or record needs the ctrl run of the case again
-    assert read_cycle(CYCLE)["sha256"] == source_sums()
-
-
-def test_changed_source_is_seen(tmp_path):
-    for name in SOURCES:
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        (tmp_path / name).write_text(name)
-    before = source_sums(tmp_path)
-    (tmp_path / SOURCES[0]).write_text("changed")
-    after = source_sums(tmp_path)
-    assert before[SOURCES[0]] != after[SOURCES[0]]
-    assert {name: before[name] for name in SOURCES[1:]} == {name: after[name] for name in SOURCES[1:]}
-
-
-def test_missing_source_fails(tmp_path):
-    with pytest.raises(CaseError, match="is missing"):
-        source_sums(tmp_path)
+    # a changed deck, netlist or record needs the ctrl run of the case again;
+    # tests/test_gate_records.py tests the digests themselves
+    assert read_cycle(CYCLE)["sha256"] == digests(sources=SOURCES)
 
 
 @pytest.mark.parametrize("change, message", [

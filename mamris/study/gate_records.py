@@ -161,10 +161,10 @@ def deviation(times, values, kept_times, kept_values):
 DIGEST_LINE = re.compile(r"^\*   ([0-9a-f]{64})  (\S+)$")
 
 
-def digests(root=ROOT):
-    """SHA-256 of each source of the run, by its path in the project."""
+def digests(root=ROOT, sources=SOURCES):
+    """SHA-256 of each source, by its path in the project."""
     found = {}
-    for name in SOURCES:
+    for name in sources:
         path = Path(root) / name
         if not path.is_file():
             raise StudyError(f"{path} is missing; make views writes the netlists")
