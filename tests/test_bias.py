@@ -170,16 +170,21 @@ def test_starts_at_1v2(rows):
 # ----------------------------------------------------------------------------
 # Start figure of a reference without its start-up: second run
 # ----------------------------------------------------------------------------
-def test_no_start_up_never_starts(tmp_path):
-    folder = ROOT / "build" / "test" / "bias_no_start"
+def changed_copy(name, pattern, replacement):
+    """Folder of a bias netlist with one instance line changed, for -D folder=."""
+    folder = ROOT / "build" / "test" / name
     folder.mkdir(parents=True, exist_ok=True)
-    text, count = re.subn(r"^(xsu_pull\n\+ )PG ", r"\1VSS ", spice_text(bias.bias_module(),
-                          bias.GENERATOR), flags=re.MULTILINE)
+    text, count = re.subn(pattern, replacement, spice_text(bias.bias_module(), bias.GENERATOR),
+                          flags=re.MULTILINE)
     assert count == 1
     (folder / "bias.spice").write_text(text)
+    return folder.relative_to(ROOT).as_posix()
 
+
+def test_no_start_up_never_starts(tmp_path):
+    folder = changed_copy("bias_no_start", r"^(xsu_pull\n\+ )PG ", r"\1VSS ")
     rows = simulate(STUDY, "bias", tmp_path / "run", corner="tt", schematic=True, samples=0,
-                    at={"vdd": [1.2]}, defines={"folder": folder.relative_to(ROOT).as_posix()})
+                    at={"vdd": [1.2]}, defines={"folder": folder})
     low = figure(rows, "bias_i_lo", "nA", 1.2)
     start = figure(rows, "bias_start", "us", 1.2)
     print(f"without start-up: i_lo {low:.3g} nA, t_start {start:.1f} us")
@@ -196,9 +201,7 @@ def test_no_start_up_never_starts(tmp_path):
 # before the supply allows it, so the transient never leads.  It lags
 # because PG rides VDD on the PMOS gate capacitance and the core stays off
 # until su_cap has lifted Z far enough for su_pull to conduct.  NG, which
-# carries the gates of 21 units, must then be charged to about 0.46 V.  A
-# copy of bias.sp that also wrote PG and NG showed PG falling from about
-# 48 us and NG rising from 0.01 V to 0.51 V by 68 us at tt and 1.2 V.
+# carries the gates of 21 units, must then be charged.
 # Over the five corners at 1.2 V and 1.4 V (signoff sim
 # signoff/bias_study.toml bias bias_dc --schematic --at vdd=1.2,1.4) the
 # ratio was 1.17 to 1.24, a lag of 7.7 to 12.2 us.
@@ -273,15 +276,9 @@ def test_start_against_the_dc_sweep(rows, dc_rows, vdd):
 
 def test_dc_sweep_of_a_dead_core_reports_vdd(tmp_path):
     # NG gets no current from p_core, so MB and the ILO output stay off
-    folder = ROOT / "build" / "test" / "bias_dead_core"
-    folder.mkdir(parents=True, exist_ok=True)
-    text, count = re.subn(r"^(xp_core\n\+ PG )NG ", r"\1VSS ", spice_text(bias.bias_module(),
-                          bias.GENERATOR), flags=re.MULTILINE)
-    assert count == 1
-    (folder / "bias.spice").write_text(text)
-
+    folder = changed_copy("bias_dead_core", r"^(xp_core\n\+ PG )NG ", r"\1VSS ")
     rows = simulate(STUDY, "bias_dc", tmp_path / "run", corner="tt", schematic=True, samples=0,
-                    at={"vdd": [1.2]}, defines={"folder": folder.relative_to(ROOT).as_posix()})
+                    at={"vdd": [1.2]}, defines={"folder": folder})
     low = figure(rows, "bias_dc_i_lo", "nA", 1.2)
     voltage = figure(rows, "bias_dc_start", "V", 1.2)
     print(f"dead core: i_lo {low:.3g} nA, DC start {voltage:.3f} V")
