@@ -88,15 +88,6 @@ def turned(sketch):
     return sketch
 
 
-@pytest.fixture
-def folders(tmp_path):
-    gds = tmp_path / "gds"
-    netlists = tmp_path / "netlists"
-    gds.mkdir()
-    netlists.mkdir()
-    return gds, netlists
-
-
 def netlist(netlists, cell="powersw_x"):
     (netlists / f"{cell}.spice").write_text(f".SUBCKT {cell} D G S B\n.ENDS\n")
 
