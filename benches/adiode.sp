@@ -26,7 +26,7 @@ MAMRIS adiode bench: turn-off voltage of the active diodes
 Vdd_lo    vdd_lo  0       {vdd}
 Ib_lo     ib_lo   0       {ibias}
 Vb_lo     b_lo    0       0
-Xlo       b_lo 0 vdd_lo ib_lo g2_lo adiode_lo
+Xlo       b_lo 0 vdd_lo ib_lo g2_lo b_lo adiode_lo
 
 * ----------------------------------------------------------------------------
 * D1 swept: B from above VRECT to below it
@@ -36,7 +36,7 @@ Vdd_hi    vdd_hi  0       {vdd}
 Vr_hi     r_hi    0       {vdd}
 Ib_hi     vdd_hi  ib_hi   {ibias}
 Vu_hi     r_hi    b_hi    0
-Xhi       b_hi r_hi vdd_hi 0 ib_hi g1_hi nw_hi adiode_hi
+Xhi       b_hi r_hi vdd_hi 0 ib_hi g1_hi nw_hi b_hi adiode_hi
 
 * ----------------------------------------------------------------------------
 * Analyses and records

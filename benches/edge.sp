@@ -35,7 +35,7 @@ Bclamp    b       0       I = v(b)*5m*(1 - tanh((time - {trelease})/50n))
 * ----------------------------------------------------------------------------
 * D2 under test
 * ----------------------------------------------------------------------------
-Xlo       b 0 vdd ib g2 adiode_lo
+Xlo       b 0 vdd ib g2 b adiode_lo
 
 * ----------------------------------------------------------------------------
 * D1 at the positive reset edge
@@ -48,7 +48,7 @@ Cp_e      b_e     a_e     {cp}
 Va_e      a_e     0       PWL(0 0 {tedge} 0 {tedge + tswitch} {vdd})
 Bclamp_e  b_e     r_e     I = v(b_e, r_e)*5m*(1 - tanh((time - {trelease})/50n))
 Ib_e      vdd     ib_e    {ibias}
-Xhi       b_e r_e vdd 0 ib_e g1 nw_e adiode_hi
+Xhi       b_e r_e vdd 0 ib_e g1 nw_e b_e adiode_hi
 
 * ----------------------------------------------------------------------------
 * Transient and figures

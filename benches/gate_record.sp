@@ -54,8 +54,8 @@ Va        a       0       PWL(
 * ----------------------------------------------------------------------------
 * Active diodes
 * ----------------------------------------------------------------------------
-Xhi       b vdd vdd 0 ib_hi g1 nw adiode_hi
-Xlo       b 0 vdd ib_lo g2 adiode_lo
+Xhi       b vdd vdd 0 ib_hi g1 nw b adiode_hi
+Xlo       b 0 vdd ib_lo g2 b adiode_lo
 
 * ----------------------------------------------------------------------------
 * Transient, record and figures

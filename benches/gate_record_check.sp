@@ -14,7 +14,7 @@ MAMRIS gate record check: the generated include played back by ngspice
 
 Vdd       vdd     0       {vdd}
 Ib        ib      0       20n
-Xidle     0 0 vdd ib g2 adiode_lo
+Xidle     0 0 vdd ib g2 0 adiode_lo
 
 .control
 set num_threads=1

@@ -16,17 +16,17 @@ Vneg      neg     0       -1
 Vdd_45    vdd_45  0       {vdd}
 Ib_45     ib_45   0       {ibias}
 Iload_45  b_45    neg     45u
-Xlo45     b_45 0 vdd_45 ib_45 g2_45 adiode_lo
+Xlo45     b_45 0 vdd_45 ib_45 g2_45 b_45 adiode_lo
 
 Vdd_1     vdd_1   0       {vdd}
 Ib_1      ib_1    0       {ibias}
 Iload_1   b_1     neg     1u
-Xlo1      b_1 0 vdd_1 ib_1 g2_1 adiode_lo
+Xlo1      b_1 0 vdd_1 ib_1 g2_1 b_1 adiode_lo
 
 Vdd_idle  vdd_idle 0      {vdd}
 Ib_idle   ib_idle 0       {ibias}
 Vb_idle   b_idle  0       50m
-Xidle     b_idle 0 vdd_idle ib_idle g2_idle adiode_lo
+Xidle     b_idle 0 vdd_idle ib_idle g2_idle b_idle adiode_lo
 
 * ----------------------------------------------------------------------------
 * D1 in regulation at 45 uA and at 1 uA, and idle
@@ -40,19 +40,19 @@ Vdd_h45   vdd_h45 0       {vdd}
 Vr_h45    r_h45   0       {vdd}
 Ib_h45    vdd_h45 ib_h45  {ibias}
 Iload_h45 pos     b_h45   45u
-Xhi45     b_h45 r_h45 vdd_h45 0 ib_h45 g1_45 nw_45 adiode_hi
+Xhi45     b_h45 r_h45 vdd_h45 0 ib_h45 g1_45 nw_45 b_h45 adiode_hi
 
 Vdd_h1    vdd_h1  0       {vdd}
 Vr_h1     r_h1    0       {vdd}
 Ib_h1     vdd_h1  ib_h1   {ibias}
 Iload_h1  pos     b_h1    1u
-Xhi1      b_h1 r_h1 vdd_h1 0 ib_h1 g1_1 nw_1 adiode_hi
+Xhi1      b_h1 r_h1 vdd_h1 0 ib_h1 g1_1 nw_1 b_h1 adiode_hi
 
 Vdd_hidle vdd_hidle 0     {vdd}
 Vr_hidle  r_hidle 0       {vdd}
 Ib_hidle  vdd_hidle ib_hidle {ibias}
 Vb_hidle  b_hidle 0       {vdd - 50m}
-Xhidle    b_hidle r_hidle vdd_hidle 0 ib_hidle g1_idle nw_idle adiode_hi
+Xhidle    b_hidle r_hidle vdd_hidle 0 ib_hidle g1_idle nw_idle b_hidle adiode_hi
 
 * ----------------------------------------------------------------------------
 * Operating point and figures

@@ -25,7 +25,7 @@ Vr        r       0       {vdd}
 Vb        b       0       DC {vdd}
 Vnw       nw      0       DC {vdd} AC 1
 Ib        vdd     ib      {ibias}
-Xhi       b r vdd 0 ib g1 nw adiode_hi
+Xhi       b r vdd 0 ib g1 nw b adiode_hi
 
 * ----------------------------------------------------------------------------
 * AC runs and figures

@@ -16,50 +16,58 @@ from mamris.primitives.schematic import mirror_module, pair_module, powersw_modu
 # ----------------------------------------------------------------------------
 # Sizes outside the primitives, um
 # ----------------------------------------------------------------------------
-# Output stage of D2: a common-source PMOS that drives the pass gate.  It is
-# long to keep its leakage well under the sink current at ff and 125 C.
-STAGE_P = IhpMosHvParams(w=4 * µ, l=1 * µ)
+# Replica of each pass device, diode-connected on its gate.  The pass device
+# mirrors the replica current at about REPLICA_RATIO times, which sets the
+# gate pole against the B pole of the transducer capacitance.
+REPLICA_N = IhpMosHvParams(w=0.3 * µ, l=2.0 * µ)
+REPLICA_P = IhpMosHvParams(w=0.3 * µ, l=2.4 * µ)
 
 # Mirror cells taken from the catalog
-LOAD_MIRROR = {"n": "mirror_p11", "p": "mirror_n11"}
-SINK_MIRROR = {"n": "mirror_n11", "p": "mirror_p11"}
+LOAD_MIRROR   = {"n": "mirror_p11", "p": "mirror_n11"}
+OUTPUT_MIRROR = {"n": "mirror_p11", "p": "mirror_n11"}
+SINK_MIRROR   = {"n": "mirror_n11", "p": "mirror_p11"}
 
 
 # ----------------------------------------------------------------------------
 # D2: ground-side active diode
 # ----------------------------------------------------------------------------
 def adiode_lo_module(name="adiode_lo"):
-    """NMOS pass device from VSS to B under a ground-compatible source-input op-amp.
+    """NMOS pass device from VSS to B under a ground-compatible source-input amplifier.
 
     The pair's wide side sits on VSS and is diode-connected, the narrow side
-    takes B at its source.  Equal PMOS currents load both sides, so the
-    output X falls once VSS - VB passes UT ln(W1/W2), and the common-source
-    PMOS then pulls the pass gate G2 up.
+    takes SENSE at its source.  The narrow side's drain current is mirrored
+    onto G2 against a sink equal to the wide side's current, so G2 receives
+    current only once VSS - VSENSE passes UT ln(W1/W2).  That surplus flows
+    into a diode-connected replica of the pass device, which the pass device
+    mirrors.  SENSE is the Kelvin sense of B and is tied to B above the block.
     """
     pair = pair_module(catalog.find("pair_d2"))
     load = mirror_module(catalog.find(LOAD_MIRROR["n"]))
+    output = load if OUTPUT_MIRROR["n"] == LOAD_MIRROR["n"] else mirror_module(
+        catalog.find(OUTPUT_MIRROR["n"]))
     sink = mirror_module(catalog.find(SINK_MIRROR["n"]))
     switch = powersw_module(catalog.find("powersw_d2"))
-    stage = kit.HV_PMOS(STAGE_P)
+    replica = kit.HV_NMOS(REPLICA_N)
 
     module = h.Module(name=name)
-    for port in ("B", "VSS", "VDD", "IBIAS", "G2"):
+    for port in ("B", "VSS", "VDD", "IBIAS", "G2", "SENSE"):
         module.add(h.Port(name=port))
     for net in ("G", "X", "NB"):
         module.add(h.Signal(name=net))
     net = module.get
 
     # input pair, wide side diode-connected on VSS
-    module.add(pair(S1=net("VSS"), S2=net("B"), G=net("G"), D1=net("G"), D2=net("X"),
+    module.add(pair(S1=net("VSS"), S2=net("SENSE"), G=net("G"), D1=net("G"), D2=net("X"),
                     B=net("VSS")), name="pair")
 
-    # equal PMOS loads and the bias of the sink, all from IBIAS
-    for cell, output in (("load1", "G"), ("load2", "X"), ("bias", "NB")):
-        module.add(load(IN=net("IBIAS"), OUT=net(output), S=net("VDD"), B=net("VDD")), name=cell)
+    # wide side load and the bias of the sink, both from IBIAS
+    for cell, leg in (("load1", "G"), ("bias", "NB")):
+        module.add(load(IN=net("IBIAS"), OUT=net(leg), S=net("VDD"), B=net("VDD")), name=cell)
     module.add(sink(IN=net("NB"), OUT=net("G2"), S=net("VSS"), B=net("VSS")), name="sink")
 
-    # output stage and pass device
-    module.add(stage(d=net("G2"), g=net("X"), s=net("VDD"), b=net("VDD")), name="stage")
+    # narrow side onto the pass gate, replica and pass device
+    module.add(output(IN=net("X"), OUT=net("G2"), S=net("VDD"), B=net("VDD")), name="output")
+    module.add(replica(d=net("G2"), g=net("G2"), s=net("VSS"), b=net("VSS")), name="replica")
     module.add(switch(D=net("B"), G=net("G2"), S=net("VSS"), B=net("VSS")), name="pass")
     return module
 
@@ -67,9 +75,6 @@ def adiode_lo_module(name="adiode_lo"):
 # ----------------------------------------------------------------------------
 # D1: supply-side active diode with a switched n-well
 # ----------------------------------------------------------------------------
-# Output stage of D1, the mirror image of D2's
-STAGE_N = IhpMosHvParams(w=4 * µ, l=1 * µ)
-
 # Well switch: each device connects the well to the higher of B and VRECT.
 # Near the turn-off point both are off, so a long, always-on keeper holds the
 # well on VRECT.  Without it the well floats down until the pass device's
@@ -85,43 +90,47 @@ WELL_COUPLING = IhpCapParams(w=26 * µ, l=26 * µ)
 
 
 def adiode_hi_module(name="adiode_hi"):
-    """PMOS pass device from B to VRECT under a VDD-compatible source-input op-amp.
+    """PMOS pass device from B to VRECT under a VDD-compatible source-input amplifier.
 
-    The pair's wide side sits on VRECT and is diode-connected, the narrow
-    side takes B at its source, and equal NMOS currents load both sides.
-    Once VB - VRECT passes UT ln(W1/W2), X rises and the common-source NMOS
-    pulls the pass gate G1 down.  The pass device's n-well NW follows the
-    higher of B and VRECT through two cross-coupled PMOS, and the pair's
-    own well stays on VDD so that its offset is set by the ratio alone.
-    NW is a port because the conduction detector of pzctrl shares it.
+    The mirror image of D2: the pair's wide side sits on VRECT, the narrow
+    side takes SENSE, and the narrow side's current is mirrored onto G1
+    against a pull-up equal to the wide side's current.  The surplus flows
+    through a diode-connected replica of the pass device from VRECT.  The
+    pass device's n-well NW follows the higher of B and VRECT through two
+    cross-coupled PMOS, and the pair's own well stays on VDD so that its
+    offset is set by the ratio alone.  NW is a port because the conduction
+    detector of pzctrl shares it.
     """
     pair = pair_module(catalog.find("pair_d1"))
     load = mirror_module(catalog.find(LOAD_MIRROR["p"]))
+    output = load if OUTPUT_MIRROR["p"] == LOAD_MIRROR["p"] else mirror_module(
+        catalog.find(OUTPUT_MIRROR["p"]))
     source = mirror_module(catalog.find(SINK_MIRROR["p"]))
     switch = powersw_module(catalog.find("powersw_d1"))
-    stage = kit.HV_NMOS(STAGE_N)
+    replica = kit.HV_PMOS(REPLICA_P)
     well = kit.HV_PMOS(WELL_SWITCH)
     keeper = kit.HV_PMOS(WELL_KEEPER)
     coupling = kit.CAP_CMIM(WELL_COUPLING)
 
     module = h.Module(name=name)
-    for port in ("B", "VRECT", "VDD", "VSS", "IBIAS", "G1", "NW"):
+    for port in ("B", "VRECT", "VDD", "VSS", "IBIAS", "G1", "NW", "SENSE"):
         module.add(h.Port(name=port))
     for net in ("G", "X", "PB"):
         module.add(h.Signal(name=net))
     net = module.get
 
     # input pair, wide side diode-connected on VRECT
-    module.add(pair(S1=net("VRECT"), S2=net("B"), G=net("G"), D1=net("G"), D2=net("X"),
+    module.add(pair(S1=net("VRECT"), S2=net("SENSE"), G=net("G"), D1=net("G"), D2=net("X"),
                     B=net("VDD")), name="pair")
 
-    # equal NMOS loads and the bias of the pull-up, all from IBIAS
-    for cell, output in (("load1", "G"), ("load2", "X"), ("bias", "PB")):
-        module.add(load(IN=net("IBIAS"), OUT=net(output), S=net("VSS"), B=net("VSS")), name=cell)
+    # wide side load and the bias of the pull-up, both from IBIAS
+    for cell, leg in (("load1", "G"), ("bias", "PB")):
+        module.add(load(IN=net("IBIAS"), OUT=net(leg), S=net("VSS"), B=net("VSS")), name=cell)
     module.add(source(IN=net("PB"), OUT=net("G1"), S=net("VDD"), B=net("VDD")), name="pullup")
 
-    # output stage and pass device
-    module.add(stage(d=net("G1"), g=net("X"), s=net("VSS"), b=net("VSS")), name="stage")
+    # narrow side onto the pass gate, replica and pass device
+    module.add(output(IN=net("X"), OUT=net("G1"), S=net("VSS"), B=net("VSS")), name="output")
+    module.add(replica(d=net("G1"), g=net("G1"), s=net("VRECT"), b=net("NW")), name="replica")
     module.add(switch(D=net("VRECT"), G=net("G1"), S=net("B"), B=net("NW")), name="pass")
 
     # well switch
