@@ -18,6 +18,7 @@ MAMRIS gate record bench: G1, G2 and B of the open-loop rectifier
 .csparam tstart_s={tstart}
 .csparam tstop_s={tstop}
 .csparam tmax_s={tmax}
+.csparam vdd_v={vdd}
 
 * ----------------------------------------------------------------------------
 * Supply and bias
@@ -54,8 +55,25 @@ Va        a       0       PWL(
 * ----------------------------------------------------------------------------
 * Active diodes
 * ----------------------------------------------------------------------------
-Xhi       b vdd vdd 0 ib_hi g1 nw b adiode_hi
-Xlo       b 0 vdd ib_lo g2 b adiode_lo
+* D1's VRECT pin and D2's VSS pin each pass a 0 V source, so that the
+* source current reads as the diode's forward current.
+Vi_hi     rpin    vdd     0
+Vi_lo     0       spin    0
+Xhi       b rpin vdd 0 ib_hi g1 nw b adiode_hi
+Xlo       b spin vdd ib_lo g2 b adiode_lo
+
+* ----------------------------------------------------------------------------
+* Off level of each pass gate
+* ----------------------------------------------------------------------------
+* A copy of each pass device at a 10 mV forward drop, its gate swept by one
+* DC analysis from off to on.  The off level is the gate voltage at 100 nA.
+Voff_r    off_r   0       {vdd}
+Voff_b    off_b   0       {vdd + 10m}
+Voff_n    off_n   0       -10m
+Voff_g2   off_g2  0       0
+Eoff_g1   off_g1  0       off_r off_g2 1
+Xoff_hi   off_r off_g1 off_b off_b powersw_d1
+Xoff_lo   off_n off_g2 0 0 powersw_d2
 
 * ----------------------------------------------------------------------------
 * Transient, record and figures
@@ -66,6 +84,7 @@ Xlo       b 0 vdd ib_lo g2 b adiode_lo
 set num_threads=1
 tran 10n $&tstop_s $&tstart_s $&tmax_s
 wrdata gate_record.dat v(g1) v(g2) v(b)
+wrdata gate_post.dat v(a) i(vi_hi) i(vi_lo) v(g1) v(g2)
 
 let points   = length(time)
 let g1_min_v = vecmin(v(g1))
@@ -75,6 +94,12 @@ let g2_max_v = vecmax(v(g2))
 let b_min_v  = vecmin(v(b))
 let b_max_v  = vecmax(v(b))
 print points g1_min_v g1_max_v g2_min_v g2_max_v b_min_v b_max_v
+
+dc voff_g2 0 $&vdd_v 1m
+meas dc g2_off_v find v(off_g2) when i(voff_n)=100n
+meas dc g1_off_v find v(off_g1) when i(voff_r)=100n
+print g1_off_v g2_off_v > gate_off.txt
+print g1_off_v g2_off_v
 .endc
 
 .end
