@@ -16,11 +16,27 @@ from mamris.primitives.schematic import mirror_module, pair_module, powersw_modu
 # ----------------------------------------------------------------------------
 # Sizes outside the primitives, um
 # ----------------------------------------------------------------------------
-# Replica of each pass device, diode-connected on its gate.  The pass device
-# mirrors the replica current at about REPLICA_RATIO times, which sets the
-# gate pole against the B pole of the transducer capacitance.
-REPLICA_N = IhpMosHvParams(w=0.3 * µ, l=2.0 * µ)
-REPLICA_P = IhpMosHvParams(w=0.3 * µ, l=2.4 * µ)
+# Replica of each pass device, diode-connected on its gate: a stack of
+# short devices at the pass device's own length, so that the mirror ratio
+# follows it over temperature.  A single long device let the ratio fall by
+# half at 125 C.  The ratio, about 3,000, sets the gate pole against the B
+# pole and the drop at 45 uA.
+REPLICA_N       = IhpMosHvParams(w=0.5 * µ, l=0.45 * µ)
+REPLICA_N_STACK = 14
+REPLICA_P       = IhpMosHvParams(w=0.5 * µ, l=0.40 * µ)
+REPLICA_P_STACK = 15
+
+
+
+def add_replica(module, device, stack, gate, source, body):
+    """Diode-connected stack from the gate net down to the source net."""
+    nets = [module.get(gate)]
+    nets += [module.add(h.Signal(name=f"{gate}_stack_{index}")) for index in range(1, stack)]
+    nets += [module.get(source)]
+    for index in range(stack):
+        module.add(device(d=nets[index], g=module.get(gate), s=nets[index + 1], b=module.get(body)),
+                   name=f"replica_{index}")
+
 
 # Mirror cells taken from the catalog
 LOAD_MIRROR   = {"n": "mirror_p11", "p": "mirror_n11"}
@@ -67,7 +83,7 @@ def adiode_lo_module(name="adiode_lo"):
 
     # narrow side onto the pass gate, replica and pass device
     module.add(output(IN=net("X"), OUT=net("G2"), S=net("VDD"), B=net("VDD")), name="output")
-    module.add(replica(d=net("G2"), g=net("G2"), s=net("VSS"), b=net("VSS")), name="replica")
+    add_replica(module, replica, REPLICA_N_STACK, "G2", "VSS", "VSS")
     module.add(switch(D=net("B"), G=net("G2"), S=net("VSS"), B=net("VSS")), name="pass")
     return module
 
@@ -130,7 +146,7 @@ def adiode_hi_module(name="adiode_hi"):
 
     # narrow side onto the pass gate, replica and pass device
     module.add(output(IN=net("X"), OUT=net("G1"), S=net("VSS"), B=net("VSS")), name="output")
-    module.add(replica(d=net("G1"), g=net("G1"), s=net("VRECT"), b=net("NW")), name="replica")
+    add_replica(module, replica, REPLICA_P_STACK, "G1", "VRECT", "NW")
     module.add(switch(D=net("VRECT"), G=net("G1"), S=net("B"), B=net("NW")), name="pass")
 
     # well switch
