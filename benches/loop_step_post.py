@@ -1,0 +1,152 @@
+# ============================================================================
+# loop_step_post.py   Phase margin of the active diodes from B's overshoot
+# ============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+RECORDS    = ("lo_10u", "hi_10u", "hi_1u")
+MIN_POINTS = 10
+EDGE_LEVEL = 0.5
+
+# B must stay within this share of its change over the last fifth of the
+# time before the step and over the last fifth after it
+SETTLED = 0.05
+
+# An overshoot under this share of the change counts as none.  The
+# responses without ringing at tt passed their final value by some 1e-7 of
+# the change, which is the resolution of the printed record.
+OVERSHOOT_FLOOR = 1e-3
+
+
+class RecordError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
+def read_record(path):
+    """Columns of time, B and EDGE from a wrdata record of v(b) and v(edge)."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise RecordError(f"{path}:{number}: expected 4 columns, got {len(fields)}")
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: '{line.strip()}' is not all numbers") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise RecordError(f"{path}:{number}: '{line.strip()}' is not finite")
+        if numbers[0] != numbers[2]:
+            raise RecordError(f"{path}:{number}: the time columns differ")
+        rows.append((numbers[0], numbers[1], numbers[3]))
+
+    if len(rows) < MIN_POINTS:
+        raise RecordError(f"{path}: {len(rows)} points, at least {MIN_POINTS} are needed")
+    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise RecordError(f"{path}: the time does not rise at every point")
+    return [list(column) for column in zip(*rows)]
+
+
+# ----------------------------------------------------------------------------
+# Step
+# ----------------------------------------------------------------------------
+def step_point(edge):
+    """Index of the last point before EDGE first rises through its middle."""
+    if not (edge[0] < EDGE_LEVEL < edge[-1]):
+        raise RecordError(f"EDGE runs from {edge[0]:.4g} V to {edge[-1]:.4g} V, so the step "
+                          f"never happens")
+    return next(index for index in range(len(edge) - 1)
+                if edge[index] < EDGE_LEVEL <= edge[index + 1])
+
+
+def overshoot(times, b, edge):
+    """Overshoot of B past its final change, as a fraction, and the change in V.
+
+    B before the step is its value at the last point before EDGE's middle,
+    and its final value the last point.  A record in which B still moves
+    before the step or at the end is refused, because both values would be
+    wrong.  An overshoot under OVERSHOOT_FLOOR reads 0.
+    """
+    index = step_point(edge)
+    start = times[index]
+    before = b[index]
+    final = b[-1]
+    change = final - before
+    if change == 0:
+        raise RecordError("B does not move after the step")
+
+    quiet = start - (start - times[0]) / 5
+    early = [value for time, value in zip(times, b) if quiet <= time <= start]
+    late = [value for time, value in zip(times, b) if time >= times[-1] - (times[-1] - start) / 5]
+    for name, window, level in (("before the step", early, before), ("at the end", late, final)):
+        drift = max(abs(value - level) for value in window)
+        if drift > SETTLED * abs(change):
+            raise RecordError(f"B moves by {1e6 * drift:.3f} uV {name}, over {SETTLED:.0%} of its "
+                              f"change of {1e6 * change:.3f} uV")
+
+    excursion = max((value - before) / change for time, value in zip(times, b) if time > start)
+    fraction = excursion - 1
+    return (fraction if fraction >= OVERSHOOT_FLOOR else 0.0), change
+
+
+def damping(fraction):
+    """Damping ratio of the second-order step with this overshoot, 1 without one."""
+    if fraction <= 0:
+        return 1.0
+    if fraction >= 1:
+        raise RecordError(f"an overshoot of {100 * fraction:.1f} % is not that of a damped "
+                          f"second-order loop")
+    logarithm = math.log(fraction)
+    return -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2)
+
+
+def phase_margin(zeta):
+    """Phase margin in degrees of the second-order loop with damping ratio zeta."""
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4)
+                                                        - 2 * zeta ** 2)))
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def figures(columns, name):
+    """Lines 'name = value' of one record.
+
+    Without overshoot the phase margin is the bound at zeta = 1, 76.3 deg,
+    and the figure overshoot reads 0.
+    """
+    fraction, change = overshoot(*columns)
+    zeta = damping(fraction)
+    return [f"step_{name}_change_uv = {1e6 * change:.4f}",
+            f"step_{name}_os_pct = {100 * fraction:.4f}",
+            f"step_{name}_overshoot = {1 if fraction > 0 else 0:d}",
+            f"step_{name}_zeta = {zeta:.4f}",
+            f"step_{name}_pm_deg = {phase_margin(zeta):.3f}"]
+
+
+def main(folder):
+    status = 0
+    for name in RECORDS:
+        try:
+            lines = figures(read_record(Path(folder) / f"step_{name}.dat"), name)
+        except RecordError as error:
+            print(f"loop_step_post: step_{name}: {error}", file=sys.stderr)
+            status = 1
+            continue
+        print("\n".join(lines))
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
