@@ -14,6 +14,9 @@ CONDUCTING_A = 1e-6
 # Conduction that starts this close to a reset edge is reset conduction
 RESET_S = 20e-6
 
+# Retreat of the gate that ends its turn-on
+TURN_ON_V = 10e-3
+
 # Record needed after every reset edge that a release figure uses
 TAIL_S = 200e-6
 
@@ -289,15 +292,34 @@ def sorted_conductions(time, current, a, sense):
 # ----------------------------------------------------------------------------
 # Gate reversal
 # ----------------------------------------------------------------------------
+def turn_on_end(gate, first, last, sense):
+    """Index where the gate first settles after moving towards on, from first.
+
+    The gate may still be rising after the current has peaked, as it does
+    in the reset conduction, so the window starts at the first on extreme
+    from which the gate retreats by more than TURN_ON_V.
+    """
+    extreme = first
+    for index in range(first, last + 1):
+        towards_on = gate[index] - gate[extreme] if sense == "lo" else gate[extreme] - gate[index]
+        if towards_on > 0:
+            extreme = index
+        elif -towards_on > TURN_ON_V:
+            break
+    return extreme
+
+
 def reversal(time, current, gate, conduction, sense):
     """Largest move of the gate back towards on, after a move towards off,
-    from the current's maximum to the end of one complete conduction, in V.
+    from the end of turn-on to the end of one complete conduction, in V.
 
-    D2's gate is on high and D1's on low.
+    The end of turn-on is the first on extreme of the gate from the current's
+    maximum.  D2's gate is on high and D1's on low.
     """
     check_sense(sense)
     peak = max(range(conduction.first, conduction.last + 1), key=lambda index: current[index])
-    values = list(gate[peak:conduction.last + 1])
+    start = turn_on_end(gate, peak, conduction.last, sense)
+    values = list(gate[start:conduction.last + 1])
     values.append(value_at(time, gate, conduction.last, conduction.end))
 
     largest = 0.0

@@ -277,6 +277,31 @@ def test_reversal_before_the_current_maximum_is_not_counted(tmp_path):
     assert volts == 0.0
 
 
+def test_gate_still_rising_after_the_current_peak_is_turn_on(tmp_path):
+    # reset conduction: the current peaks 10 us in, G2 rises 140 mV more
+    start = 0.8e-3
+    bump = [(start, IDLE_A), (start + 10e-6, 50e-6), (start + 300e-6, IDLE_A)]
+    gate = [(0.0, G2_REST), (start, G2_REST), (start + 10e-6, G2_ON - 0.14),
+            (start + 20e-6, G2_ON), (start + 300e-6, G2_REST)]
+    record = write(tmp_path, i_lo=bump, g2=gate)
+    volts, _ = worst_reversal(record.time, record.current["lo"], record.gate["lo"], "lo")
+    assert volts == 0.0
+
+
+@pytest.mark.parametrize("dip_mv, reverse_mv", [(9.0, 0.0), (11.0, 60.0)])
+def test_turn_on_ends_at_the_first_retreat_over_10_mv(tmp_path, dip_mv, reverse_mv):
+    # G1 reaches on as the current peaks, retreats by dip_mv, then moves
+    # 60 mV back towards on: a 9 mV retreat is still turn-on, 11 mV ends it
+    start = 0.1e-3
+    bump = [(start, IDLE_A), (start + 10e-6, 50e-6), (start + 300e-6, IDLE_A)]
+    gate = [(0.0, G1_REST), (start, G1_REST), (start + 10e-6, G1_ON),
+            (start + 20e-6, G1_ON + 1e-3 * dip_mv), (start + 30e-6, G1_ON + 1e-3 * dip_mv - 0.06),
+            (start + 300e-6, G1_REST)]
+    record = write(tmp_path, i_hi=bump, g1=gate)
+    volts, _ = worst_reversal(record.time, record.current["hi"], record.gate["hi"], "hi")
+    assert 1e3 * volts == pytest.approx(reverse_mv, abs=1e-6)
+
+
 @pytest.mark.parametrize("offset_us, reverse_mv", [(-2.0, 70.0), (0.0, 35.0), (2.0, 0.0)])
 def test_reversal_ends_where_the_current_falls_to_1_ua(tmp_path, offset_us, reverse_mv):
     # a 70 mV ramp back towards on over 1 us, centred 2 us before, on or
@@ -585,7 +610,5 @@ def test_bench_release_within_100_us(bench_rows):
     assert bench_figure(bench_rows, "release", "us") <= 100.0
 
 
-@pytest.mark.xfail(strict=True, reason="G2 moves back towards on by about 139 mV in D2's reset "
-                   "conduction at tt; the deliveries themselves show no reversal")
 def test_bench_reversal_within_50_mv(bench_rows):
     assert bench_figure(bench_rows, "reversal", "mV") <= 50.0
