@@ -3,8 +3,8 @@ MAMRIS loop step bench: B after a small step of the pass current
 * loop_step.sp   Step response of D1 and D2 at a held pass current
 * ============================================================================
 
-* The supplies ramp from 0 V over 100 us and the diodes then settle at their
-* pass current.  At tstep the pass current of every copy rises by 5 % in
+* The supplies, the bias and the pass currents ramp from 0 over 100 us, and
+* the diodes then settle.  At tstep the pass current of every copy rises by 5 % in
 * 10 ns.  benches/loop_step_post.py reads B's overshoot as that of a
 * second-order loop and turns it into a phase margin, a cross-check of the
 * loop bench.  Each record holds B and EDGE, a 0 V to 1 V copy of the step
@@ -31,8 +31,8 @@ Vedge     edge    0       PWL(0 0 {tstep} 0 {tstep + tedge} 1)
 * ----------------------------------------------------------------------------
 * D2 at 10 uA
 * ----------------------------------------------------------------------------
-Ib_lo10u  ib_lo10u  0         {ibias}
-Il_lo10u  b_lo10u   neg       PWL(0 10u {tstep} 10u {tstep + tedge} {10u*rise})
+Ib_lo10u  ib_lo10u  0         PWL(0 0 {tramp} {ibias})
+Il_lo10u  b_lo10u   neg       PWL(0 0 {tramp} 10u {tstep} 10u {tstep + tedge} {10u*rise})
 Cp_lo10u  b_lo10u   0         {cp}
 Rp_lo10u  b_lo10u   0         {rp}
 Xlo10u    b_lo10u 0 vdd ib_lo10u g_lo10u b_lo10u adiode_lo
@@ -40,14 +40,14 @@ Xlo10u    b_lo10u 0 vdd ib_lo10u g_lo10u b_lo10u adiode_lo
 * ----------------------------------------------------------------------------
 * D1 at 10 uA and 1 uA
 * ----------------------------------------------------------------------------
-Ib_hi10u  vdd       ib_hi10u  {ibias}
-Il_hi10u  pos       b_hi10u   PWL(0 10u {tstep} 10u {tstep + tedge} {10u*rise})
+Ib_hi10u  vdd       ib_hi10u  PWL(0 0 {tramp} {ibias})
+Il_hi10u  pos       b_hi10u   PWL(0 0 {tramp} 10u {tstep} 10u {tstep + tedge} {10u*rise})
 Cp_hi10u  b_hi10u   vdd       {cp}
 Rp_hi10u  b_hi10u   vdd       {rp}
 Xhi10u    b_hi10u vdd vdd 0 ib_hi10u g_hi10u nw_hi10u b_hi10u adiode_hi
 
-Ib_hi1u   vdd       ib_hi1u   {ibias}
-Il_hi1u   pos       b_hi1u    PWL(0 1u {tstep} 1u {tstep + tedge} {1u*rise})
+Ib_hi1u   vdd       ib_hi1u   PWL(0 0 {tramp} {ibias})
+Il_hi1u   pos       b_hi1u    PWL(0 0 {tramp} 1u {tstep} 1u {tstep + tedge} {1u*rise})
 Cp_hi1u   b_hi1u    vdd       {cp}
 Rp_hi1u   b_hi1u    vdd       {rp}
 Xhi1u     b_hi1u vdd vdd 0 ib_hi1u g_hi1u nw_hi1u b_hi1u adiode_hi
@@ -59,6 +59,8 @@ Xhi1u     b_hi1u vdd vdd 0 ib_hi1u g_hi1u nw_hi1u b_hi1u adiode_hi
 * period of about 156 us at 1 uA.  The overshoot of D1 at 1 uA read
 * 21.40 % of the change with 0.5 us, 21.42 % with 2 us and 21.66 % with
 * 5 us (tt).
+.options method=gear
+
 .control
 set num_threads=1
 tran 2u $&tstop_s

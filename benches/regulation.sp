@@ -57,6 +57,11 @@ Xhidle    b_hidle r_hidle vdd_hidle 0 ib_hidle g1_idle nw_idle b_hidle adiode_hi
 * ----------------------------------------------------------------------------
 * Operating point and figures
 * ----------------------------------------------------------------------------
+* The replica stacks float while a diode is idle, and at ff and -40 C the
+* operating point did not converge without a shunt on every node.  1 TOhm
+* draws at most 1.4 pA.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 op
