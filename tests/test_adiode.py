@@ -231,10 +231,11 @@ def subckt(text, name):
 def test_d2_is_built_from_the_primitives():
     text = spice_text(adiode.adiode_lo_module())
     body = subckt(text, "adiode_lo")
-    assert re.search(r"^\+ B VSS VDD IBIAS G2\s*$", body, re.MULTILINE)
+    assert re.search(r"^\+ B VSS VDD IBIAS G2 SENSE\s*$", body, re.MULTILINE)
     used = re.findall(r"^x\S+\n\+ [^\n]*\n\+ (\S+)", body, re.MULTILINE)
+    replica = ["sg13_hv_nmos"] * adiode.REPLICA_N_STACK
     assert sorted(used) == sorted(["pair_d2", "mirror_p11", "mirror_p11", "mirror_p11",
-                                   "mirror_n11", "sg13_hv_pmos", "powersw_d2"])
+                                   "mirror_n11", "powersw_d2"] + replica)
     for name in ("pair_d2", "mirror_p11", "mirror_n11", "powersw_d2"):
         subckt(text, name)
     own = r"(pair_d2|mirror_p11|mirror_n11|powersw_d2)"
@@ -245,7 +246,7 @@ def test_d2_pair_wide_side_on_vss():
     body = subckt(spice_text(adiode.adiode_lo_module()), "adiode_lo")
     nets = re.search(r"^xpair\n\+ (.*?)\s*\n\+ pair_d2", body, re.MULTILINE).group(1).split()
     # S1 S2 G D1 D2 B
-    assert nets == ["VSS", "B", "G", "G", "X", "VSS"]
+    assert nets == ["VSS", "SENSE", "G", "G", "X", "VSS"]
     pair = catalog.find("pair_d2")
     assert pair.fingers_1 > pair.fingers_2
 
@@ -261,11 +262,12 @@ def test_written_netlist_is_current(name):
 def test_d1_is_built_from_the_primitives():
     text = spice_text(adiode.adiode_hi_module())
     body = subckt(text, "adiode_hi")
-    assert re.search(r"^\+ B VRECT VDD VSS IBIAS G1 NW\s*$", body, re.MULTILINE)
+    assert re.search(r"^\+ B VRECT VDD VSS IBIAS G1 NW SENSE\s*$", body, re.MULTILINE)
     used = re.findall(r"^x\S+\n\+ [^\n]*\n\+ (\S+)", body, re.MULTILINE)
+    replica = ["sg13_hv_pmos"] * adiode.REPLICA_P_STACK
     assert sorted(used) == sorted(["pair_d1", "mirror_n11", "mirror_n11", "mirror_n11",
-                                   "mirror_p11", "sg13_hv_nmos", "powersw_d1", "sg13_hv_pmos",
-                                   "sg13_hv_pmos", "sg13_hv_pmos", "cap_cmim"])
+                                   "mirror_p11", "powersw_d1", "sg13_hv_pmos", "sg13_hv_pmos",
+                                   "sg13_hv_pmos", "cap_cmim"] + replica)
     own = r"(pair_d1|mirror_p11|mirror_n11|powersw_d1)"
     assert not re.search(rf"^\+ {own}\n\+ [^\n]*\bm=", body, re.MULTILINE)
 
@@ -277,7 +279,7 @@ def instance_nets(body, name, cell):
 def test_d1_pair_wide_side_on_vrect_and_pass_well_switched():
     body = subckt(spice_text(adiode.adiode_hi_module()), "adiode_hi")
     # S1 S2 G D1 D2 B: the pair's own well stays on VDD
-    assert instance_nets(body, "pair", "pair_d1") == ["VRECT", "B", "G", "G", "X", "VDD"]
+    assert instance_nets(body, "pair", "pair_d1") == ["VRECT", "SENSE", "G", "G", "X", "VDD"]
     # D G S B of the pass device: its well is the switched NW
     assert instance_nets(body, "pass", "powersw_d1") == ["VRECT", "G1", "B", "NW"]
     pair = catalog.find("pair_d1")
@@ -411,35 +413,47 @@ def bias_na():
     return float(found.group(1))
 
 
-@pytest.mark.parametrize("name, cell, copy", [("adiode_lo", "mirror_p11", "NB G2 VSS"),
-                                              ("adiode_hi", "mirror_n11", "PB G1 VDD")])
-def test_three_unit_mirrors_share_ibias(name, cell, copy):
+@pytest.mark.parametrize("name, cell, copy, output", [
+    ("adiode_lo", "mirror_p11", "NB G2 VSS", "X G2 VDD"),
+    ("adiode_hi", "mirror_n11", "PB G1 VDD", "X G1 VSS"),
+])
+def test_two_unit_mirrors_share_ibias(name, cell, copy, output):
     body = subckt(spice_text(adiode.BLOCKS[name]()), name)
     inputs = re.findall(r"^x\S+\n\+ IBIAS \S+ \S+ \S+\s*\n\+ (\S+)", body, re.MULTILINE)
-    assert inputs == [cell] * 3
+    assert inputs == [cell] * 2
     second = re.findall(rf"^x\S+\n\+ {copy} \S+\s*\n\+ (\S+)", body, re.MULTILINE)
-    assert len(second) == 1
+    narrow = re.findall(rf"^x\S+\n\+ {output} \S+\s*\n\+ (\S+)", body, re.MULTILINE)
+    assert len(second) == len(narrow) == 1
     assert catalog.find(cell).ratio == catalog.find(second[0]).ratio == 1
+    assert catalog.find(narrow[0]).ratio == 1
 
 
-# Each of the three 1:1 mirrors on IBIAS takes a third of it, and every
-# conducting output branch draws that third again.  Idle D2: G and the sink's
-# input NB (X is pulled to VDD, the stage is off).  D2 at 45 uA: G, X, NB and
-# the stage, which carries the sink's copy.  Idle D1: the pull-up's input PB
-# from VDD and G from VRECT.  D1 at 45 uA, VDD only: PB and the pull-up,
-# whose copy the stage sinks.  The tolerance of half a branch (IBIAS / 6)
-# fails a missing or an extra branch and any factor of 2.
-@pytest.mark.parametrize("row, where, branches", [
-    ("iq_lo",        {"temp": 27, "vdd": 1.4}, 2),
-    ("iq_lo_on",     {"temp": 27, "vdd": 1.4}, 4),
-    ("iq_hi",        {"temp": 27, "vdd": 1.4}, 2),
-    ("iq_hi_on_vdd", {},                       2),
+# Each of the two 1:1 mirrors on IBIAS takes half of it, and every
+# conducting output branch draws that half again.  Idle D2: G and the sink's
+# input NB (the narrow side is cut off by the 50 mV reverse bias).  D2 at
+# 45 uA: G and NB, and the narrow side and its copy on G2, both above their
+# balance current by exp((drop - UT ln(W1/W2)) / UT), because the drop
+# reaches the narrow side's source.  Idle D1: the pull-up's input PB from
+# VDD and G from VRECT.  D1 at 45 uA, VDD only: PB and the pull-up, whose
+# copy flows through G1's sink; the narrow side draws from B.  The
+# tolerance of a third of a branch (IBIAS / 6) fails a missing or an extra
+# branch and any factor of 2.
+@pytest.mark.parametrize("row, where, branches, narrow", [
+    ("iq_lo",        {"temp": 27, "vdd": 1.4}, 2, False),
+    ("iq_lo_on",     {"temp": 27, "vdd": 1.4}, 2, True),
+    ("iq_hi",        {"temp": 27, "vdd": 1.4}, 2, False),
+    ("iq_hi_on_vdd", {},                       2, False),
 ])
-def test_supply_current_against_the_mirror_plan(regulation_rows, row, where, branches):
+def test_supply_current_against_the_mirror_plan(regulation_rows, row, where, branches, narrow):
     found = pick(regulation_rows, row, "nA", "schematic").value(Where.of("tt", **where))
     bias = bias_na()
-    expected = bias + branches * bias / 3
-    print(f"{row} {found:.3f} nA, IBIAS + {branches} x IBIAS / 3 = {expected:.3f} nA")
+    expected = bias + branches * bias / 2
+    if narrow:
+        pair = catalog.find("pair_d2")
+        drop = pick(regulation_rows, "d2_drop_45u", "mV", "schematic").value(Where.of("tt"))
+        excess = (drop - thermal_mv(27) * math.log(pair.fingers_1 / pair.fingers_2)) / thermal_mv(27)
+        expected += 2 * bias / 2 * math.exp(excess)
+    print(f"{row} {found:.3f} nA, plan {expected:.3f} nA")
     assert found == pytest.approx(expected, abs=bias / 6)
 
 

@@ -96,9 +96,6 @@ def window(waves, signal, vdd, span):
 # Both diodes run in a relaxation cycle while they deliver (G1 from VSS to
 # about 0.85 V every 43 us, G2 from VDD to about 0.5 V every 72 us, at tt
 # 1.4 V), so neither gate holds the level of the regulation bench.
-@pytest.mark.xfail(strict=True, reason="G2 swings 0.48 V to 1.20 V (1.2 V) and 0.49 V to 1.40 V "
-                                       "(1.4 V) around the D2 delivery peak at tt, against 0.58 V "
-                                       "to 0.83 V in regulation")
 @pytest.mark.parametrize("vdd", SUPPLIES)
 def test_g2_at_the_delivery_peak_in_the_regulation_range(waves, vdd):
     low, high, mean = window(waves, "g2", vdd, D2_PEAK_S)
@@ -106,10 +103,11 @@ def test_g2_at_the_delivery_peak_in_the_regulation_range(waves, vdd):
     assert G2_RANGE[0] <= low and high <= G2_RANGE[1]
 
 
-@pytest.mark.xfail(strict=True, reason="G1 swings 0.00 V to 0.65 V (1.2 V) and 0.00 V to 0.85 V "
-                                       "(1.4 V) around the D1 delivery peak at tt, a drive "
-                                       "VRECT - G1 of 0.55 V to 1.20 V and 0.55 V to 1.40 V "
-                                       "against 0.66 V to 1.01 V in regulation")
+@pytest.mark.xfail(strict=True, reason="G1 holds 0.547 V to 0.550 V (1.2 V) and 0.746 V to "
+                                       "0.751 V (1.4 V) around the D1 delivery peak at tt, so it "
+                                       "no longer relaxes, but its drive lies just under the "
+                                       "range of the diodes these constants were taken from, "
+                                       "which regulated a 7 mV drop at 45 uA against 34 mV now")
 @pytest.mark.parametrize("vdd", SUPPLIES)
 def test_g1_at_the_delivery_peak_in_the_regulation_range(waves, vdd):
     low, high, mean = window(waves, "g1", vdd, D1_PEAK_S)
