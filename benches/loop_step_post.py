@@ -1,5 +1,5 @@
 # ============================================================================
-# loop_step_post.py   Phase margin of the active diodes from B's overshoot
+# loop_step_post.py   Phase margin of the active diodes from B's step
 # ============================================================================
 
 import math
@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-RECORDS    = ("lo_10u", "hi_10u", "hi_1u")
+RECORDS    = ("lo_1u", "lo_10u", "hi_1u", "hi_10u")
 MIN_POINTS = 10
 EDGE_LEVEL = 0.5
 
@@ -19,6 +19,15 @@ SETTLED = 0.05
 # responses without ringing at tt passed their final value by some 1e-7 of
 # the change, which is the resolution of the printed record.
 OVERSHOOT_FLOOR = 1e-3
+
+# A swing of B across its final value under this share of the change is
+# not counted as a lobe of the ringing.  Over the last fifth of the time
+# after the step B stayed within 2e-6 of the change of its final value at
+# tt with CP from 5 nF to 100 nF.
+RING_FLOOR = 1e-4
+
+# Damping ratio 1, the least damping without ringing or overshoot
+CRITICAL = 1.0
 
 
 class RecordError(ValueError):
@@ -70,13 +79,13 @@ def step_point(edge):
                 if edge[index] < EDGE_LEVEL <= edge[index + 1])
 
 
-def overshoot(times, b, edge):
-    """Overshoot of B past its final change, as a fraction, and the change in V.
+def settled_step(times, b, edge):
+    """Index of the step, B before it and B's final value.
 
     B before the step is its value at the last point before EDGE's middle,
     and its final value the last point.  A record in which B still moves
     before the step or at the end is refused, because both values would be
-    wrong.  An overshoot under OVERSHOOT_FLOOR reads 0.
+    wrong.
     """
     index = step_point(edge)
     start = times[index]
@@ -94,16 +103,66 @@ def overshoot(times, b, edge):
         if drift > SETTLED * abs(change):
             raise RecordError(f"B moves by {1e6 * drift:.3f} uV {name}, over {SETTLED:.0%} of its "
                               f"change of {1e6 * change:.3f} uV")
+    return index, before, final
 
-    excursion = max((value - before) / change for time, value in zip(times, b) if time > start)
+
+def overshoot(times, b, edge):
+    """Overshoot of B past its final change, as a fraction, and the change in V.
+
+    An overshoot under OVERSHOOT_FLOOR reads 0.
+    """
+    index, before, final = settled_step(times, b, edge)
+    change = final - before
+    excursion = max((value - before) / change for value in b[index + 1:])
     fraction = excursion - 1
     return (fraction if fraction >= OVERSHOOT_FLOOR else 0.0), change
 
 
+def lobes(times, b, edge):
+    """Largest deviation of B from its final value in each swing after the step.
+
+    The first lobe is B's approach from its value before the step.  B opens
+    a new lobe once it lies RING_FLOOR of the change past the final value on
+    the other side, so that a lobe of the size of the record's resolution
+    cannot split a swing in two.
+    """
+    index, before, final = settled_step(times, b, edge)
+    floor = RING_FLOOR * abs(final - before)
+    found = [before - final]
+    for value in b[index + 1:]:
+        deviation = value - final
+        if (deviation > 0) == (found[-1] > 0):
+            if abs(deviation) > abs(found[-1]):
+                found[-1] = deviation
+        elif abs(deviation) >= floor:
+            found.append(deviation)
+    return found
+
+
+def decrement(times, b, edge):
+    """Ratio of the fourth lobe to the third, or None with fewer lobes.
+
+    The second lobe, B's first excursion past its final value, is left out
+    because it also holds B's ramp on CP before the loop acts, which the
+    later lobes of the free ringing do not.
+    """
+    found = lobes(times, b, edge)
+    if len(found) < 4:
+        return None
+    ratio = abs(found[3] / found[2])
+    if ratio >= 1:
+        raise RecordError(f"the ringing of B grows by {ratio:.3f} each half period, so the loop "
+                          f"is not damped")
+    return ratio
+
+
 def damping(fraction):
-    """Damping ratio of the second-order step with this overshoot, 1 without one."""
+    """Damping ratio of the second-order step with this overshoot, 1 without one.
+
+    The same fraction is the ratio of successive extremes of the ringing.
+    """
     if fraction <= 0:
-        return 1.0
+        return CRITICAL
     if fraction >= 1:
         raise RecordError(f"an overshoot of {100 * fraction:.1f} % is not that of a damped "
                           f"second-order loop")
@@ -123,16 +182,22 @@ def phase_margin(zeta):
 def figures(columns, name):
     """Lines 'name = value' of one record.
 
-    Without overshoot the phase margin is the bound at zeta = 1, 76.3 deg,
-    and the figure overshoot reads 0.
+    Without overshoot, or with fewer than four lobes, the phase margin is
+    the bound at zeta = 1, 76.3 deg, and the figure overshoot or rings
+    reads 0.
     """
     fraction, change = overshoot(*columns)
     zeta = damping(fraction)
+    ratio = decrement(*columns)
+    ring_zeta = CRITICAL if ratio is None else damping(ratio)
     return [f"step_{name}_change_uv = {1e6 * change:.4f}",
             f"step_{name}_os_pct = {100 * fraction:.4f}",
             f"step_{name}_overshoot = {1 if fraction > 0 else 0:d}",
             f"step_{name}_zeta = {zeta:.4f}",
-            f"step_{name}_pm_deg = {phase_margin(zeta):.3f}"]
+            f"step_{name}_pm_deg = {phase_margin(zeta):.3f}",
+            f"step_{name}_rings = {0 if ratio is None else 1:d}",
+            f"step_{name}_ring_zeta = {ring_zeta:.4f}",
+            f"step_{name}_ring_pm_deg = {phase_margin(ring_zeta):.3f}"]
 
 
 def main(folder):
