@@ -19,7 +19,7 @@ CONFIGS     := signoff/primitives.toml signoff/pzrect.toml
 
 .PHONY: all venv netlists layouts views checks check-fingers check-rings check-pins \
         check-gates signoff test clean pair-study coupling mirror-study sizing ci-time \
-        switch-model sizing-plot gate-records
+        switch-model sizing-plot gate-records loop-plot
 
 # ----------------------------------------------------------------------------
 # Top level
@@ -120,6 +120,9 @@ switch-model: venv
 
 gate-records: netlists
 	$(PYTHON) -m mamris.study.gate_records --out build/study/gate_records --jobs 2
+
+loop-plot: netlists
+	$(PYTHON) -m mamris.study.plot_loop --out doc/adiode_loop.png
 
 sizing-plot: switch-model
 	$(PYTHON) -m mamris.study.plot_switch_model --sweep build/study/switch_model/sweep.csv \
