@@ -133,8 +133,8 @@ def cycle_agrees(cycle_na, expected_na):
 # ----------------------------------------------------------------------------
 def test_committed_cycle_case_reads():
     cycle = read_cycle(CYCLE)
-    assert cycle["total"] == pytest.approx(14.950, abs=1e-3)
-    assert cycle["b"] == pytest.approx(0.6056, abs=1e-4)
+    assert cycle["total"] == pytest.approx(14.374, abs=1e-3)
+    assert cycle["b"] == pytest.approx(0.6672, abs=1e-4)
 
 
 def test_cycle_case_rests_on_the_current_sources():
@@ -144,9 +144,9 @@ def test_cycle_case_rests_on_the_current_sources():
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("iq_ctrl_na = 14.9497064", "iq_ctrl_na = 16.0"), "B less VDD"),
-    (lambda text: text.replace("b_a        = 6.056264e-10", "b_a = nan"), "b_a = nan"),
-    (lambda text: text.replace("vdd_a      = -1.434408e-08\n", ""), "vdd_a = None"),
+    (lambda text: text.replace("iq_ctrl_na = 14.3739103", "iq_ctrl_na = 16.0"), "B less VDD"),
+    (lambda text: text.replace("b_a        = 6.672403e-10", "b_a = nan"), "b_a = nan"),
+    (lambda text: text.replace("vdd_a      = -1.370667e-08\n", ""), "vdd_a = None"),
     (lambda text: text.replace("tt temp=27 vdd=1.4", "tt temp=27 vdd=1.2"), "where"),
     (lambda text: re.sub(r'commit  = "[0-9a-f]+"', 'commit  = "f444fc8"', text), "no full commit"),
     (lambda text: text.replace('"benches/ctrl.sp"', '"benches/other.sp"'), "must give exactly"),
