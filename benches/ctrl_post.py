@@ -304,20 +304,24 @@ FIGURES = [("deadtime_ns",      deadtime_ns,      "{:.4f}"),
 
 
 def main(folder):
+    """Exit 1 on a missing or garbled record.
+
+    A figure that the circuit leaves undefined, such as a lead with no CLK
+    edge, is left out with its reason on stderr, so that its row fails as
+    not measured while the figures that do exist still print.
+    """
     try:
         record = Record(read_record(Path(folder) / RECORD))
     except RecordError as error:
         print(f"ctrl_post: {error}", file=sys.stderr)
         return 1
 
-    status = 0
     for name, figure, form in FIGURES:
         try:
             print(f"{name} = " + form.format(figure(record)))
         except RecordError as error:
             print(f"ctrl_post: {name}: {error}", file=sys.stderr)
-            status = 1
-    return status
+    return 0
 
 
 if __name__ == "__main__":

@@ -78,6 +78,10 @@ Xoff_lo   off_n off_g2 0 0 powersw_d2
 * ----------------------------------------------------------------------------
 * Transient, record and figures
 * ----------------------------------------------------------------------------
+* reltol 1e-4 and the 1 us step cap hold the release figure.  With the
+* default reltol and a 10 us cap the release read 69.5 us against 76.1 us
+* at tt and 87.0 us against 93.1 us at ff_hot (1.4 V), too short by more
+* than the margin to the 100 us row.
 .options method=gear reltol=1e-4 abstol=1e-13
 
 .control

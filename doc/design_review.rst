@@ -38,10 +38,12 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        inverter with a 15 us filter. The ctrl bench, fed with G1, G2 and B
        recorded from the active diodes, gives exactly 2 CLK edges per
        cycle at every corner and at 1.2 V and 1.4 V (own row
-       ctrl_edges). Row resets on pzrect stays pending as
-       ``pzrect:spec:resets``. The records show both diodes in a
-       relaxation cycle while they deliver, so CLK leads the current
-       reversal (R3.1, ``doc/pzctrl.rst``, Section 5).
+       ctrl_edges) on the records of the relaxing diodes (commit
+       82cb6d6). On the records of the regulating diodes (commit
+       5377439) it gives 2 edges at eight of the ten points and none at
+       ss, -40 C, where the tt records stay under the detectors'
+       threshold; listed in ``signoff/pending``. Row resets on pzrect
+       stays pending as ``pzrect:spec:resets``.
    * - DR2
      - high
      - The held bench delivers about 13.6 uA into VRECT (design review
@@ -288,11 +290,16 @@ issue that builds its cover.
        43 us, G2 from VDD to about 0.49 V every 72 us).
      - Loop rows of the plan, Section 4.1, on a loop-gain bench. pzctrl
        filters each detector for about 15 us in the meantime.
-     - Open, issue 17 (Rectifier IV). Pending as
-       ``mamris:stability:adiode_delivery``, with four strict xfails in
-       ``tests/test_gate_records.py``. CLK leads the current reversal by
-       0.044 ms to 0.178 ms at the ten points of the ctrl bench at commit
-       82cb6d6 (``doc/pzctrl.rst``, Section 5).
+     - Covered on the schematic. Each diode drives its pass gate through
+       a replica mirror, so both loop poles follow the pass current
+       (``doc/adiode.rst``, Sections 2 and 12). Loop bench at commit
+       acd33e8: phase margin 62.9 degrees least over the corners and both
+       supplies, 54.8 degrees over 40 samples, gain margin 26.1 dB least.
+       Gate record: reversal 0.36 mV at most. Of the four cases of
+       ``tests/test_gate_records.py`` the two of G2 pass; the two of G1
+       stay strict xfails, because G1 holds steady 6 mV to 11 mV above
+       the range those cases took from the previous diodes. The rows stand
+       in ``signoff/pending`` until the layout.
    * - R3.2
      - The ctrl bench ran with a 200 ns maximum step and reltol 1e-4, 75 %
        of the CPU of ``make test``.
@@ -328,19 +335,24 @@ issue that builds its cover.
      - The first no-relaxation row passed the build that prompted it.
      - No gate reversal above 50 mV from the end of turn-on until the
        current falls to 1 uA.
-     - Open, issue 17. The gate-record test holds the four relaxation
-       cases as strict xfails.
+     - Row gate_reversal on the gate_record bench, with the end of
+       turn-on taken at the gate's first on extreme after the current peak
+       (``benches/gate_figures.py``, ``tests/test_gate_figures.py``). The
+       relaxing diodes of commit ecb000f read 914.9 mV at tt and 1.4 V,
+       the present ones 0.36 mV at most (commit acd33e8).
    * - R3.6
      - A diode that stays on after its reset conduction diverts current
        that no other row sees.
      - Locked rows release and release_held.
-     - Open, issues 17 (release figure on the gate_record bench), 18
-       (power bench) and 19 (held bench). Pending as
+     - Row gate_release on the gate_record bench: 93.4 us longest, D1 at
+       ff and 125 C, 1.2 V (commit acd33e8). The function is shared for
+       the power and held benches, issues 18 and 19. Pending as
        ``pzrect:spec:release`` and ``pzrect:spec:release_held``.
    * - R3.7
      - The loop margin falls as the whole amplifier's offset grows.
      - Loop rows over 40 fixed-seed samples at tt.
-     - Open, issue 17.
+     - Rows loop_pm_mismatch and loop_gm_mismatch: 54.8 degrees and
+       26.1 dB least at tt and 1.4 V (commit acd33e8).
    * - R3.8
      - A stuck-off diode read as the best turn-off figure.
      - A diode whose pass current never passed 10 uA reports the reverse

@@ -179,7 +179,10 @@ records now set most of the steps, some 1,750 per period at 1.2 V.
 -------------------
 
 The table below is from ``signoff sim signoff/pzrect.toml ctrl --schematic
--j 2`` at commit 82cb6d6, on the schematic.
+--at vdd=1.2,1.4 -j 4`` at commit 5377439, on the schematic, with the gates
+of the regulating diodes (``doc/adiode.rst``, Sections 12 and 13). An entry
+of none means that ctrl_post.py gave no figure because CLK did not switch
+(Section 5).
 
 .. list-table::
    :header-rows: 1
@@ -195,61 +198,61 @@ The table below is from ``signoff sim signoff/pzrect.toml ctrl --schematic
      - Lead (ms)
    * - tt
      - 1.2 / 1.4
-     - 14.42 / 14.95
+     - 14.22 / 14.37
      - 65.0 / 43.2
      - 2 / 2
-     - 0.016 / 0.021
-     - 2.469 / 2.391
+     - 0.015 / 0.021
+     - 2.481 / 2.483
      - 2.39 / 1.76
-     - 0.177 / 0.166
+     - -0.104 / -0.107
    * - ss, -40 C
      - 1.2 / 1.4
-     - 14.31 / 14.31
-     - 73.0 / 43.2
-     - 2 / 2
-     - 0.013 / 0.016
-     - 2.471 / 2.493
-     - 2.95 / 1.95
-     - 0.177 / 0.169
+     - none
+     - none
+     - 0 / 0
+     - none
+     - none
+     - none
+     - none
    * - ss, 125 C
      - 1.2 / 1.4
-     - 15.12 / 16.01
-     - 81.7 / 57.4
+     - 14.74 / 15.09
+     - 81.8 / 57.4
      - 2 / 2
      - 0.016 / 0.022
-     - 2.466 / 2.458
-     - 2.85 / 2.17
-     - 0.174 / 0.093
+     - 2.489 / 2.491
+     - 2.86 / 2.17
+     - -0.115 / -0.119
    * - ff, -40 C
      - 1.2 / 1.4
-     - 14.41 / 15.05
+     - 14.22 / 14.38
      - 47.4 / 31.1
      - 2 / 2
      - 0.017 / 0.023
-     - 2.469 / 2.490
+     - 2.481 / 2.483
      - 1.95 / 1.43
-     - 0.178 / 0.167
+     - -0.101 / -0.104
    * - ff, 125 C
      - 1.2 / 1.4
-     - 19.85 / 22.51
+     - 18.83 / 19.97
      - 59.5 / 44.2
      - 2 / 2
      - 0.023 / 0.030
-     - 2.436 / 2.454
+     - 2.499 / 2.499
      - 2.14 / 1.72
-     - 0.112 / 0.090
+     - -0.127 / -0.131
 
-The gap is at least 31.1 ns at every corner, against the 10 ns of the
-deadtime row, and at most 82 ns, far below the 2.5 ms half cycle. The
-slowest gate transition is 2.95 ns (ss, -40 C, 1.2 V), so the gap exceeds
-it about tenfold. CLK holds its rail within 0.03 mV over the 2.4 ms between
-edges at ff and 125 C. With the 200 ns maximum step of the first version,
-the same run at commit cd123fd gave every figure within 0.005 nA,
-0.018 ns, 0.006 ns, 0.0001 mV and 0.00004 ms of these. The ctrl bench makes
-eleven runs, because the iq_ctrl row asks for tt at 27 C apart from the
-corner list. They took 1873.4 s of CPU (170.3 s each) against 3210.6 s
-(291.9 s each) with the 200 ns step, both timed around ``signoff sim`` on
-a shared 8-core machine.
+At the eight points with figures the gap is at least 31.1 ns, against the
+10 ns of the deadtime row, and at most 82 ns, far below the 2.5 ms half
+cycle. The slowest gate transition is 2.86 ns (ss, 125 C, 1.2 V), so the gap
+exceeds it about tenfold. CLK holds its rail within 0.03 mV over the 2.4 ms
+between edges at ff and 125 C. At ss and -40 C CLK does not switch, so the
+rows ctrl_edges, ctrl_deadtime and ctrl_hold stand in ``signoff/pending``
+as not met there (Section 5). The ctrl bench makes eleven runs, because the
+iq_ctrl row asks for tt at 27 C apart from the corner list. On the records
+of the previous diodes, at commit 82cb6d6, they took 1873.4 s of CPU
+(170.3 s each) against 3210.6 s with the 200 ns step of the first version,
+both timed around ``signoff sim`` on a shared 8-core machine.
 
 The supply current is compared with a second bench in
 ``tests/test_ctrl_static.py``. ``benches/ctrl_static.sp`` holds the
@@ -258,25 +261,23 @@ conduction. A DC operating point of pzctrl did not converge, so the states
 are held in a transient. At tt and 1.4 V the held states draw 12.51 nA
 against 12.5 nA by hand (IBIAS of 10 nA and the 2.5 nA quarter of the PB
 diode), and each detector load adds 2.52 nA (D1, from B) and 2.54 nA (D2).
-With B past the rails for 25.2 % and 25.3 % of the recorded cycle, that
-gives 13.79 nA against the 14.95 nA of the cycle (ratio 1.084). The rest is
+With B past the rails for 27.1 % and 26.5 % of the recorded cycle, that
+gives 13.87 nA against the 14.37 nA of the cycle (ratio 1.036). The rest is
 current drawn while the cycle switches. The test allows a ratio of 0.97 to
-1.15, which a missing 2.5 nA branch (0.90) and a factor of 2 fail. These
-figures were printed by ``pytest -s tests/test_ctrl_static.py`` at commit
-af86ec4.
+1.15, which a missing 2.5 nA branch (0.90) and a factor of 2 fail. The held
+states were printed by ``pytest -s tests/test_ctrl_static.py`` at commit
+af86ec4, and the cycle comparison at commit acd33e8.
 
 5 Clock timing on the recorded gates
 ------------------------------------
 
-Both active diodes run in a relaxation cycle while they deliver. At tt and
-1.4 V, G1 drops to VSS and climbs back to about 0.85 V every 43 us, and G2
-jumps to VDD and falls back to about 0.49 V every 72 us
-(``tests/test_gate_records.py``, four strict xfails). Near the end of a
-delivery each cycle leaves the pass device off for longer than the 15 us
-filter, so CLK changes before the current reverses. The CLK edges of the
-measured cycle are listed below in record time, in which the current
-reverses at 1.9 ms and 4.4 ms and pin A flips 5 us later. They come from the
-run of Section 4.
+The records of ``tests/cases/gate_records.inc`` now come from the
+regulating diodes (``doc/adiode.rst``, Section 12). Neither gate reverses
+while it delivers, so the detectors see one conduction per half cycle. The
+CLK edges of the measured cycle are listed below in record time, in which
+the current reverses at 1.9 ms and 4.4 ms and pin A flips 5 us later. A
+negative lead means that CLK follows the reversal. They come from the run
+of Section 4.
 
 .. list-table::
    :header-rows: 1
@@ -287,65 +288,74 @@ run of Section 4.
      - Rise lead (ms)
      - Fall lead (ms)
    * - tt, 1.2 V
-     - 1.7234
-     - 4.2549
-     - 0.1766
-     - 0.1451
+     - 2.0043
+     - 4.4855
+     - -0.1043
+     - -0.0855
    * - tt, 1.4 V
-     - 1.7341
-     - 4.3436
-     - 0.1659
-     - 0.0564
+     - 2.0074
+     - 4.4908
+     - -0.1074
+     - -0.0908
    * - ss, -40 C, 1.2 V
-     - 1.7228
-     - 4.2515
-     - 0.1772
-     - 0.1485
+     - none
+     - none
+     - none
+     - none
    * - ss, -40 C, 1.4 V
-     - 1.7313
-     - 4.2381
-     - 0.1687
-     - 0.1619
+     - none
+     - none
+     - none
+     - none
    * - ss, 125 C, 1.2 V
-     - 1.7260
-     - 4.2600
-     - 0.1740
-     - 0.1400
+     - 2.0152
+     - 4.5043
+     - -0.1152
+     - -0.1043
    * - ss, 125 C, 1.4 V
-     - 1.8074
-     - 4.3493
-     - 0.0926
-     - 0.0507
+     - 2.0187
+     - 4.5098
+     - -0.1187
+     - -0.1098
    * - ff, -40 C, 1.2 V
-     - 1.7223
-     - 4.2533
-     - 0.1777
-     - 0.1467
+     - 2.0012
+     - 4.4823
+     - -0.1012
+     - -0.0823
    * - ff, -40 C, 1.4 V
-     - 1.7326
-     - 4.2427
-     - 0.1674
-     - 0.1573
+     - 2.0038
+     - 4.4871
+     - -0.1038
+     - -0.0871
    * - ff, 125 C, 1.2 V
-     - 1.7880
-     - 4.3523
-     - 0.1120
-     - 0.0477
+     - 2.0267
+     - 4.5259
+     - -0.1267
+     - -0.1259
    * - ff, 125 C, 1.4 V
-     - 1.8099
-     - 4.3561
-     - 0.0901
-     - 0.0439
+     - 2.0301
+     - 4.5312
+     - -0.1301
+     - -0.1312
 
-CLK therefore leads the current reversal by 0.044 ms to 0.178 ms at the ten
-points, where the source current is still up to 10.0 uA. ``ctrl_post.py``
-takes the lead from its own crossings of CLK, and the deck measures the
-same crossings with ngspice's ``meas`` statement. ``tests/test_ctrl_post.py``
-compares the two at tt and 1.4 V within 1 us, and at the ten points above
-they agree to the printed digits. In the closed loop the lead brings each
-reset forward by that much. The fix belongs to the active diodes, whose
-loop with CP as its load is not stable, and it is listed in
-``signoff/pending`` as ``mamris:stability:adiode_delivery``.
+CLK now follows the current reversal by 0.082 ms to 0.131 ms at the eight
+points with figures. In the record the diode that delivered also carries
+the reset that pin A starts 5 us after the reversal, which is earlier than
+the 15 us filter of its detector. The detector therefore stays on through
+the reset conduction, and CLK switches once the gate has released, 63 us to
+93 us after the edge (``doc/adiode.rst``, Section 13), plus the filter. In
+the closed loop pin A flips only after CLK, so this lag belongs to the
+playback, not to pzctrl. The previous diodes relaxed while they delivered,
+and CLK led the reversal by 0.044 ms to 0.178 ms at commit 82cb6d6.
+
+At ss and -40 C CLK does not switch at all. The record is taken at tt,
+where the regulating D2 holds G2 at 0.61 V at 45 uA, while the ss, -40 C
+pass device needs 0.64 V for 1 uA (regulation bench). The detector is a
+copy of the pass device at the same corner, so with the tt gates it likely
+never carries its 2.5 nA load. The previous diodes drove their gates to the
+rails, which hid the mismatch of corner and record. The detectors were not
+resized: in the closed loop the gates come from diodes of the same corner,
+which the held bench of pzrect will measure (issue 19).
 
 6 bias
 ------
@@ -502,19 +512,19 @@ against the budget of the plan (Section 4.5).
      - bias bench
    * - Op-amp of D1
      - 80
-     - 33.4
-     - regulation bench, idle, VDD and VRECT
+     - 41.4
+     - regulation bench, idle, VDD and VRECT, commit acd33e8
    * - Op-amp of D2
      - 80
-     - 34.1 idle, 46.7 at 45 uA
-     - regulation bench
+     - 42.3 idle, 78.9 at 45 uA
+     - regulation bench, commit acd33e8
    * - Control
      - 50
-     - 14.9
-     - ctrl bench, mean over one cycle
+     - 14.4
+     - ctrl bench, mean over one cycle, commit acd33e8
    * - Total
      - 270
-     - 107.4 to 120.0
+     - 123.1 to 159.7
      -
 
 Every block meets its budget at the typical corner. The bias current rises
@@ -529,7 +539,8 @@ The following was not run or not built.
 - Layout, DRC, LVS and extraction of pzctrl and bias.
 - The ctrl bench with gate records from corners other than tt, and pzctrl
   together with the active diodes in one closed loop (power and held
-  benches of pzrect).
+  benches of pzrect). With the tt records CLK does not switch at ss and
+  -40 C (Section 5).
 - A brown-out of the bias. After a collapse with VDD up, only leakage lifts
   Z again, which takes seconds at 27 C and longer when cold.
 - Mismatch of pzctrl and bias.

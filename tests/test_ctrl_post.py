@@ -248,14 +248,25 @@ def test_post_script_prints_every_figure(tmp_path, capsys):
     assert float(lines[0].split(" = ")[1]) == pytest.approx(20.0, abs=1.0)
 
 
-def test_post_script_fails_on_one_figure(tmp_path, capsys):
-    # one CLK edge: the span cannot be taken, the other figures print
+def test_post_script_leaves_out_an_undefined_figure(tmp_path, capsys):
+    # one CLK edge: the span cannot be taken and is left out, so its row
+    # fails as not measured, and the other figures print
     clock(tmp_path, [2e-3], 6e-3)
-    assert ctrl_post.main(tmp_path) == 1
+    assert ctrl_post.main(tmp_path) == 0
     captured = capsys.readouterr()
     assert "clk_span_ms" in captured.err
     assert "clk_span_ms" not in captured.out
     assert "deadtime_ns = " in captured.out
+
+
+def test_post_script_without_clk_edges_prints_zero_edges(tmp_path, capsys):
+    clock(tmp_path, [], 6e-3)
+    assert ctrl_post.main(tmp_path) == 0
+    captured = capsys.readouterr()
+    assert "clk_edges = 0" in captured.out
+    for name in ("clk_span_ms", "clk_lead_ms"):
+        assert name in captured.err
+        assert name not in captured.out
 
 
 @pytest.mark.parametrize("clk_times, count", [([2e-3, 4.5e-3], 2), ([1.5e-3, 3e-3, 4.5e-3], 3)])

@@ -47,8 +47,14 @@ benches, and the second benches that check their figures (`bias_dc`,
 `ctrl_static` and `well_divider`), through `signoff sim` with
 `signoff/adiode_study.toml`, `signoff/bias_study.toml`,
 `signoff/ctrl_study.toml`, `signoff/deadtime_study.toml`,
-`signoff/edge_study.toml` and `signoff/gate_record_study.toml`, none of
+`signoff/edge_study.toml`, `signoff/gate_record_study.toml`,
+`signoff/loop_study.toml` and `signoff/loop_step_study.toml`, none of
 which is a sign-off configuration.
+
+The loop bench breaks each active diode's loop at its SENSE pin and gives
+its phase and gain margins (`doc/adiode.rst`, Section 12). `make loop-plot`
+reruns it at the worst corner and redraws the committed Bode figure
+`doc/adiode_loop.png` with matplotlib. CI does not run that target.
 
 The ctrl bench drives pzctrl with G1, G2 and B as the active diodes gave
 them over one transducer cycle. `make gate-records` reruns that record
