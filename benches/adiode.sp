@@ -44,6 +44,11 @@ Xhi       b_hi r_hi vdd_hi 0 ib_hi g1_hi nw_hi b_hi adiode_hi
 * The default tolerances are kept.  With vntol at 1 nV, Newton did not
 * follow the output stage across its flip within one sweep step, and ngspice
 * fell back to a transient operating point that left G of D2 unsettled.
+* The replica stacks of an idle diode float, and the operating point fell
+* back to ngspice's transient method at some corners and samples without a
+* shunt on every node.  1 TOhm draws at most 1.4 pA.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 dc Vb_lo $&vstart $&vstop $&vstep

@@ -128,6 +128,11 @@ Xhi45ui    b_hi45ui vdd vdd 0 ib_hi45ui g_hi45ui nw_hi45ui s_hi45ui adiode_hi
 * ----------------------------------------------------------------------------
 * AC analysis and records
 * ----------------------------------------------------------------------------
+* The replica stacks of an idle diode float, and the operating point fell
+* back to ngspice's transient method at some corners and samples without a
+* shunt on every node.  1 TOhm draws at most 1.4 pA.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 op
