@@ -137,7 +137,7 @@ current reverses and negative when reverse current flows first. A diode
 that still conducts at the reverse end of the sweep, or whose forward
 current never passes 10 uA, reports the reverse end, -40 mV. The drain
 voltages are those of the last point outside the band. The figures below
-were printed by ``signoff run signoff/pzrect.toml`` at commit acd33e8.
+were printed by ``signoff run signoff/pzrect.toml`` at commit fb8c6f2.
 
 .. list-table::
    :header-rows: 1
@@ -159,16 +159,16 @@ were printed by ``signoff run signoff/pzrect.toml`` at commit acd33e8.
      - 0.263
      - 0.896
    * - ff_cold
-     - 5.72
+     - 5.76
      - 0.447
      - 0.747
    * - ff_hot
-     - 9.44
+     - 9.46
      - 0.177
      - 0.991
 
 The row offset_lo (at least 1 mV at every corner) is met on the schematic
-with 5.72 mV at ff_cold. Over 40 mismatch samples at tt, offset_lo_mismatch
+with 5.76 mV at ff_cold. Over 40 mismatch samples at tt, offset_lo_mismatch
 gives 3.77 mV to 9.51 mV, so the row is met as well. Both rows stand in
 ``signoff/pending`` until adiode_lo has a layout. The forward end of the
 sweep must stay above the drop at 10 uA, which is 19.1 mV at ss_hot
@@ -439,18 +439,18 @@ by the rule of Section 3. The figures below come from the run of Section 3.
    * - Corner
      - vos_hi_mv
    * - tt
-     - 10.55
+     - 10.43
    * - ss_cold
-     - 8.29
+     - 8.20
    * - ss_hot
-     - 13.80
-   * - ff_cold
-     - 8.27
-   * - ff_hot
      - 13.62
+   * - ff_cold
+     - 8.18
+   * - ff_hot
+     - 13.43
 
-The row offset_hi is met on the schematic with 8.27 mV at ff_cold. Over 40
-mismatch samples at tt, offset_hi_mismatch gives 7.93 mV to 13.05 mV, so
+The row offset_hi is met on the schematic with 8.18 mV at ff_cold. Over 40
+mismatch samples at tt, offset_hi_mismatch gives 7.80 mV to 12.92 mV, so
 the row is met as well. ``tests/test_adiode.py`` compares vos_hi_mv at tt
 with the bare pair's UT ln(6/4) = 10.487 mV less 0.70 mV per volt of drain
 imbalance, within 1 mV. The coefficient was measured on the NMOS bare pair
@@ -635,7 +635,7 @@ over 40 samples at tt. One run of the bench takes about 5 s of CPU.
 The Bode figure below shows both diodes at ss_cold and 1.2 V, the corner
 of the least phase margin. It is drawn by ``make loop-plot``
 (``mamris/study/plot_loop.py``) from the loop bench on the netlists of
-commit acd33e8.
+commit fb8c6f2.
 
 .. image:: adiode_loop.png
 
@@ -649,24 +649,24 @@ The margins below were printed by the run of Section 3. Each cell gives
      - pm_deg
      - gm_db
    * - tt
-     - 74.0 / 74.9
+     - 73.8 / 74.6
      - 27.3 / 27.3
    * - ss_cold
-     - 62.9 / 64.1
+     - 62.5 / 63.7
      - 27.8 / 27.9
    * - ss_hot
-     - 73.6 / 74.3
-     - 26.8 / 26.8
+     - 73.5 / 74.1
+     - 26.7 / 26.8
    * - ff_cold
-     - 79.0 / 80.1
+     - 78.7 / 79.8
      - 28.1 / 28.2
    * - ff_hot
      - 83.9 / 84.5
      - 27.1 / 27.1
 
 The least phase margin is always that of D2 or D1 at 1 uA. Over 40
-mismatch samples at tt and 1.4 V, pm_deg lies between 54.8 degrees
-(sample 25) and 85.9 degrees and gm_db between 26.1 dB and 27.7 dB. Both
+mismatch samples at tt and 1.4 V, pm_deg lies between 54.6 degrees
+(sample 25) and 86.5 degrees and gm_db between 26.1 dB and 27.7 dB. Both
 rows are met. A larger offset raises the drop and with it the loop gain at
 1 uA, which is the spread of the sampled margin.
 
@@ -680,7 +680,7 @@ run with CP at 5 nF and 10 nF, where the margins fall into its range. The
 figures below are those of ``signoff sim`` with
 ``signoff/loop_study.toml`` and ``signoff/loop_step_study.toml`` at tt and
 ``--at cp=5n,10n`` at commit ee70624, whose diode netlists are those of
-commit acd33e8.
+commit fb8c6f2, before the 1 TOhm shunt entered the loop decks.
 
 .. list-table::
    :header-rows: 1

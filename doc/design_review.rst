@@ -293,8 +293,8 @@ issue that builds its cover.
      - Covered on the schematic. Each diode drives its pass gate through
        a replica mirror, so both loop poles follow the pass current
        (``doc/adiode.rst``, Sections 2 and 12). Loop bench at commit
-       acd33e8: phase margin 62.9 degrees least over the corners and both
-       supplies, 54.8 degrees over 40 samples, gain margin 26.1 dB least.
+       fb8c6f2: phase margin 62.5 degrees least over the corners and both
+       supplies, 54.6 degrees over 40 samples, gain margin 26.1 dB least.
        Gate record: reversal 0.36 mV at most. Of the four cases of
        ``tests/test_gate_records.py`` the two of G2 pass; the two of G1
        stay strict xfails, because G1 holds steady 6 mV to 11 mV above
@@ -339,20 +339,20 @@ issue that builds its cover.
        turn-on taken at the gate's first on extreme after the current peak
        (``benches/gate_figures.py``, ``tests/test_gate_figures.py``). The
        relaxing diodes of commit ecb000f read 914.9 mV at tt and 1.4 V,
-       the present ones 0.36 mV at most (commit acd33e8).
+       the present ones 0.36 mV at most (commit fb8c6f2).
    * - R3.6
      - A diode that stays on after its reset conduction diverts current
        that no other row sees.
      - Locked rows release and release_held.
      - Row gate_release on the gate_record bench: 93.4 us longest, D1 at
-       ff and 125 C, 1.2 V (commit acd33e8). The function is shared for
+       ff and 125 C, 1.2 V (commit fb8c6f2). The function is shared for
        the power and held benches, issues 18 and 19. Pending as
        ``pzrect:spec:release`` and ``pzrect:spec:release_held``.
    * - R3.7
      - The loop margin falls as the whole amplifier's offset grows.
      - Loop rows over 40 fixed-seed samples at tt.
-     - Rows loop_pm_mismatch and loop_gm_mismatch: 54.8 degrees and
-       26.1 dB least at tt and 1.4 V (commit acd33e8).
+     - Rows loop_pm_mismatch and loop_gm_mismatch: 54.6 degrees and
+       26.1 dB least at tt and 1.4 V (commit fb8c6f2).
    * - R3.8
      - A stuck-off diode read as the best turn-off figure.
      - A diode whose pass current never passed 10 uA reports the reverse
