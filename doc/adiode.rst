@@ -613,10 +613,11 @@ with x the drop over UT, IS the 10 nA sink, IR the replica current,
 wB = gds / CP and wG the replica's conductance over the gate capacitance.
 Both poles rise in proportion to the pass current and IR, so their ratio
 holds, and the DC gain falls from about 15 dB at 1 uA to about 1 dB at
-45 uA. The 1 uA point therefore sets the margin. At tt and 1.4 V the
-formula gives 16.2 dB, 5.0 dB and 2.0 dB at 1, 10 and 45 uA with the drops
-and the replica currents of the loop bench, against 14.6 dB, 4.3 dB and
-1.2 dB from the bench.
+45 uA. The 1 uA point therefore sets the margin. For D2 at tt and 1.4 V,
+with the drops of the loop bench at commit acd33e8 (8.59 mV, 14.62 mV and
+24.56 mV) and IR = IS (exp((drop - UT ln(8/6)) / UT) - 1), the formula
+gives 16.2 dB, 5.0 dB and 2.0 dB at 1, 10 and 45 uA, against 14.6 dB,
+4.3 dB and 1.2 dB from the same run.
 
 The loop bench (``benches/loop.sp``) breaks each loop between B and SENSE
 and takes the loop gain by Middlebrook's double injection: one copy of the
@@ -630,7 +631,8 @@ for a loop under unity throughout) and the least gain margin over all
 passes of the phase through -180 degrees. pm_deg and gm_db are the least
 over both diodes and the three currents. Own rows hold pm_deg at 45 degrees
 or more and gm_db at 10 dB or more at every corner and both supplies, and
-over 40 samples at tt. One run of the bench takes about 5 s of CPU.
+over 40 samples at tt. One run of the bench took 9.8 s of CPU for a whole
+``signoff sim`` call at tt (commit 2a70408).
 
 The Bode figure below shows both diodes at ss_cold and 1.2 V, the corner
 of the least phase margin. It is drawn by ``make loop-plot``
