@@ -67,8 +67,9 @@ current rises as exp(-VB / UT), and the surplus over the sink flows into a
 diode-connected replica of the pass device. The pass device mirrors the
 replica. The replica is a stack of 14 sg13_hv_nmos of 0.5 x 0.45 um, about
 1/3,000 of the pass device at the same channel length, so the ratio follows
-the pass device over temperature. A single 0.3 x 2 um device let the ratio
-fall by about half at 125 C.
+the pass device over temperature. With a single 0.3 x 2 um replica the drop
+at 10 uA, ss and 125 C read 37.8 mV, against 19.1 mV with the stack (loop
+bench at commits 6426dc4 and 5a5abb2).
 
 This output stage sets the loop of Section 12. G2 is a low-impedance node
 whose conductance, like that of the pass device on B, grows with the pass

@@ -18,9 +18,9 @@ from mamris.primitives.schematic import mirror_module, pair_module, powersw_modu
 # ----------------------------------------------------------------------------
 # Replica of each pass device, diode-connected on its gate: a stack of
 # short devices at the pass device's own length, so that the mirror ratio
-# follows it over temperature.  A single long device let the ratio fall by
-# half at 125 C.  The ratio, about 3,000, sets the gate pole against the B
-# pole and the drop at 45 uA.
+# follows it over temperature.  A single 0.3 x 2 um device doubled the drop
+# at 10 uA at ss and 125 C.  The ratio, about 3,000, sets the gate pole
+# against the B pole and the drop at 45 uA.
 REPLICA_N       = IhpMosHvParams(w=0.5 * µ, l=0.45 * µ)
 REPLICA_N_STACK = 14
 REPLICA_P       = IhpMosHvParams(w=0.5 * µ, l=0.40 * µ)
