@@ -274,7 +274,7 @@ af86ec4, and the cycle comparison at commit fb8c6f2.
 ------------------------------------
 
 The records of ``tests/cases/gate_records.inc`` now come from the
-regulating diodes (``doc/adiode.rst``, Section 12). Neither gate reverses
+regulating diodes (``doc/adiode.rst``, Section 13). Neither gate reverses
 while it delivers, so the detectors see one conduction per half cycle. The
 CLK edges of the measured cycle are listed below in record time, in which
 the current reverses at 1.9 ms and 4.4 ms and pin A flips 5 us later. A
