@@ -368,3 +368,31 @@ wall clock around it.
 The run stayed within the 3600 s of CI with about 1770 s to spare. The
 other CPUs of the machine were not idle during it, and this run measured
 no CPU time.
+
+The same run was repeated on a fresh clone of commit 2a70408, with the
+regulating diodes, the loop bench and the gate_record bench in
+``signoff run signoff/pzrect.toml``, again on CPUs 6 and 7 with an empty
+HOME and CI=true. It passed with the same two verdict lines. The times
+below were read from its output and from ``/usr/bin/time`` around it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall (s)
+   * - ``.ci/run`` as a whole, apt and venv included
+     - 1119
+   * - pytest (1297 passed, 7 xfailed)
+     - 300.6
+   * - ``signoff run signoff/pzrect.toml``, spec check
+     - 700
+   * - ``signoff run signoff/pzrect.toml``, faults check
+     - 27
+   * - ``signoff run signoff/primitives.toml``, faults check
+     - 21
+
+The run is shorter than the one at commit 7de0fdb although it runs more
+benches. The load that the other CPUs carried differed between the two
+runs and was not measured, so the difference is not attributed to any
+change.
+
