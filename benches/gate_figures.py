@@ -8,6 +8,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from benches.ctrl_post import RecordError, read_record
+
 # Forward current that counts as conduction
 CONDUCTING_A = 1e-6
 
@@ -29,48 +31,9 @@ RESET  = {"hi": "positive", "lo": "negative"}
 LEVEL_LINE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
 
 
-class RecordError(ValueError):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------------
-def read_record(path, vectors):
-    """Columns of time and each vector from a wrdata file.
-
-    wrdata writes the time before every vector, so a row holds 2 x vectors
-    columns and every time column must agree.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path} is missing")
-
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2 * vectors:
-            raise RecordError(f"{path}:{number}: expected {2 * vectors} columns, got {len(fields)}")
-        try:
-            numbers = [float(field) for field in fields]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: '{line.strip()}' is not all numbers") from None
-        if not all(math.isfinite(value) for value in numbers):
-            raise RecordError(f"{path}:{number}: '{line.strip()}' is not finite")
-        times = numbers[0::2]
-        if any(time != times[0] for time in times):
-            raise RecordError(f"{path}:{number}: the time columns differ")
-        rows.append([times[0]] + numbers[1::2])
-
-    if len(rows) < 2:
-        raise RecordError(f"{path}: {len(rows)} points, at least 2 are needed")
-    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
-        raise RecordError(f"{path}: the time does not rise at every point")
-    return [list(column) for column in zip(*rows)]
-
-
 def read_levels(path, names):
     """Values of the 'name = number' lines of an ngspice print, by name."""
     path = Path(path)

@@ -7,6 +7,13 @@ import os
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches.ctrl_post import RecordError  # noqa: E402
+from benches.ctrl_post import read_record as read_wrdata  # noqa: E402
+
 RECORDS    = ("lo_1u", "lo_10u", "hi_1u", "hi_10u")
 MIN_POINTS = 10
 EDGE_LEVEL = 0.5
@@ -30,8 +37,6 @@ RING_FLOOR = 1e-4
 CRITICAL = 1.0
 
 
-class RecordError(ValueError):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -39,32 +44,10 @@ class RecordError(ValueError):
 # ----------------------------------------------------------------------------
 def read_record(path):
     """Columns of time, B and EDGE from a wrdata record of v(b) and v(edge)."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path} is missing")
-
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 4:
-            raise RecordError(f"{path}:{number}: expected 4 columns, got {len(fields)}")
-        try:
-            numbers = [float(field) for field in fields]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: '{line.strip()}' is not all numbers") from None
-        if not all(math.isfinite(value) for value in numbers):
-            raise RecordError(f"{path}:{number}: '{line.strip()}' is not finite")
-        if numbers[0] != numbers[2]:
-            raise RecordError(f"{path}:{number}: the time columns differ")
-        rows.append((numbers[0], numbers[1], numbers[3]))
-
-    if len(rows) < MIN_POINTS:
-        raise RecordError(f"{path}: {len(rows)} points, at least {MIN_POINTS} are needed")
-    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
-        raise RecordError(f"{path}: the time does not rise at every point")
-    return [list(column) for column in zip(*rows)]
+    columns = read_wrdata(path, 2)
+    if len(columns[0]) < MIN_POINTS:
+        raise RecordError(f"{path}: {len(columns[0])} points, at least {MIN_POINTS} are needed")
+    return columns
 
 
 # ----------------------------------------------------------------------------
