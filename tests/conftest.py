@@ -1,5 +1,5 @@
 # ============================================================================
-# conftest.py   Synthetic layouts and netlists for the layout check tests
+# conftest.py   Synthetic layouts, netlists and waves for the tests
 # ============================================================================
 
 import math
@@ -245,3 +245,16 @@ def folders(tmp_path):
     gds.mkdir()
     netlists.mkdir()
     return gds, netlists
+
+
+# ----------------------------------------------------------------------------
+# Synthetic waves
+# ----------------------------------------------------------------------------
+def level(corners, time):
+    """Value of a piecewise linear wave at time."""
+    if time <= corners[0][0]:
+        return corners[0][1]
+    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return corners[-1][1]

@@ -12,6 +12,7 @@ from benches.ctrl_post import (INCLUDE, PERIOD_S, Record, RecordError, clk_droop
                                clk_lead_ms, clk_leads, clk_span_ms, deadtime_ns, gate_edge_ns,
                                read_record, reversals)
 from benches.signoff_sim import ROOT, Where, pick, simulate
+from conftest import level
 
 VDD    = 1.2
 RAMP_S = 100e-6
@@ -24,16 +25,6 @@ STUDY  = ROOT / "signoff" / "deadtime_study.toml"
 # ----------------------------------------------------------------------------
 # Gate and clock waves are given as (time, fraction of VDD) corners and
 # follow the supply, which ramps from 0 V over 100 us.
-def level(corners, time):
-    """Value of a piecewise linear wave at time."""
-    if time <= corners[0][0]:
-        return corners[0][1]
-    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
-        if t0 <= time <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    return corners[-1][1]
-
-
 def supply(vdd=VDD):
     return [(0.0, 0.0), (RAMP_S, vdd)]
 

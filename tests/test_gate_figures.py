@@ -13,6 +13,7 @@ from benches.gate_figures import (RESET_S, RecordError, charge, conductions, rea
                                   worst_reversal)
 from benches.gate_record_post import Record
 from benches.signoff_sim import ROOT, Where, pick, simulate
+from conftest import level
 
 STUDY  = ROOT / "signoff" / "gate_record_study.toml"
 VDD    = 1.4
@@ -29,16 +30,6 @@ LEVELS = f"g1_off_v = {G1_OFF:.10e}\ng2_off_v = {G2_OFF:.10e}\n"
 # ----------------------------------------------------------------------------
 # Synthetic records in the wrdata form of gate_post.dat
 # ----------------------------------------------------------------------------
-def level(corners, time):
-    """Value of a piecewise linear wave at time."""
-    if time <= corners[0][0]:
-        return corners[0][1]
-    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
-        if t0 <= time <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    return corners[-1][1]
-
-
 def reset_wave(rising=(), falling=()):
     """A between 0 V and VDD, with 10 ns edges starting at the given times."""
     edges = sorted([(time, True) for time in rising] + [(time, False) for time in falling])
