@@ -38,9 +38,9 @@ def add_replica(module, device, stack, gate, source, body):
                    name=f"replica_{index}")
 
 
-# Mirror cells taken from the catalog
+# Mirror cells taken from the catalog.  The narrow side's copy onto the
+# pass gate uses the load cell.
 LOAD_MIRROR   = {"n": "mirror_p11", "p": "mirror_n11"}
-OUTPUT_MIRROR = {"n": "mirror_p11", "p": "mirror_n11"}
 SINK_MIRROR   = {"n": "mirror_n11", "p": "mirror_p11"}
 
 
@@ -59,8 +59,6 @@ def adiode_lo_module(name="adiode_lo"):
     """
     pair = pair_module(catalog.find("pair_d2"))
     load = mirror_module(catalog.find(LOAD_MIRROR["n"]))
-    output = load if OUTPUT_MIRROR["n"] == LOAD_MIRROR["n"] else mirror_module(
-        catalog.find(OUTPUT_MIRROR["n"]))
     sink = mirror_module(catalog.find(SINK_MIRROR["n"]))
     switch = powersw_module(catalog.find("powersw_d2"))
     replica = kit.HV_NMOS(REPLICA_N)
@@ -82,7 +80,7 @@ def adiode_lo_module(name="adiode_lo"):
     module.add(sink(IN=net("NB"), OUT=net("G2"), S=net("VSS"), B=net("VSS")), name="sink")
 
     # narrow side onto the pass gate, replica and pass device
-    module.add(output(IN=net("X"), OUT=net("G2"), S=net("VDD"), B=net("VDD")), name="output")
+    module.add(load(IN=net("X"), OUT=net("G2"), S=net("VDD"), B=net("VDD")), name="output")
     add_replica(module, replica, REPLICA_N_STACK, "G2", "VSS", "VSS")
     module.add(switch(D=net("B"), G=net("G2"), S=net("VSS"), B=net("VSS")), name="pass")
     return module
@@ -119,8 +117,6 @@ def adiode_hi_module(name="adiode_hi"):
     """
     pair = pair_module(catalog.find("pair_d1"))
     load = mirror_module(catalog.find(LOAD_MIRROR["p"]))
-    output = load if OUTPUT_MIRROR["p"] == LOAD_MIRROR["p"] else mirror_module(
-        catalog.find(OUTPUT_MIRROR["p"]))
     source = mirror_module(catalog.find(SINK_MIRROR["p"]))
     switch = powersw_module(catalog.find("powersw_d1"))
     replica = kit.HV_PMOS(REPLICA_P)
@@ -145,7 +141,7 @@ def adiode_hi_module(name="adiode_hi"):
     module.add(source(IN=net("PB"), OUT=net("G1"), S=net("VDD"), B=net("VDD")), name="pullup")
 
     # narrow side onto the pass gate, replica and pass device
-    module.add(output(IN=net("X"), OUT=net("G1"), S=net("VSS"), B=net("VSS")), name="output")
+    module.add(load(IN=net("X"), OUT=net("G1"), S=net("VSS"), B=net("VSS")), name="output")
     add_replica(module, replica, REPLICA_P_STACK, "G1", "VRECT", "NW")
     module.add(switch(D=net("VRECT"), G=net("G1"), S=net("B"), B=net("NW")), name="pass")
 
