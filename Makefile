@@ -19,7 +19,7 @@ CONFIGS     := signoff/primitives.toml signoff/pzrect.toml
 
 .PHONY: all venv netlists layouts views checks check-fingers check-rings check-pins \
         check-gates signoff test clean pair-study coupling mirror-study sizing ci-time \
-        switch-model sizing-plot gate-records loop-plot
+        switch-model sizing-plot gate-records loop-plot power
 
 # ----------------------------------------------------------------------------
 # Top level
@@ -51,6 +51,7 @@ netlists: venv
 	$(PYTHON) -m mamris.blocks.adiode --out build/blocks
 	$(PYTHON) -m mamris.blocks.bias --out build/blocks
 	$(PYTHON) -m mamris.blocks.pzctrl --out build/blocks
+	$(PYTHON) -m mamris.blocks.pzrect --out build/blocks
 
 # The kit's PCell library writes each preprocessed module to the temporary
 # folder under a fixed name and deletes it after the import, so two KLayout
@@ -133,3 +134,10 @@ sizing-plot: switch-model
 # ----------------------------------------------------------------------------
 ci-time: venv
 	$(PYTHON) -m mamris.study.ci_time --out build/ci_time
+
+# ----------------------------------------------------------------------------
+# Power bench of pzrect, outside CI until its transient runs through
+# ----------------------------------------------------------------------------
+power: netlists
+	$(SIGNOFF) sim signoff/power_study.toml power --schematic --samples 0 \
+	    --at rl=80k,100k,120k -j 2 --out build/study/power

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 from pathlib import Path
 
 import klayout.db as kdb
@@ -258,3 +259,25 @@ def level(corners, time):
         if t0 <= time <= t1:
             return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
     return corners[-1][1]
+
+
+# ----------------------------------------------------------------------------
+# Block netlists
+# ----------------------------------------------------------------------------
+def subckt(text, name):
+    """Body of one subcircuit of an Hdl21 netlist."""
+    match = re.search(rf"^\.SUBCKT {name}\n(.*?)^\.ENDS", text, re.MULTILINE | re.DOTALL)
+    assert match, f"no subcircuit {name}"
+    return match.group(1)
+
+
+def m_on_own_subcircuits(text):
+    """(cell, parent) of every instance of an own subcircuit that carries m=."""
+    own = set(re.findall(r"^\.SUBCKT (\S+)", text, re.MULTILINE))
+    found = []
+    for name in own:
+        for cell, rest in re.findall(r"^\+ (\S+)\n((?:\+ [^\n]*\n)*)", subckt(text, name),
+                                     re.MULTILINE):
+            if cell in own and "m=" in rest:
+                found.append((cell, name))
+    return found

@@ -7,6 +7,7 @@ import re
 import pytest
 
 from benches.signoff_sim import ROOT
+from conftest import m_on_own_subcircuits, subckt
 from mamris.blocks import pzctrl
 from mamris.primitives import catalog
 from mamris.primitives.schematic import spice_text
@@ -18,12 +19,6 @@ PORTS  = "B NW G1 G2 VDD VSS IBIAS CLK PCLK NCLK"
 # ----------------------------------------------------------------------------
 # Netlist helpers
 # ----------------------------------------------------------------------------
-def subckt(text, name):
-    match = re.search(rf"^\.SUBCKT {name}\n(.*?)^\.ENDS", text, re.MULTILINE | re.DOTALL)
-    assert match, f"no subcircuit {name}"
-    return match.group(1)
-
-
 def instances(body):
     """Instance name, nets and cell of every line of a subcircuit body."""
     return [(name, nets.split(), cell) for name, nets, cell in
@@ -68,12 +63,7 @@ def test_built_from_kit_devices_and_own_cells(text):
 
 
 def test_no_m_on_own_subcircuits(text):
-    own = set(re.findall(r"^\.SUBCKT (\S+)", text, re.MULTILINE))
-    for name in own:
-        for cell, rest in re.findall(r"^\+ (\S+)\n((?:\+ [^\n]*\n)*)", subckt(text, name),
-                                     re.MULTILINE):
-            if cell in own:
-                assert "m=" not in rest, f"m= on {cell} in {name}"
+    assert m_on_own_subcircuits(text) == []
 
 
 # ----------------------------------------------------------------------------

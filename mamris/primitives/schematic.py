@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import functools
 import io
 import sys
 from pathlib import Path
@@ -36,6 +37,9 @@ def device_of(params):
 # ----------------------------------------------------------------------------
 # Pair
 # ----------------------------------------------------------------------------
+# Cached, one module per parameter set, because Hdl21 refuses two modules
+# of one name in a netlist and the blocks share primitives.
+@functools.cache
 def pair_module(params: PairParams):
     module = empty_module(params)
     device = device_of(params)
@@ -72,6 +76,7 @@ def ring_mos_module(params: RingMosParams):
 # ----------------------------------------------------------------------------
 # Power switch, one kit device a finger
 # ----------------------------------------------------------------------------
+@functools.cache
 def powersw_module(params: PowerSwitchParams):
     module = empty_module(params)
     device = device_of(params)
@@ -84,6 +89,7 @@ def powersw_module(params: PowerSwitchParams):
 # ----------------------------------------------------------------------------
 # Current mirror
 # ----------------------------------------------------------------------------
+@functools.cache
 def mirror_module(params: MirrorParams):
     module = empty_module(params)
     device = device_of(params)
