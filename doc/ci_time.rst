@@ -396,3 +396,27 @@ benches. The load that the other CPUs carried differed between the two
 runs and was not measured, so the difference is not attributed to any
 change.
 
+
+7 Power bench of pzrect
+-----------------------
+
+The power bench is not in ``signoff run`` yet (``doc/pzrect.rst``,
+Section 3), so no CI time is booked for it. Its cost per power point was
+measured on single calls of ``signoff sim signoff/power_study.toml power
+--schematic --samples 0`` on the 8-core machine with other runs in
+parallel, timed with the shell's ``time``. The call at ss_hot and
+100 kOhm ran both transients and the post script and took 133.6 s of CPU
+(2 min 13.6 s of wall time). That is 3.3 times the 40 s per point that DR9
+books, so the 55 power points of the plan would take about 122 CPU-minutes
+at the schematic level, over the 90 CPU-minutes of the whole pzrect run
+before any extracted netlist, held run or fault re-run. One 10 ms transient
+at tt took 21.3 s of CPU with first-order gear and a 10 us step cap (a trial
+pzctrl with Schmitt triggers). The ss_hot call used a 20 us cap, and the
+other points stopped before their end. The split between the two is not
+measured.
+
+Unless the bench becomes much cheaper, the extracted runs cannot all be
+afforded. The rows that would have to give way are the 40 mismatch samples
+of eff_mismatch and reverse_mismatch (40 of the 55 points), which could run
+on the schematic in ``make corners`` outside CI. That decision is open until
+the bench runs through.

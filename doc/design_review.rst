@@ -60,16 +60,20 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        faulted circuit voids the run.
      - Load-line power bench with VRECT and VDD held, one settle and one
        measured cycle per run, own row settle_pct.
-     - Not built yet (power bench). A 3 s CL and RL run at tt against the
-       load line, pending as ``pzrect:spec:settle``.
+     - Power bench written (``benches/power.sp``, ``doc/pzrect.rst``
+       Section 2) with its post-script tests, but its transient stops at
+       10 of 15 points and gives no valid figure at the rest, so it runs in
+       ``make power`` outside ``signoff run``. Row settle and the CL and RL
+       comparison (R3.10) stay pending as ``pzrect:spec:settle``.
    * - DR4
      - medium
      - With VDD on its own source the control power leaves the efficiency.
      - VDD and VRECT tied in the power bench and held by one source, every
        supply ramped from 0 V.
-     - Not built yet (power bench). A deck test for one source and a
-       1.38 MOhm load moving eff_pct by 6.7 points (design review
-       figure).
+     - ``tests/test_pzrect.py`` checks that one source holds VRECT and
+       VDD in ``benches/power.sp``, through two 0 V ammeters, and that it
+       ramps from 0 V. The 1.38 MOhm load case waits for a power bench that
+       runs through (``doc/pzrect.rst``, Section 3).
    * - DR5
      - high
      - With PCLK and NCLK both from CLK the shoot-through is at most about
@@ -147,8 +151,10 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        1892.2 s of CPU time so far, 1736.5 s of it in the ctrl bench,
        which now takes about 0.58 times its former CPU (R3.2). The
        90 CPU-minute budget of the pzrect simulations can be measured only
-       once pzrect and its benches exist, pending with
-       ``mamris:cell:pzrect``.
+       once its power bench runs through. One whole power point at ss_hot
+       and 100 kOhm took 133.6 s of CPU against the plan's 40 s, so the
+       55 points would need about 122 CPU-minutes at schematic level
+       (``doc/ci_time.rst``, Section 7).
    * - R2.1
      - high
      - A D2 that turns on 20 us late leaves B clamped near -0.7 V by the n+
@@ -365,11 +371,17 @@ issue that builds its cover.
      - reverse_pct read at the held source counts the supply current as
        reverse charge.
      - The VRECT pin current less its mean over the quiet windows.
-     - Open, issue 18 (power bench).
+     - ``benches/power_post.py`` reads the VRECT pin through its own 0 V
+       source and subtracts the mean over the quiet windows. Its tests give
+       below 0.01 % for 13.6 uA pulses over a 300 nA baseline and the hand
+       value within 1 % for a known reverse pulse
+       (``tests/test_power_post.py``). Row reverse stays pending until the
+       bench runs through.
    * - R3.10
      - The comparison of the load line with CL and RL started cold.
      - CL starts at the load-line VRECT, at least 40 cycles, outside CI.
-     - Open, issue 18.
+     - Open. Not run, because the closed-loop transient of pzrect does not
+       run through (``doc/pzrect.rst``, Section 3).
 
 5 Layout fault draw
 -------------------

@@ -40,9 +40,9 @@ its own. It writes the wall and CPU time of every step to
 and the replay stayed within CI's 60 minutes (`doc/ci_time.rst`).
 
 `signoff/pzrect.toml` signs off the rectifier's blocks as they are built.
-Blocks without a layout yet (adiode_lo, adiode_hi, pzctrl and bias so far)
-are written to `build/blocks/`, and their rows hold the schematic
-(`doc/adiode.rst`, `doc/pzctrl.rst`). The tests of these blocks run their
+Blocks without a layout yet (adiode_lo, adiode_hi, pzctrl, bias and the
+top cell pzrect so far) are written to `build/blocks/`, and their rows hold
+the schematic (`doc/adiode.rst`, `doc/pzctrl.rst`, `doc/pzrect.rst`). The tests of these blocks run their
 benches, and the second benches that check their figures (`bias_dc`,
 `ctrl_static` and `well_divider`), through `signoff sim` with
 `signoff/adiode_study.toml`, `signoff/bias_study.toml`,
@@ -50,6 +50,13 @@ benches, and the second benches that check their figures (`bias_dc`,
 `signoff/edge_study.toml`, `signoff/gate_record_study.toml`,
 `signoff/loop_study.toml` and `signoff/loop_step_study.toml`, none of
 which is a sign-off configuration.
+
+The power bench of pzrect (`benches/power.sp`) does not yet run through at
+most corners, and a run that stops would void the sign-off, so it is kept
+out of `signoff run`. `make power` runs it at every corner and at 80, 100
+and 120 kOhm through `signoff sim` with `signoff/power_study.toml`, which is
+no sign-off configuration (`doc/pzrect.rst`, Section 3). CI does not run
+that target, and the power rows stand in `signoff/pending`.
 
 The loop bench breaks each active diode's loop at its SENSE pin and gives
 its phase and gain margins (`doc/adiode.rst`, Section 12). `make loop-plot`
