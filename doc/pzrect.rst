@@ -180,10 +180,21 @@ The runs that do finish give no valid figure. At ss_hot and 1.381 V the
 first run delivers nothing (-74 nA net at 100 kOhm), because the clock
 runs half a cycle out of phase. SW1 holds A at VRECT while the current
 rises on B, so D1's current circulates through VRECT and SW1 and back to
-the transducer, and CLK is cleared about 0.25 ms after D2 starts to
-conduct instead of at its end. The second run then sits at 0.69 V, where
-the block rectifies in the right phase. The cause of the early clear was
-not traced.
+the transducer. The second run then sits at 0.69 V, where the block
+rectifies in the right phase.
+
+A record of pzctrl's inner nodes in the same first run shows the cause.
+The second flip-flop loads Q1 at 2.5216 ms, as D2 starts to conduct, on
+the falling edge of its clock E2 and not on the rising edge at the end of
+the conduction. E2 follows the detector filter, which ramps over some
+15 us, through the long-channel inverter and two logic inverters, so it
+falls slowly (still 0.67 V at 2.5226 ms). While it passes mid-rail, the
+transmission gates of master and slave conduct together and Q1 runs
+through to Q2. CLK is then cleared at the start of every D2 delivery, and
+the clock settles into the wrong phase. The ctrl bench did not show this,
+because its recorded gates hold the flip-flops in other states at those
+edges. A clock edge that is fast whatever the filter's slope, such as the
+Schmitt trigger below, removes the race.
 
 The following were tried on the tt, 100 kOhm run, each through
 ``signoff sim`` with a copy of the deck, some with the original pzctrl and
@@ -214,10 +225,11 @@ onto the switch gates by ideal sources, it stopped at D2's turn-on at
 own switch edge, so it was taken out of the deck.
 
 A Schmitt trigger in place of the long-channel inverter after each detector
-filter was tried, because a filter node that turns round at mid-rail gives
-the flip-flop a slow, possibly runt clock. With it a single 10 ms
-transient at tt went through once (21.3 s of CPU), but the ctrl bench then
-stopped at three of its ten points, so the change was not kept.
+filter was tried (input stacks 0.3/4 and 0.6/4 um, feedback devices of the
+same size, thresholds 0.77 V and 0.40 V at tt and 1.2 V). With it a single
+10 ms transient at tt went through once (21.3 s of CPU), but the ctrl bench
+then stopped on a time step too small at three of its ten points (tt and
+ff_cold at 1.2 V, ff_cold at 1.4 V), so the change was not kept.
 
 One whole power point that ran through (ss_hot, 100 kOhm) took 133.6 s of
 CPU for both transients and the post script, against the 40 s that the plan
