@@ -193,8 +193,8 @@ transmission gates of master and slave conduct together and Q1 runs
 through to Q2. CLK is then cleared at the start of every D2 delivery, and
 the clock settles into the wrong phase. The ctrl bench did not show this,
 because its recorded gates hold the flip-flops in other states at those
-edges. A clock edge that is fast whatever the filter's slope, such as the
-Schmitt trigger below, removes the race.
+edges. The two trials below aimed at that race, and neither removed the
+early clear.
 
 The following were tried on the tt, 100 kOhm run, each through
 ``signoff sim`` with a copy of the deck, some with the original pzctrl and
@@ -229,7 +229,20 @@ filter was tried (input stacks 0.3/4 and 0.6/4 um, feedback devices of the
 same size, thresholds 0.77 V and 0.40 V at tt and 1.2 V). With it a single
 10 ms transient at tt went through once (21.3 s of CPU), but the ctrl bench
 then stopped on a time step too small at three of its ten points (tt and
-ff_cold at 1.2 V, ff_cold at 1.4 V), so the change was not kept.
+ff_cold at 1.2 V, ff_cold at 1.4 V), so the change was not kept. The same
+happened with feedback devices of 8 um and 2 um length (two and three
+stopped points of ten).
+
+A flip-flop whose master and slave take CK through a low-threshold and a
+high-threshold inverter (0.48 V and 0.68 V at tt and 1.2 V) was also
+tried, so that one latch closes before the other opens on a slow edge.
+The ctrl bench then ran nine of ten points and stopped at ff_cold, 1.2 V.
+At ss_hot, 100 kOhm the first run still went out of phase. Q2 again took
+Q1 at the start of D2's conduction (2.5211 ms), and at 7.5202 ms Q1 and Q2
+both changed at D2's turn-on with no edge of E1 in the record, whose points
+lie up to 20 us apart. The disturbance of the flip-flops at D2's turn-on is
+therefore not fully explained by the slow clock, and the change was not
+kept. The records of these runs were read at the recorded points only.
 
 One whole power point that ran through (ss_hot, 100 kOhm) took 133.6 s of
 CPU for both transients and the post script, against the 40 s that the plan
