@@ -183,14 +183,15 @@ rises on B, so D1's current circulates through VRECT and SW1 and back to
 the transducer. The second run then sits at 0.69 V, where the block
 rectifies in the right phase.
 
-A record of pzctrl's inner nodes in the same first run shows the cause.
+A record of pzctrl's inner nodes in the same first run shows where it goes
+wrong.
 The second flip-flop loads Q1 at 2.5216 ms, as D2 starts to conduct, on
 the falling edge of its clock E2 and not on the rising edge at the end of
 the conduction. E2 follows the detector filter, which ramps over some
 15 us, through the long-channel inverter and two logic inverters, so it
-falls slowly (still 0.67 V at 2.5226 ms). While it passes mid-rail, the
-transmission gates of master and slave conduct together and Q1 runs
-through to Q2. CLK is then cleared at the start of every D2 delivery, and
+falls slowly (still 0.67 V at 2.5226 ms). The likely mechanism is that
+the transmission gates of master and slave conduct together while E2
+passes mid-rail, so that Q1 runs through to Q2. CLK is then cleared at the start of every D2 delivery, and
 the clock settles into the wrong phase. The ctrl bench did not show this,
 because its recorded gates hold the flip-flops in other states at those
 edges. The two trials below aimed at that race, and neither removed the
