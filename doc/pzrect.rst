@@ -189,8 +189,8 @@ and its clock E2 starts to fall, and not on the rising edge at the end of
 the conduction. E2 follows the detector filter, which ramps over some 15 us,
 through the long-channel inverter and two logic inverters, so it falls
 slowly (still 0.67 V at 2.5226 ms). The likely mechanism is that the
-transmission gates of master and slave conduct together while E2 passes mid-
-rail, so that Q1 runs through to Q2. CLK is then cleared at the start of
+transmission gates of master and slave conduct together while E2 passes
+mid-rail, so that Q1 runs through to Q2. CLK is then cleared at the start of
 every D2 delivery, and the clock settles into the wrong phase. The ctrl
 bench did not show this, because its recorded gates hold the flip-flops in
 other states at those edges. The two trials below aimed at that race, and
