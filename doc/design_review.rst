@@ -62,7 +62,7 @@ Where the part is not built yet, the item stands in ``signoff/pending``.
        measured cycle per run, own row settle_pct.
      - Power bench written (``benches/power.sp``, ``doc/pzrect.rst``
        Section 2) with its post-script tests, but its transient stops at
-       10 of 15 points and gives no valid figure at the rest, so it runs in
+       11 of 15 points and gives no valid figure at the rest, so it runs in
        ``make power`` outside ``signoff run``. Row settle and the CL and RL
        comparison (R3.10) stay pending as ``pzrect:spec:settle``.
    * - DR4
