@@ -303,6 +303,16 @@ FIGURES = [("deadtime_ns",      deadtime_ns,      "{:.4f}"),
            ("clk_lead_ms",      clk_lead_ms,      "{:.6f}")]
 
 
+def print_figures(program, figures, record):
+    """Print each (name, figure, form) as 'name = number'.  A figure that
+    raises RecordError is left out with its reason on stderr."""
+    for name, figure, form in figures:
+        try:
+            print(f"{name} = " + form.format(figure(record)))
+        except RecordError as error:
+            print(f"{program}: {name}: {error}", file=sys.stderr)
+
+
 def main(folder):
     """Exit 1 on a missing or garbled record.
 
@@ -316,11 +326,7 @@ def main(folder):
         print(f"ctrl_post: {error}", file=sys.stderr)
         return 1
 
-    for name, figure, form in FIGURES:
-        try:
-            print(f"{name} = " + form.format(figure(record)))
-        except RecordError as error:
-            print(f"ctrl_post: {name}: {error}", file=sys.stderr)
+    print_figures("ctrl_post", FIGURES, record)
     return 0
 
 

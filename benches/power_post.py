@@ -15,7 +15,7 @@ if str(ROOT) not in sys.path:
 
 from benches.gate_figures import (SENSES, check_lengths, crossing, read_levels,  # noqa: E402
                                   release, reset_edges)
-from benches.ctrl_post import RecordError, read_record  # noqa: E402
+from benches.ctrl_post import RecordError, print_figures, read_record  # noqa: E402
 from benches.stress import Netlist, read_raw, vmax  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -257,25 +257,22 @@ FIGURES = [("eff_pct",       lambda record: eff_pct(record.power()),            
 
 def main(folder):
     """Exit 1 on a missing or garbled record; an undefined figure is left
-    out with its reason, so that its row fails as not measured."""
+    out with its reason, so that its row fails as not measured.  The raw
+    file is deleted in every case, because it holds every node of the run."""
     try:
-        record = Record(folder)
-    except RecordError as error:
-        print(f"power_post: {error}", file=sys.stderr)
-        return 1
-
-    for name, figure, form in FIGURES:
         try:
-            print(f"{name} = " + form.format(figure(record)))
+            record = Record(folder)
         except RecordError as error:
-            print(f"power_post: {name}: {error}", file=sys.stderr)
-
-    try:
-        volts, device, first, second = stress(folder)
-        print(f"vmax_v = {volts:.5f}")
-        print(f"power_post: vmax across {device} between {first} and {second}", file=sys.stderr)
-    except RecordError as error:
-        print(f"power_post: vmax_v: {error}", file=sys.stderr)
+            print(f"power_post: {error}", file=sys.stderr)
+            return 1
+        print_figures("power_post", FIGURES, record)
+        try:
+            volts, device, first, second = stress(folder)
+            print(f"vmax_v = {volts:.5f}")
+            print(f"power_post: vmax across {device} between {first} and {second}",
+                  file=sys.stderr)
+        except RecordError as error:
+            print(f"power_post: vmax_v: {error}", file=sys.stderr)
     finally:
         raw = Path(folder) / RAW
         if raw.is_file():

@@ -529,6 +529,7 @@ def test_garbled_record_fails(tmp_path, capsys):
     path.write_text("\n".join(lines[:10] + [lines[10].rsplit(" ", 1)[0]] + lines[11:]) + "\n")
     assert power_post.main(tmp_path) == 1
     assert "expected 16 columns, got 15" in capsys.readouterr().err
+    assert not (tmp_path / power_post.RAW).exists()
 
 
 def test_post_script_runs_as_a_file(tmp_path):
