@@ -83,9 +83,15 @@ Each flip-flop is a static master-slave pair of latches, each closed by an
 inverter and a transmission gate, so no state rests on stored charge.
 Clocked inverters were tried first and left their stacked nodes floating
 outside the rails. A 2 x 2 um PMOS capacitor from M2 and from S1 to VDD
-sets both flip-flops to Q low at power-up (CLK low, SW2 on). Without it,
-the latches settled from a balanced state during the supply ramp and
-ngspice stopped there.
+presets each flip-flop. Without the presets, the latches settled from a
+balanced state during the supply ramp and ngspice stopped there.
+
+The presets set both flip-flops to Q low early in the supply ramp. Once the
+bias starts, the D1 filter node charges and clocks FF1, so pzctrl settles
+with Q1 high, CLK high and SW1 on (A held at VRECT) until the first D2
+delivery ends. In the closed loop the first positive half cycle therefore
+circulates through D1, VRECT and SW1 back to the transducer and is not
+delivered, and the clock is in step after the first D2 delivery.
 
 The dead-time stage lets each gate move towards its on level only after the
 other gate has been sensed at its off level. NCLK is NOR(CLK, PLOW) and

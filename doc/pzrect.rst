@@ -140,7 +140,8 @@ A run that stops is a void run, which signoff reports as an error that no
 pending row can cover. The table below gives the result of
 ``signoff sim signoff/power_study.toml power --schematic --samples 0 --at
 rl=80k,100k,120k`` on the working tree of this issue, with the original
-pzctrl.
+pzctrl. The bench runs with first-order gear, ngspice's default reltol and
+a step cap of one period.
 
 .. list-table::
    :header-rows: 1
@@ -176,25 +177,20 @@ the supply ramp (45 us to 65 us), as its filter nodes charge at power-up. The
 second is the turn-on of D2 while SW1 holds A at VRECT, and the third a
 reset edge.
 
-The runs that do finish give no valid figure. At ss_hot and 1.381 V the
-first run delivers nothing (-74 nA net at 100 kOhm), because the clock
-runs half a cycle out of phase. SW1 holds A at VRECT while the current
-rises on B, so D1's current circulates through VRECT and SW1 and back to
-the transducer. The second run then sits at 0.69 V, where the block
-rectifies in the right phase.
+The runs that do finish give no valid figure. In the first run at ss_hot
+and 1.381 V, at first-order gear and ngspice's default reltol, the clock
+went half a cycle out of phase and the block delivered nothing (-74 nA net
+at 100 kOhm). SW1 held A at VRECT while the current rose on B, so D1's
+current circulated through VRECT and SW1 and back to the transducer. The
+second run then sat at 0.69 V, where the block rectified in the right
+phase. It is not shown to be a fault of pzctrl.
 
-A record of pzctrl's inner nodes in the same first run shows where it goes
-wrong. The second flip-flop loads Q1 at 2.5216 ms, as D2 starts to conduct
-and its clock E2 starts to fall, and not on the rising edge at the end of
-the conduction. E2 follows the detector filter, which ramps over some 15 us,
-through the long-channel inverter and two logic inverters, so it falls
-slowly (still 0.67 V at 2.5226 ms). The likely mechanism is that the
-transmission gates of master and slave conduct together while E2 passes
-mid-rail, so that Q1 runs through to Q2. CLK is then cleared at the start of
-every D2 delivery, and the clock settles into the wrong phase. The ctrl
-bench did not show this, because its recorded gates hold the flip-flops in
-other states at those edges. The two trials below aimed at that race, and
-neither removed the early clear.
+A record of pzctrl's inner nodes in that run shows the second flip-flop
+loading Q1 at 2.5216 ms, as D2 started to conduct and its clock E2 started
+to fall, and not on the rising edge at the end of the conduction. E2
+follows the detector filter through the long-channel inverter and two
+logic inverters, so it fell slowly (still 0.67 V at 2.5226 ms). CLK was
+then cleared at the start of every D2 delivery of the run.
 
 The following were tried on the tt, 100 kOhm run, each through
 ``signoff sim`` with a copy of the deck, some with the original pzctrl and
@@ -225,24 +221,24 @@ onto the switch gates by ideal sources, it stopped at D2's turn-on at
 own switch edge, so it was taken out of the deck.
 
 A Schmitt trigger in place of the long-channel inverter after each detector
-filter was tried (input stacks 0.3/4 and 0.6/4 um, feedback devices of the
-same size, thresholds 0.77 V and 0.40 V at tt and 1.2 V). With it a single
-10 ms transient at tt went through once (21.3 s of CPU), but the ctrl bench
-then stopped on a time step too small at three of its ten points (tt and
-ff_cold at 1.2 V, ff_cold at 1.4 V), so the change was not kept. The same
-happened with feedback devices of 8 um and 2 um length (two and three
-stopped points of ten).
+filter was tried against that early load (input stacks 0.3/4 and 0.6/4 um,
+feedback devices of the same size, thresholds 0.77 V and 0.40 V at tt and
+1.2 V). With it a single 10 ms transient at tt went through once (21.3 s of
+CPU), but the ctrl bench then stopped on a time step too small at three of
+its ten points (tt and ff_cold at 1.2 V, ff_cold at 1.4 V), so the change
+was not kept. The same happened with feedback devices of 8 um and 2 um
+length (two and three stopped points of ten).
 
 A flip-flop whose master and slave take CK through a low-threshold and a
 high-threshold inverter (0.48 V and 0.68 V at tt and 1.2 V) was also
 tried, so that one latch closes before the other opens on a slow edge.
 The ctrl bench then ran nine of ten points and stopped at ff_cold, 1.2 V.
-At ss_hot, 100 kOhm the first run still went out of phase. Q2 again took
-Q1 at the start of D2's conduction (2.5211 ms), and at 7.5202 ms Q1 and Q2
-both changed at D2's turn-on with no edge of E1 in the record, whose points
-lie up to 20 us apart. The disturbance of the flip-flops at D2's turn-on is
-therefore not fully explained by the slow clock, and the change was not
-kept. The records of these runs were read at the recorded points only.
+At ss_hot, 100 kOhm, with the integration of the power bench, the first
+run still went out of phase. Q2 again took Q1 at the start of D2's
+conduction (2.5211 ms), and at 7.5202 ms Q1 and Q2 both changed at D2's
+turn-on with no edge of E1 in the record, whose points lie up to 20 us
+apart. The change was not kept. The records of these runs were read at the
+recorded points only.
 
 One whole power point that ran through (ss_hot, 100 kOhm) took 133.6 s of
 CPU for both transients and the post script, against the 40 s that the plan
