@@ -178,12 +178,12 @@ second is the turn-on of D2 while SW1 holds A at VRECT, and the third a
 reset edge.
 
 The runs that do finish give no valid figure. In the first run at ss_hot
-and 1.381 V, at first-order gear and ngspice's default reltol, the clock
-went half a cycle out of phase and the block delivered nothing (-74 nA net
-at 100 kOhm). SW1 held A at VRECT while the current rose on B, so D1's
-current circulated through VRECT and SW1 and back to the transducer. The
-second run then sat at 0.69 V, where the block rectified in the right
-phase. It is not shown to be a fault of pzctrl.
+and 1.381 V, with that integration, the clock went half a cycle out of
+phase and the block delivered nothing (-74 nA net at 100 kOhm). SW1 held A
+at VRECT while the current rose on B, so D1's current circulated through
+VRECT and SW1 and back to the transducer. The second run then sat at
+0.69 V, where the block rectified in the right phase. It is not shown to be
+a fault of pzctrl.
 
 A record of pzctrl's inner nodes in that run shows the second flip-flop
 loading Q1 at 2.5216 ms, as D2 started to conduct and its clock E2 started
@@ -233,8 +233,8 @@ A flip-flop whose master and slave take CK through a low-threshold and a
 high-threshold inverter (0.48 V and 0.68 V at tt and 1.2 V) was also
 tried, so that one latch closes before the other opens on a slow edge.
 The ctrl bench then ran nine of ten points and stopped at ff_cold, 1.2 V.
-At ss_hot, 100 kOhm, with the integration of the power bench, the first
-run still went out of phase. Q2 again took Q1 at the start of D2's
+At ss_hot, 100 kOhm, with the same integration, the first run still went
+out of phase. Q2 again took Q1 at the start of D2's
 conduction (2.5211 ms), and at 7.5202 ms Q1 and Q2 both changed at D2's
 turn-on with no edge of E1 in the record, whose points lie up to 20 us
 apart. The change was not kept. The records of these runs were read at the
